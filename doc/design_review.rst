@@ -1,0 +1,117 @@
+..  ---------------------------------------------------------------------------
+..  design_review.rst    review findings of the transconductor and their tests
+..  ---------------------------------------------------------------------------
+
+Transconductor design review
+============================
+
+1. Findings
+-----------
+
+The plan of the transconductor was read against the specification before any
+layout was drawn, and a second reading added one case on the output stage. The
+findings are listed below in order of severity, each with the fix that the
+design carries and the test or run that covers it. The column "now" says
+whether that test exists in this repository today. A test marked "later"
+comes with the part named in its row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 26 6
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Now
+   * - R1
+     - serious
+     - A low-voltage cascode on the diode M13 pulls its drain to a few
+       hundred millivolts while the copy M14 sits at S2. The copy ratio rises
+       above two and the positive loop through M2, M6, M8, M13, M14 and S2
+       latches with I2 several times I1.
+     - M10 and M13 are plain diodes. Only the output device M12 has a cascode,
+       whose gate bias holds the drain of M12 near the gate voltage of M13.
+     - tests/test_r1_latch.py runs the operating point on the schematic
+       netlist at tt 27 °C, ff −40 °C and ss −40 °C from two starting points
+       of the M13 gate (0.8 V and 2.5 V). It fails if the two solutions differ
+       or if abs(I1 − I2) at V = 0 exceeds 1% of I_B. The THD bench at the
+       same conditions is later (transconductor:spec:thd).
+     - yes
+   * - R2
+     - serious
+     - Doubling the width of M3 lowers only Vx3, so Gm drops to about 0.85
+       times and fails the gm row only at 85 °C and the THD row only at
+       −40 °C, by small margins.
+     - The fault patch changes M3 alone, each fault entry names the condition
+       expected to fail, and the sizing script prints the catch margins. An
+       escape is listed as a miss and the design is not weakened.
+     - Fault runs m3_width_gm and m3_width_thd at nine conditions.
+     - later
+   * - R3
+     - moderate
+     - At 4·I_B the sinks leave saturation at 85 °C, no linear range remains
+       on 3.3 V and the hand window disagrees with simulation.
+     - The dc bench sweeps at I_B/4, I_B/2 and I_B, each at its centred common
+       mode, and the tuning range is I_B/16 to I_B.
+     - The dc bench (three I_B values) runs under `signoff` at nine
+       conditions. The comparison of hand and bench windows and the tuning
+       bench at ss 85 °C are later.
+     - partly
+   * - R4
+     - moderate
+     - ngspice .noise with OUT held by a voltage source returns exactly zero,
+       so the noise row would print 0.
+     - The noise bench senses the output current through a 0 V source and an
+       H element, and a zero or nan figure fails.
+     - Noise bench with a positive figure within a factor of two of a hand
+       value, and a case with OUT held directly that must fail.
+     - later
+   * - R5
+     - moderate
+     - The kit's LVS deck extracts a tap as a device only inside its substrate
+       marker, so a device-level peer test of the guard ring either never
+       passes or always passes.
+     - The guard ring is compared by nets and tap area with a ring tiled from
+       ptap1 or ntap1.
+     - Peer test on the clean ring, with a ring cut on one side and an empty
+       cell that must both fail.
+     - later
+   * - R6
+     - moderate
+     - A DC sweep to ±1.2 V at I_B/4 and ss −40 °C stalled in gmin stepping,
+       and nothing outside `signoff` turned the stall into a failure.
+     - Every ngspice run the project starts itself goes through
+       harlin/ngspice.py, which fails on a wall-clock limit and names the
+       missing figure. Sweeps stop near 1.5·Vx.
+     - tests/test_ngspice_runner.py checks that a run past its limit and a
+       run missing a figure both fail.
+     - yes
+   * - R7
+     - moderate
+     - The offset budget used wrong multipliers for the input quad and the
+       source-node errors.
+     - The offset estimate uses one half for each of M1 to M4 and ε·Vx/4 for
+       the sinks and mirrors, counting M5, M6, M8 and M13 twice.
+     - The offset row (40 samples at nine conditions) and the sizing script's
+       estimate compared with its sigma.
+     - later
+   * - R8
+     - moderate
+     - Gm moves from 0.85 to 1.19 times its typical value over the corners,
+       so a centre of 9.8 µA/V leaves 3% at the top.
+     - I_B is chosen so that Gm at tt 27 °C is near 9.7 µA/V.
+     - The gm row at nine conditions after extraction, under `signoff`.
+     - yes
+   * - O1
+     - moderate
+     - Every bench holds OUT at 1.65 V, so a cascode bias of M12 set too high
+       leaves the lower part of the stated output range with only the
+       resistance of M12, and no row notices.
+     - The out bench sweeps OUT over and beyond 1.2 to 2.7 V at V = 0 and
+       ±0.3 V and prints the least output resistance and the compliance
+       edges. Own rows rout, out_low and out_high hold them.
+     - The out bench under `signoff` at nine conditions, and
+       tests/test_out_post.py for its post-processing.
+     - yes
