@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# dc_post.py    linear window and Vx from the dc sweep
+# ----------------------------------------------------------------------------
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from out_post import PostError, nominal, read_sweep
+
+SWEEP = "dc_full.txt"
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def incremental_gm(sweep, current):
+    """Central-difference Gm at each inner point, as (V, Gm) pairs."""
+    return [(sweep[index],
+             (current[index + 1] - current[index - 1]) / (sweep[index + 1] - sweep[index - 1]))
+            for index in range(1, len(sweep) - 1)]
+
+
+def gm_at_zero(sweep, current):
+    pairs = incremental_gm(sweep, current)
+    voltage, gm = min(pairs, key=lambda pair: abs(pair[0]))
+    step = sweep[1] - sweep[0]
+    if abs(voltage) > 1e-3 * step:
+        raise PostError("the sweep has no point at V = 0")
+    if gm <= 0:
+        raise PostError(f"Gm at V = 0 is not positive ({gm:.3g} S)")
+    return gm
+
+
+def window(sweep, current, band):
+    """Span of V around 0 over which Gm stays within band of its value at 0.
+
+    Each edge is interpolated between the last point inside and the first
+    outside. An edge that the sweep does not reach is the end of the sweep.
+    """
+    reference = gm_at_zero(sweep, current)
+    pairs = incremental_gm(sweep, current)
+
+    def edge(direction):
+        outward = sorted((pair for pair in pairs if pair[0] * direction > 0),
+                         key=lambda pair: abs(pair[0]))
+        inner_v, inner_dev = 0.0, 0.0
+        for voltage, gm in outward:
+            deviation = abs(gm / reference - 1)
+            if deviation > band:
+                fraction = (band - inner_dev) / (deviation - inner_dev)
+                return inner_v + fraction * (voltage - inner_v)
+            inner_v, inner_dev = voltage, deviation
+        return inner_v
+
+    return edge(+1) - edge(-1)
+
+
+def figures(sweep, current, ib, band):
+    # Vx follows from Gm = 2 beta Vx and Vx^2 = 2 I_B / beta (beta1 = beta3).
+    gm = gm_at_zero(sweep, current)
+    return {
+        "window_v": window(sweep, current, band),
+        "vx_v":     4 * ib / gm,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def main(environ=os.environ):
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    settings = nominal()
+    sweep, current = read_sweep(Path(folder) / SWEEP)
+    result = figures(sweep, current, settings["bias"]["ib_a"], settings["dc"]["band"])
+    for name, number in result.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PostError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"dc_post: {error}")

@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# out_post.py    output resistance and compliance from the out sweeps
+# ----------------------------------------------------------------------------
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+NOMINAL = Path(__file__).resolve().parents[3] / "tests" / "cases" / "nominal.toml"
+SWEEPS = ("out_zero.txt", "out_plus.txt", "out_minus.txt")
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_sweep(path):
+    """Read a two-column wrdata file into (sweep, value) lists."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if lines and not _is_number(lines[0].split()[0]):
+        lines = lines[1:]
+    sweep, value = [], []
+    for number, line in enumerate(lines, start=2):
+        fields = line.split()
+        if len(fields) != 2 or not all(_is_number(field) for field in fields):
+            raise PostError(f"{path.name}: garbled line {number}: {line.strip()}")
+        sweep.append(float(fields[0]))
+        value.append(float(fields[1]))
+    if len(sweep) < 3:
+        raise PostError(f"{path.name}: fewer than three points")
+    if any(later <= earlier for earlier, later in zip(sweep, sweep[1:])):
+        raise PostError(f"{path.name}: sweep is not strictly increasing")
+    return sweep, value
+
+
+def _is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def nominal():
+    with open(NOMINAL, "rb") as handle:
+        return tomllib.load(handle)
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def interpolate(sweep, value, at):
+    if not sweep[0] <= at <= sweep[-1]:
+        raise PostError(f"{at} V lies outside the sweep {sweep[0]} to {sweep[-1]} V")
+    for index in range(1, len(sweep)):
+        if sweep[index] >= at:
+            fraction = (at - sweep[index - 1]) / (sweep[index] - sweep[index - 1])
+            return value[index - 1] + fraction * (value[index] - value[index - 1])
+    return value[-1]
+
+
+def resistances(sweep, current):
+    """Small-signal resistance at each inner point, from central differences."""
+    result = []
+    for index in range(1, len(sweep) - 1):
+        slope = (current[index + 1] - current[index - 1]) / (sweep[index + 1] - sweep[index - 1])
+        result.append((sweep[index], math.inf if slope == 0 else 1 / abs(slope)))
+    return result
+
+
+def least_resistance(sweep, current, low, high):
+    if sweep[0] >= low or sweep[-1] <= high:
+        raise PostError(f"the sweep does not cover {low} to {high} V with a point beyond each end")
+    inside = [resistance for voltage, resistance in resistances(sweep, current)
+              if low - 1e-9 <= voltage <= high + 1e-9]
+    if not inside:
+        raise PostError(f"no points between {low} and {high} V")
+    if min(inside) == math.inf:
+        raise PostError(f"the current does not move between {low} and {high} V")
+    return min(inside)
+
+
+def compliance(sweep, current, centre, band):
+    """Edges of the interval around centre where the current stays within band."""
+    reference = interpolate(sweep, current, centre)
+
+    def edge(direction):
+        outward = sorted((index for index in range(len(sweep))
+                          if (sweep[index] - centre) * direction > 0),
+                         key=lambda index: abs(sweep[index] - centre))
+        inner_v, inner_dev = centre, 0.0
+        for index in outward:
+            deviation = abs(current[index] - reference)
+            if deviation > band:
+                fraction = (band - inner_dev) / (deviation - inner_dev)
+                return inner_v + fraction * (sweep[index] - inner_v)
+            inner_v, inner_dev = sweep[index], deviation
+        return inner_v
+
+    return edge(-1), edge(+1)
+
+
+def figures(sweeps, ib, low, high, centre, band):
+    """Worst figures over the sweeps, each given as (sweep, current)."""
+    if not sweeps:
+        raise PostError("no sweeps")
+    least = min(least_resistance(sweep, current, low, high) for sweep, current in sweeps)
+    edges = [compliance(sweep, current, centre, band * ib) for sweep, current in sweeps]
+    return {
+        "rout_mohm": least / 1e6,
+        "vlow_v":    max(lower for lower, _ in edges),
+        "vhigh_v":   min(upper for _, upper in edges),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def main(environ=os.environ):
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    settings = nominal()
+    sweeps = [read_sweep(Path(folder) / name) for name in SWEEPS]
+    low, high = settings["out"]["range_v"]
+    result = figures(sweeps, settings["bias"]["ib_a"], low, high,
+                     settings["out"]["centre_v"], settings["out"]["band"])
+    for name, number in result.items():
+        print(f"{name} = {number:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PostError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"out_post: {error}")
