@@ -2,13 +2,10 @@
 # guard_ring.py    closed p+ substrate ring or n+ well ring
 # ----------------------------------------------------------------------------
 
-import math
-import numbers
-
 import klayout.db as kdb
 
 from harlin.primitive import Primitive
-from harlin.tech import RULES, layer, on_grid, to_dbu
+from harlin.tech import RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
 # Geometry in database units (nm)
@@ -43,19 +40,6 @@ SPACE_NTAP_TO_NTAP = RULES["NW_b1"]
 # Parameter checks
 # ----------------------------------------------------------------------------
 
-def _check_size(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number in um, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    if value < MIN_INNER - 1e-9 or value > MAX_INNER + 1e-9:
-        raise ValueError(f"{name} = {value} um is outside {MIN_INNER} to {MAX_INNER} um")
-    if not on_grid(value):
-        raise ValueError(f"{name} = {value} um is not on the 0.005 um grid")
-    return to_dbu(value)
-
-
 def _row(start, stop):
     count = max(1, (stop - start + CONT_SPACE) // (CONT + CONT_SPACE))
     span = count * CONT + (count - 1) * CONT_SPACE
@@ -78,8 +62,8 @@ def guard_ring(layout, kind, width, height, name=None):
         raise ValueError(f"layout dbu must be 0.001 um, got {layout.dbu}")
     if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"kind must be 'ptap' or 'ntap', got {kind!r}")
-    inner_width = _check_size("width", width)
-    inner_height = _check_size("height", height)
+    inner_width = check_size("width", width, MIN_INNER, MAX_INNER)
+    inner_height = check_size("height", height, MIN_INNER, MAX_INNER)
     if name is not None and (not isinstance(name, str) or not name.strip()):
         raise ValueError(f"name must be a non-empty string or None, got {name!r}")
     if name is None:

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import numbers
 
 import klayout.db as kdb
 
@@ -158,3 +159,16 @@ def to_dbu(value):
 def on_grid(value, grid=GRID):
     steps = value / grid
     return math.isfinite(steps) and abs(steps - round(steps)) < 1e-6
+
+
+def check_size(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number in um, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    if value < low - 1e-9 or value > high + 1e-9:
+        raise ValueError(f"{name} = {value} um is outside {low} to {high} um")
+    if not on_grid(value):
+        raise ValueError(f"{name} = {value} um is not on the 0.005 um grid")
+    return to_dbu(value)

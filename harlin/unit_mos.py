@@ -2,13 +2,12 @@
 # unit_mos.py    hv NMOS and PMOS unit transistor
 # ----------------------------------------------------------------------------
 
-import math
 import numbers
 
 import klayout.db as kdb
 
 from harlin.primitive import Primitive
-from harlin.tech import BBOX_GRID, DEVICES, MAX_FINGERS, RULES, layer, on_grid, to_dbu
+from harlin.tech import BBOX_GRID, DEVICES, MAX_FINGERS, RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
 # Geometry in database units (nm)
@@ -63,19 +62,6 @@ SPACE_ABOVE = RULES["TGO_e"]
 # Parameter checks
 # ----------------------------------------------------------------------------
 
-def _check_real(name, value, low, high):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number in um, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    if value < low - 1e-9 or value > high + 1e-9:
-        raise ValueError(f"{name} = {value} um is outside {low} to {high} um")
-    if not on_grid(value):
-        raise ValueError(f"{name} = {value} um is not on the 0.005 um grid")
-    return to_dbu(value)
-
-
 def _check_count(name, value, high):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral):
         raise ValueError(f"{name} must be an integer, got {value!r}")
@@ -128,8 +114,8 @@ def unit_mos(layout, device, w, l, ng=1, series=1, dummies=True, name=None):
     if not isinstance(device, str) or device not in DEVICES:
         raise ValueError(f"device must be one of {sorted(DEVICES)}, got {device!r}")
     limits = DEVICES[device]
-    width = _check_real("w", w, limits["min_w"], limits["max_w"])
-    length = _check_real("l", l, limits["min_l"], limits["max_l"])
+    width = check_size("w", w, limits["min_w"], limits["max_w"])
+    length = check_size("l", l, limits["min_l"], limits["max_l"])
     fingers = _check_count("ng", ng, MAX_FINGERS)
     stack = _check_count("series", series, MAX_FINGERS)
     if not isinstance(dummies, bool):
