@@ -109,9 +109,31 @@ comes with the part named in its row of signoff/pending.
      - Every bench holds OUT at 1.65 V, so a cascode bias of M12 set too high
        leaves the lower part of the stated output range with only the
        resistance of M12, and no row notices.
-     - The out bench sweeps OUT over and beyond 1.2 to 2.7 V at V = 0 and
-       ±0.3 V and prints the least output resistance and the compliance
-       edges. Own rows rout, out_low and out_high hold them.
-     - The out bench under `signoff` at nine conditions, and
-       tests/test_out_post.py for its post-processing.
+     - The out bench sweeps OUT from 0.2 V to 3.3 V at V = 0 and ±0.3 V. It
+       prints the least output resistance between 1.2 V and 2.7 V, and the
+       compliance edges, where the output resistance falls below the 500 MΩ
+       minimum of the own rout row (a cascode leaving saturation). Own rows
+       rout, out_low and out_high hold them at nine conditions.
+     - The out bench under `signoff` at nine conditions.
+       tests/test_out_post.py checks the post-processing and raises the gate
+       of the M12 cascode 0.5 V above its bias in a copy of the schematic
+       netlist at tt 27 °C, which must fail rout and out_low.
      - yes
+
+2. Known weaknesses of the first build
+--------------------------------------
+
+The points below were found while the first layout and benches were built.
+Each belongs to a part that is still listed in signoff/pending.
+
+- The first layout routes its trunks and the drops of the upper rows on
+  Metal4, while the matched layout is planned on Metal1 to Metal3 only. The
+  matched layout replaces it (common-centroid pair and cascode mirror rows).
+- The mirror and sink areas are first estimates well below those of the
+  offset budget (the sinks are 320 µm² against 1,000 µm²). The sizing script
+  sets them, and the offset bench judges them.
+- The gm row has 3.3% to spare at ss 85 °C and 4.1% at ff −40 °C before
+  mismatch.
+- `signoff` runs no antenna rules, and the inputs reach only gates over long
+  Metal3 and Metal4 routes. No own antenna check exists yet.
+- Every routed connection uses a single via cut.

@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,8 +17,7 @@ sys.path.insert(0, str(BENCHES))
 
 import out_post  # noqa: E402
 
-IB = 1.42e-6
-BAND = 0.01 * IB
+LEAST = 500e6
 CENTRE = 1.65
 GRID = [round(0.2 + 0.01 * index, 2) for index in range(311)]
 
@@ -26,27 +26,26 @@ GRID = [round(0.2 + 0.01 * index, 2) for index in range(311)]
 # Made-up sweeps
 # ----------------------------------------------------------------------------
 
-def sweep(resistance=1e10, low_edge=0.5, high_edge=3.0, dip_at=None, dip=1e7):
-    """Current out of OUT with a set resistance, and steps just past each edge.
+def sweep(resistance=1e10, low_edge=0.503, high_edge=3.003, dip_at=None, outside=1e7):
+    """Current out of OUT built step by step from a resistance profile.
 
-    Beyond an edge the current moves by 1.5 times the band at the first grid
-    point, so each edge lies within one step of the given voltage.
+    Each step between grid points takes the resistance at its midpoint, so an
+    edge placed 3 mV off a midpoint lands within one grid step of the figure.
     """
-    current = []
-    for voltage in GRID:
-        value = -(voltage - CENTRE) / resistance
-        if voltage < low_edge:
-            value += 1.5 * BAND * (1 + 100 * (low_edge - voltage))
-        if voltage > high_edge:
-            value -= 1.5 * BAND * (1 + 100 * (voltage - high_edge))
-        if dip_at is not None and abs(voltage - dip_at) < 0.005:
-            value -= 0.01 / dip
-        current.append(value)
+    current = [0.0]
+    for left, right in zip(GRID, GRID[1:]):
+        middle = (left + right) / 2
+        resistance_here = resistance
+        if middle < low_edge or middle > high_edge:
+            resistance_here = outside
+        if dip_at is not None and abs(middle - dip_at) < 0.001:
+            resistance_here = outside
+        current.append(current[-1] - (right - left) / resistance_here)
     return GRID, current
 
 
 def figures(*sweeps):
-    return out_post.figures(list(sweeps), IB, 1.2, 2.7, CENTRE, 0.01)
+    return out_post.figures(list(sweeps), 1.2, 2.7, CENTRE, LEAST)
 
 
 def write(folder, name, sweep_pair):
@@ -65,31 +64,36 @@ def run_post(folder):
 # Limits
 # ----------------------------------------------------------------------------
 
-def test_resistance_just_either_side_of_100_megohm():
-    assert figures(sweep(resistance=99.5e6))["rout_mohm"] < 100
-    assert figures(sweep(resistance=100.5e6))["rout_mohm"] > 100
+def test_resistance_just_either_side_of_500_megohm():
+    assert figures(sweep(resistance=499e6))["rout_mohm"] < 500
+    assert figures(sweep(resistance=501e6))["rout_mohm"] > 500
 
 
 def test_low_edge_just_either_side_of_1v2():
-    assert figures(sweep(low_edge=1.205))["vlow_v"] > 1.2
-    assert figures(sweep(low_edge=1.195))["vlow_v"] < 1.2
+    assert figures(sweep(low_edge=1.207))["vlow_v"] > 1.2
+    assert figures(sweep(low_edge=1.193))["vlow_v"] < 1.2
 
 
 def test_high_edge_just_either_side_of_2v7():
-    assert figures(sweep(high_edge=2.695))["vhigh_v"] < 2.7
-    assert figures(sweep(high_edge=2.705))["vhigh_v"] > 2.7
+    assert figures(sweep(high_edge=2.693))["vhigh_v"] < 2.7
+    assert figures(sweep(high_edge=2.707))["vhigh_v"] > 2.7
 
 
 def test_resistance_counts_only_inside_the_range():
-    assert figures(sweep(dip_at=1.15))["rout_mohm"] > 1000
-    assert figures(sweep(dip_at=1.25))["rout_mohm"] < 100
-    assert figures(sweep(dip_at=2.75))["rout_mohm"] > 1000
-    assert figures(sweep(dip_at=2.65))["rout_mohm"] < 100
+    assert figures(sweep(dip_at=1.155))["rout_mohm"] > 1000
+    assert figures(sweep(dip_at=1.255))["rout_mohm"] < 500
+    assert figures(sweep(dip_at=2.745))["rout_mohm"] > 1000
+    assert figures(sweep(dip_at=2.645))["rout_mohm"] < 500
 
 
-def test_edges_stop_at_the_sweep_ends():
+def test_edges_stop_at_the_last_inner_points():
     result = figures(sweep(low_edge=0.0, high_edge=4.0))
-    assert result["vlow_v"] == GRID[0] and result["vhigh_v"] == GRID[-1]
+    assert result["vlow_v"] == GRID[1] and result["vhigh_v"] == GRID[-2]
+
+
+def test_low_resistance_at_the_centre_closes_the_interval():
+    result = figures(sweep(resistance=1e8))
+    assert result["vlow_v"] == CENTRE and result["vhigh_v"] == CENTRE
 
 
 # ----------------------------------------------------------------------------
@@ -97,21 +101,34 @@ def test_edges_stop_at_the_sweep_ends():
 # ----------------------------------------------------------------------------
 
 def test_least_resistance_in_both_orders():
-    low, high = sweep(resistance=2e8), sweep(resistance=5e8)
-    assert figures(low, high)["rout_mohm"] == pytest.approx(200, rel=1e-3)
-    assert figures(high, low)["rout_mohm"] == pytest.approx(200, rel=1e-3)
+    low, high = sweep(resistance=6e8), sweep(resistance=9e8)
+    assert figures(low, high)["rout_mohm"] == pytest.approx(600, rel=1e-3)
+    assert figures(high, low)["rout_mohm"] == pytest.approx(600, rel=1e-3)
 
 
 def test_highest_low_edge_in_both_orders():
-    early, late = sweep(low_edge=0.6), sweep(low_edge=0.9)
-    assert figures(early, late)["vlow_v"] == pytest.approx(0.9, abs=0.01)
-    assert figures(late, early)["vlow_v"] == pytest.approx(0.9, abs=0.01)
+    early, late = sweep(low_edge=0.603), sweep(low_edge=0.903)
+    assert figures(early, late)["vlow_v"] == pytest.approx(0.9, abs=0.015)
+    assert figures(late, early)["vlow_v"] == pytest.approx(0.9, abs=0.015)
 
 
 def test_lowest_high_edge_in_both_orders():
-    early, late = sweep(high_edge=2.8), sweep(high_edge=3.1)
-    assert figures(early, late)["vhigh_v"] == pytest.approx(2.8, abs=0.01)
-    assert figures(late, early)["vhigh_v"] == pytest.approx(2.8, abs=0.01)
+    early, late = sweep(high_edge=2.803), sweep(high_edge=3.103)
+    assert figures(early, late)["vhigh_v"] == pytest.approx(2.8, abs=0.015)
+    assert figures(late, early)["vhigh_v"] == pytest.approx(2.8, abs=0.015)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the configuration
+# ----------------------------------------------------------------------------
+
+def test_threshold_is_the_rout_row_minimum():
+    with open(ROOT / "signoff" / "transconductor.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    nominal = out_post.nominal()["out"]
+    assert rows["rout"]["min"] == nominal["rout_min_mohm"]
+    assert rows["out_low"]["max"] == nominal["range_v"][0]
+    assert rows["out_high"]["min"] == nominal["range_v"][1]
 
 
 # ----------------------------------------------------------------------------
@@ -185,3 +202,39 @@ def test_resistance_agrees_with_ac_admittance():
           "let rout_mohm = 1 / abs(real(i(vout))) / 1e6\nprint rout_mohm\n.endc\n.end\n")
     from_ac = ngspice.run(ac, folder, ["rout_mohm"], 60, name="ac")["rout_mohm"] * 1e6
     assert 1 / 1.5 < from_dc / from_ac < 1.5
+
+
+# ----------------------------------------------------------------------------
+# Cascode bias set too high
+# ----------------------------------------------------------------------------
+
+def test_high_cascode_bias_fails_the_output_rows():
+    """The gate of MC12 is raised 0.5 V above VBNC in a copy of the netlist.
+
+    M12 still copies I2 at 1.65 V, so only the out rows can see the cascode
+    leave saturation over the lower part of the range.
+    """
+    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    netlist = ROOT / "build" / "netlist" / "transconductor.spice"
+    if made.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
+
+    folder = ROOT / "build" / "sim" / "out_cascode_bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    faulty = text.replace("XMC12 OUT VBNC N12", "XMC12 OUT VBX N12")
+    faulty = faulty.replace("\n.ends", "\nBvbx VBX VSS V=v(VBNC)+0.5\n.ends", 1)
+    assert faulty.count("VBX") == 2, "MC12 or the end of the subcircuit was not found"
+    (folder / "dut.spice").write_text(faulty)
+
+    bench = (BENCHES / "out.spice").read_text()
+    body, control = bench.split(".control")
+    head = (f"out cascode bias\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
+            f".temp 27\n.include {folder / 'dut.spice'}\n")
+    ngspice.run(head + body.split("\n", 1)[1] + ".control" + control, folder, [], 120,
+                name="faulty")
+    sweeps = [out_post.read_sweep(folder / name) for name in out_post.SWEEPS]
+    result = out_post.figures(sweeps, 1.2, 2.7, CENTRE, LEAST)
+    assert result["rout_mohm"] < 500
+    assert result["vlow_v"] > 1.2

@@ -49,10 +49,13 @@ vmax_v   = [0.45, 0.63, 0.9]
 points   = 181
 band     = 0.05
 
+# The cascodes count as saturated while the output resistance stays above
+# rout_min_mohm, the minimum of the rout row.
+
 [out]
-sweep_v  = [0.2, 3.3]
-step_v   = 0.01
-vdiff_v  = [0.0, 0.3, -0.3]
-range_v  = [1.2, 2.7]
-centre_v = 1.65
-band     = 0.01
+sweep_v       = [0.2, 3.3]
+step_v        = 0.01
+vdiff_v       = [0.0, 0.3, -0.3]
+range_v       = [1.2, 2.7]
+centre_v      = 1.65
+rout_min_mohm = 500

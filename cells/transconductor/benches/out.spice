@@ -23,8 +23,8 @@ vout  OUT   0     1.65
 
 * out_post.py reads the three sweeps. rout_mohm is the least small-signal
 * resistance between 1.2 and 2.7 V. vlow_v and vhigh_v are the edges of the
-* interval around 1.65 V over which the current stays within 1% of I_B of
-* its value at 1.65 V. Each is the worst over V = 0, +0.3 V and -0.3 V.
+* interval around 1.65 V over which the resistance stays at or above the
+* minimum of the rout row. Each is the worst over V = 0, +0.3 V and -0.3 V.
 
 .control
 set num_threads=1

@@ -88,34 +88,34 @@ def least_resistance(sweep, current, low, high):
     return min(inside)
 
 
-def compliance(sweep, current, centre, band):
-    """Edges of the interval around centre where the current stays within band."""
-    reference = interpolate(sweep, current, centre)
+def compliance(sweep, current, centre, least):
+    """Edges of the interval around centre where the resistance stays at least least."""
+    points = resistances(sweep, current)
 
     def edge(direction):
-        outward = sorted((index for index in range(len(sweep))
-                          if (sweep[index] - centre) * direction > 0),
-                         key=lambda index: abs(sweep[index] - centre))
-        inner_v, inner_dev = centre, 0.0
-        for index in outward:
-            deviation = abs(current[index] - reference)
-            if deviation > band:
-                fraction = (band - inner_dev) / (deviation - inner_dev)
-                return inner_v + fraction * (sweep[index] - inner_v)
-            inner_v, inner_dev = sweep[index], deviation
+        outward = sorted((point for point in points if (point[0] - centre) * direction >= 0),
+                         key=lambda point: abs(point[0] - centre))
+        inner_v, inner_r = centre, None
+        for voltage, resistance in outward:
+            if resistance < least:
+                if inner_r is None or math.isinf(inner_r):
+                    return inner_v
+                fraction = (inner_r - least) / (inner_r - resistance)
+                return inner_v + fraction * (voltage - inner_v)
+            inner_v, inner_r = voltage, resistance
         return inner_v
 
     return edge(-1), edge(+1)
 
 
-def figures(sweeps, ib, low, high, centre, band):
+def figures(sweeps, low, high, centre, least):
     """Worst figures over the sweeps, each given as (sweep, current)."""
     if not sweeps:
         raise PostError("no sweeps")
-    least = min(least_resistance(sweep, current, low, high) for sweep, current in sweeps)
-    edges = [compliance(sweep, current, centre, band * ib) for sweep, current in sweeps]
+    smallest = min(least_resistance(sweep, current, low, high) for sweep, current in sweeps)
+    edges = [compliance(sweep, current, centre, least) for sweep, current in sweeps]
     return {
-        "rout_mohm": least / 1e6,
+        "rout_mohm": smallest / 1e6,
         "vlow_v":    max(lower for lower, _ in edges),
         "vhigh_v":   min(upper for _, upper in edges),
     }
@@ -132,8 +132,8 @@ def main(environ=os.environ):
     settings = nominal()
     sweeps = [read_sweep(Path(folder) / name) for name in SWEEPS]
     low, high = settings["out"]["range_v"]
-    result = figures(sweeps, settings["bias"]["ib_a"], low, high,
-                     settings["out"]["centre_v"], settings["out"]["band"])
+    result = figures(sweeps, low, high, settings["out"]["centre_v"],
+                     settings["out"]["rout_min_mohm"] * 1e6)
     for name, number in result.items():
         print(f"{name} = {number:.6g}")
 
