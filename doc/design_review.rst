@@ -133,7 +133,7 @@ Each belongs to a part that is still listed in signoff/pending.
   offset budget (the sinks are 320 µm² against 1,000 µm²). The sizing script
   sets them, and the offset bench judges them.
 - The gm row has 3.3% to spare at ss 85 °C and 4.1% at ff −40 °C before
-  mismatch.
+  mismatch, in the run given in "Transconductor first build figures", section 1.
 - `signoff` runs no antenna rules, and the inputs reach only gates over long
   Metal3 and Metal4 routes. No own antenna check exists yet.
 - Every routed connection uses a single via cut.

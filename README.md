@@ -66,5 +66,5 @@ The repository is arranged as in the table below.
 | cells/transconductor/ | schematic, its generator, layout script, benches           |
 | signoff/              | sign-off configuration, locked limits, pending list        |
 | tests/                | pytest suites, cases/ and fixtures/                        |
-| doc/                  | design review table                                        |
+| doc/                  | design review table, figures of the first build            |
 | build/                | everything `make` builds (not committed)                   |
