@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from harlin.primitive import Primitive
+from harlin.primitive import Primitive, existing
 from harlin.tech import RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
@@ -85,11 +85,9 @@ def guard_ring(layout, kind, width, height, name=None):
     ]
     pins = {"ring": [("Metal1", _dbox(side)) for side in sides]}
 
-    if layout.has_cell(name):
-        cell = layout.cell(name)
-        if cell.dbbox() != bbox:
-            raise ValueError(f"name {name!r} is already used by a different cell")
-        return Primitive(cell=cell, pins=pins, bbox=bbox)
+    drawn = existing(layout, name, pins, bbox)
+    if drawn is not None:
+        return drawn
     cell = layout.create_cell(name)
 
     ring = kdb.Region(outer) - kdb.Region(inner)

@@ -6,7 +6,7 @@ import numbers
 
 import klayout.db as kdb
 
-from harlin.primitive import Primitive
+from harlin.primitive import Primitive, existing
 from harlin.tech import BBOX_GRID, DEVICES, MAX_FINGERS, RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
@@ -183,11 +183,9 @@ def unit_mos(layout, device, w, l, ng=1, series=1, dummies=True, name=None):
     }
     bbox = kdb.DBox(0, 0, cell_width * 0.001, cell_height * 0.001)
 
-    if layout.has_cell(name):
-        cell = layout.cell(name)
-        if cell.dbbox() != bbox:
-            raise ValueError(f"name {name!r} is already used by a different cell")
-        return Primitive(cell=cell, pins=pins, bbox=bbox)
+    drawn = existing(layout, name, pins, bbox)
+    if drawn is not None:
+        return drawn
     cell = layout.create_cell(name)
 
     def draw(layer_name, shape):
