@@ -13,6 +13,7 @@ KIT = "ihp-sg13g2"
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
 ERROR_LINE = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted", re.IGNORECASE)
+WARNING_LINE = re.compile(r"^\s*warning\b", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -61,7 +62,7 @@ def parse_figures(text, figures):
     wanted = set(figures)
     found = {}
     for line in text.splitlines():
-        if ERROR_LINE.search(line):
+        if ERROR_LINE.search(line) or WARNING_LINE.search(line):
             raise SimulationError(f"ngspice reported: {line.strip()}")
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in wanted:
@@ -116,7 +117,9 @@ def run(deck, folder, figures, limit_s, name="deck"):
 
     text = log_path.read_text(errors="replace")
     if code != 0:
-        raise SimulationError(f"{name}: ngspice exited with {code}, log in {log_path}")
+        first = next((line.strip() for line in text.splitlines() if ERROR_LINE.search(line)),
+                     "no error line")
+        raise SimulationError(f"{name}: ngspice exited with {code} ({first}), log in {log_path}")
     try:
         return parse_figures(text, figures)
     except SimulationError as error:

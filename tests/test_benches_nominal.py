@@ -107,7 +107,11 @@ def test_dc_sweeps_follow_nominal():
 
 def test_dc_gm_uses_the_points_beside_zero():
     centre = (NOMINAL["dc"]["points"] - 1) // 2
-    for match in re.findall(r"current\[(\d+)\] - current\[(\d+)\]", deck("dc")):
+    text = deck("dc")
+    pairs = re.findall(r"current\[(\d+)\] - current\[(\d+)\]", text)
+    inputs = re.findall(r"input\[(\d+)\] - input\[(\d+)\]", text)
+    assert len(pairs) == len(inputs) == len(NOMINAL["dc"]["ib_scale"])
+    for match in pairs + inputs:
         assert [int(index) for index in match] == [centre + 1, centre - 1]
 
 

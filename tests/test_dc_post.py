@@ -5,9 +5,12 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
+
+from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
@@ -63,14 +66,25 @@ def test_narrow_side_in_both_orders():
     assert second == pytest.approx(0.9, abs=0.01)
 
 
-def test_window_stops_at_the_sweep_ends():
+def test_window_that_never_closes_fails():
     linear = [GM * voltage for voltage in GRID]
-    assert dc_post.window(GRID, linear, 0.05) == pytest.approx(1.78)
+    with pytest.raises(dc_post.PostError, match="does not close"):
+        dc_post.window(GRID, linear, 0.05)
 
 
-def test_vx_from_gm():
-    result = dc_post.figures(*cubic(), IB, 0.05)
-    assert result["vx_v"] == pytest.approx(4 * IB / GM, rel=1e-3)
+@pytest.mark.parametrize("side", ["positive", "negative"])
+def test_one_open_side_fails(side):
+    # The other side closes at 0.4 V; the open side is linear to the end.
+    voltages, current = cubic()
+    opened = [GM * voltage if (voltage > 0) == (side == "positive") else value
+              for voltage, value in zip(voltages, current)]
+    with pytest.raises(dc_post.PostError, match=f"{side} end"):
+        dc_post.window(voltages, opened, 0.05)
+
+
+def test_edge_on_the_last_inner_point_closes():
+    # A cubic whose edges fall at 0.885 V closes one step before the ends.
+    assert dc_post.window(*cubic(0.885, 0.885), 0.05) == pytest.approx(1.77, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -115,3 +129,41 @@ def test_flat_current_fails():
     with pytest.raises(dc_post.PostError):
         dc_post.gm_at_zero(GRID, [0.0 for _ in GRID])
     assert math.isfinite(dc_post.gm_at_zero(*cubic()))
+
+
+# ----------------------------------------------------------------------------
+# Second simulation
+# ----------------------------------------------------------------------------
+
+def test_vx_agrees_with_the_overdrive_of_m3(tmp_path):
+    """vx_v of the dc bench against Vgs3 - VT3 from the operating point.
+
+    M3A is the unit of M3 at S1, whose source-bulk voltage sets the threshold
+    of the whole stack. A factor of sqrt(2) either way is far outside 15%.
+    """
+    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    netlist = ROOT / "build" / "netlist" / "transconductor.spice"
+    if made.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
+    with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
+        nominal = tomllib.load(handle)
+    head = (f"dc check\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
+            f".temp 27\n.include {netlist}\n")
+
+    bench = (BENCHES / "dc.spice").read_text().split("\n", 1)[1]
+    sweep_folder = tmp_path / "dc"
+    ngspice.run(head + bench, sweep_folder, ["gm_uav"], 60, name="dc")
+    sweep, current = dc_post.read_sweep(sweep_folder / dc_post.SWEEP)
+    vx = dc_post.figures(sweep, current, nominal["bias"]["ib_a"], nominal["dc"]["band"])["vx_v"]
+
+    circuit = (BENCHES / "op.spice").read_text().split("\n", 1)[1].split(".control")[0]
+    vcm = nominal["dc"]["vcm_v"][-1]
+    centred = circuit.replace(f".param vcm   = {nominal['bias']['vcm_v']}\n", f".param vcm   = {vcm}\n")
+    assert centred != circuit
+    deck = (head + centred + ".control\nop\n"
+            "let vov3_v = v(inn) - v(xdut.s1) - @n.xdut.xm3a.nsg13_hv_nmos[vth]\n"
+            "print vov3_v\n.endc\n.end\n")
+    overdrive = ngspice.run(deck, tmp_path / "op", ["vov3_v"], 60, name="op")["vov3_v"]
+    assert 0.3 < overdrive < 1.0
+    assert vx == pytest.approx(overdrive, rel=0.15)

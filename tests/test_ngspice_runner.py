@@ -72,8 +72,15 @@ def test_garbled_figure_fails():
 
 def test_unknown_model_fails():
     deck = "unknown\nxm d g 0 0 nokit_nmos w=1u l=1u\nvd d 0 1\nvg g 0 1\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(ngspice.SimulationError):
+    with pytest.raises(ngspice.SimulationError, match="unknown subckt.*nokit_nmos"):
         ngspice.run(deck, RUNS / "unknown", ["id_ua"], 60, name="unknown")
+
+
+@pytest.mark.parametrize("statement", [".nodeset v(nothere)=1", ".ic v(nothere)=1"])
+def test_ignored_statement_fails(statement):
+    deck = kit_device().replace(".control", f"{statement}\n.control")
+    with pytest.raises(ngspice.SimulationError, match="non-existent node - nothere"):
+        ngspice.run(deck, RUNS / "ignored", ["id_ua"], 60, name="ignored")
 
 
 # ----------------------------------------------------------------------------
@@ -97,5 +104,11 @@ def test_parse_refuses_two_different_values():
 
 
 def test_parse_refuses_error_lines():
-    with pytest.raises(ngspice.SimulationError):
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
         ngspice.parse_figures("Error: no such vector\nid_ua = 1\n", ["id_ua"])
+
+
+def test_parse_refuses_warning_lines():
+    text = "Warning : Nodeset on non-existent node - xdut.d13, ignored\nid_ua = 1\n"
+    with pytest.raises(ngspice.SimulationError, match="Nodeset on non-existent"):
+        ngspice.parse_figures(text, ["id_ua"])

@@ -96,6 +96,22 @@ def test_low_resistance_at_the_centre_closes_the_interval():
     assert result["vlow_v"] == CENTRE and result["vhigh_v"] == CENTRE
 
 
+def test_negative_resistance_fails_the_rout_row():
+    # A current that rises with OUT by 1 nA/V is -1 GOhm, not 1 GOhm.
+    result = figures(sweep(resistance=-1e9))
+    assert result["rout_mohm"] == pytest.approx(-1000, rel=1e-3)
+    assert result["vlow_v"] == CENTRE and result["vhigh_v"] == CENTRE
+
+
+def test_negative_stretch_inside_the_range_fails():
+    voltages, current = sweep()
+    rising = [value + (1e-9 * (voltage - 2.0) if voltage > 2.0 else 0.0)
+              for voltage, value in zip(voltages, current)]
+    result = figures((voltages, rising))
+    assert result["rout_mohm"] < 0
+    assert result["vhigh_v"] == pytest.approx(2.0, abs=0.015)
+
+
 # ----------------------------------------------------------------------------
 # Worst of three in both orders
 # ----------------------------------------------------------------------------
@@ -173,68 +189,107 @@ def test_unset_folder_fails():
 
 
 # ----------------------------------------------------------------------------
-# Second simulation
+# Runs of the bench
 # ----------------------------------------------------------------------------
 
-def test_resistance_agrees_with_ac_admittance():
+def schematic_netlist():
     made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
                           text=True, timeout=120)
     netlist = ROOT / "build" / "netlist" / "transconductor.spice"
     if made.returncode != 0 or not netlist.is_file():
         pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
+    return netlist
 
+
+def bench_parts(netlist, title):
     bench = (BENCHES / "out.spice").read_text()
     body, control = bench.split(".control")
-    head = (f"out check\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
+    head = (f"{title}\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
             f".temp 27\n.include {netlist}\n")
-    circuit = body.split("\n", 1)[1]
-    folder = ROOT / "build" / "sim" / "out_check"
+    return head, body.split("\n", 1)[1], control
 
-    ngspice.run(head + circuit + ".control" + control, folder, [], 60, name="dc")
-    voltages, currents = out_post.read_sweep(folder / "out_zero.txt")
+
+def run_sweeps(netlist, folder, title="out sweeps"):
+    """The out bench in a fresh folder, which must write all three sweeps."""
+    assert not (folder / out_post.SWEEPS[0]).exists()
+    head, circuit, control = bench_parts(netlist, title)
+    counted = control.replace("\n.endc", "\nlet out_points = length(i(vout))\nprint out_points\n.endc")
+    assert counted != control
+    settings = out_post.nominal()["out"]
+    low, high = settings["sweep_v"]
+    expected = round((high - low) / settings["step_v"]) + 1
+    points = ngspice.run(head + circuit + ".control" + counted, folder, ["out_points"], 120,
+                         name="dc")["out_points"]
+    assert points == expected
+    sweeps = [out_post.read_sweep(folder / name) for name in out_post.SWEEPS]
+    assert all(len(voltages) == expected for voltages, _ in sweeps)
+    return sweeps
+
+
+# ----------------------------------------------------------------------------
+# Second simulations
+# ----------------------------------------------------------------------------
+
+def test_resistance_agrees_with_ac_admittance(tmp_path):
+    netlist = schematic_netlist()
+    voltages, currents = run_sweeps(netlist, tmp_path)[0]
     at_centre = min(out_post.resistances(voltages, currents),
                     key=lambda pair: abs(pair[0] - CENTRE))
     from_dc = at_centre[1]
 
+    # With 1 V of AC on OUT, the admittance is the current into OUT, and
+    # i(vout) is the current out of OUT, so the resistance is -1/Re(i).
+    head, circuit, _ = bench_parts(netlist, "out ac check")
     small_signal = circuit.replace("vout  OUT   0     1.65", "vout  OUT   0     dc 1.65 ac 1")
     assert small_signal != circuit
     ac = (head + small_signal + ".control\nac lin 1 1 1\n"
-          "let rout_mohm = 1 / abs(real(i(vout))) / 1e6\nprint rout_mohm\n.endc\n.end\n")
-    from_ac = ngspice.run(ac, folder, ["rout_mohm"], 60, name="ac")["rout_mohm"] * 1e6
+          "let rout_mohm = -1 / real(i(vout)) / 1e6\nprint rout_mohm\n.endc\n.end\n")
+    from_ac = ngspice.run(ac, tmp_path, ["rout_mohm"], 60, name="ac")["rout_mohm"] * 1e6
+    assert from_dc > 0 and from_ac > 0
     assert 1 / 1.5 < from_dc / from_ac < 1.5
+
+
+def test_low_edge_agrees_with_the_operating_point(tmp_path):
+    """The low edge at V = 0 against the drain of M12 plus the Vdsat of MC12.
+
+    The edge is taken from the V = 0 sweep by the code that gives vlow_v,
+    and the operating point holds OUT at 1.65 V with V = 0. At V = +0.3 V
+    the cascode carries less current and keeps 500 MOhm further into triode,
+    so the saturation voltage alone would be 0.14 V off there.
+    """
+    netlist = schematic_netlist()
+    sweeps = run_sweeps(netlist, tmp_path / "sweeps")
+    assert out_post.nominal()["out"]["vdiff_v"][0] == 0
+    edge = out_post.compliance(*sweeps[0], CENTRE, LEAST)[0]
+    assert figures(*sweeps)["vlow_v"] >= edge
+
+    head, circuit, _ = bench_parts(netlist, "out low edge from the operating point")
+    deck = (head + circuit + ".control\nop\n"
+            "let edge_v = v(xdut.n12) + @n.xdut.xmc12.nsg13_hv_nmos[vdss]\n"
+            "print edge_v\n.endc\n.end\n")
+    expected = ngspice.run(deck, tmp_path / "op", ["edge_v"], 60, name="op")["edge_v"]
+    assert 0.5 < expected < 1.5
+    assert edge == pytest.approx(expected, abs=0.1)
 
 
 # ----------------------------------------------------------------------------
 # Cascode bias set too high
 # ----------------------------------------------------------------------------
 
-def test_high_cascode_bias_fails_the_output_rows():
+def test_high_cascode_bias_fails_the_output_rows(tmp_path):
     """The gate of MC12 is raised 0.5 V above VBNC in a copy of the netlist.
 
     M12 still copies I2 at 1.65 V, so only the out rows can see the cascode
     leave saturation over the lower part of the range.
     """
-    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    netlist = ROOT / "build" / "netlist" / "transconductor.spice"
-    if made.returncode != 0 or not netlist.is_file():
-        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
-
-    folder = ROOT / "build" / "sim" / "out_cascode_bias"
-    folder.mkdir(parents=True, exist_ok=True)
-    text = netlist.read_text()
+    text = schematic_netlist().read_text()
     faulty = text.replace("XMC12 OUT VBNC N12", "XMC12 OUT VBX N12")
     faulty = faulty.replace("\n.ends", "\nBvbx VBX VSS V=v(VBNC)+0.5\n.ends", 1)
     assert faulty.count("VBX") == 2, "MC12 or the end of the subcircuit was not found"
-    (folder / "dut.spice").write_text(faulty)
+    copy = tmp_path / "dut.spice"
+    copy.write_text(faulty)
 
-    bench = (BENCHES / "out.spice").read_text()
-    body, control = bench.split(".control")
-    head = (f"out cascode bias\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
-            f".temp 27\n.include {folder / 'dut.spice'}\n")
-    ngspice.run(head + body.split("\n", 1)[1] + ".control" + control, folder, [], 120,
-                name="faulty")
-    sweeps = [out_post.read_sweep(folder / name) for name in out_post.SWEEPS]
+    sweeps = run_sweeps(copy, tmp_path / "sweeps", title="out cascode bias")
     result = out_post.figures(sweeps, 1.2, 2.7, CENTRE, LEAST)
     assert result["rout_mohm"] < 500
     assert result["vlow_v"] > 1.2

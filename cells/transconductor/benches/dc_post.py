@@ -37,7 +37,8 @@ def window(sweep, current, band):
     """Span of V around 0 over which Gm stays within band of its value at 0.
 
     Each edge is interpolated between the last point inside and the first
-    outside. An edge that the sweep does not reach is the end of the sweep.
+    outside. A side that stays inside the band up to the end of the sweep has
+    no edge, and the window is then not measured.
     """
     reference = gm_at_zero(sweep, current)
     pairs = incremental_gm(sweep, current)
@@ -52,7 +53,9 @@ def window(sweep, current, band):
                 fraction = (band - inner_dev) / (deviation - inner_dev)
                 return inner_v + fraction * (voltage - inner_v)
             inner_v, inner_dev = voltage, deviation
-        return inner_v
+        side = "positive" if direction > 0 else "negative"
+        raise PostError(f"Gm stays within {band:.0%} of its value at V = 0 up to the "
+                        f"{side} end of the sweep ({inner_v:g} V), so the window does not close")
 
     return edge(+1) - edge(-1)
 

@@ -68,11 +68,16 @@ def interpolate(sweep, value, at):
 
 
 def resistances(sweep, current):
-    """Small-signal resistance at each inner point, from central differences."""
+    """Small-signal resistance at each inner point, from central differences.
+
+    The current is the one out of OUT into the holding source, which falls as
+    OUT rises through a positive resistance. A rising current is a negative
+    resistance and stays negative, so that it fails the rout row.
+    """
     result = []
     for index in range(1, len(sweep) - 1):
         slope = (current[index + 1] - current[index - 1]) / (sweep[index + 1] - sweep[index - 1])
-        result.append((sweep[index], math.inf if slope == 0 else 1 / abs(slope)))
+        result.append((sweep[index], math.inf if slope == 0 else -1 / slope))
     return result
 
 
