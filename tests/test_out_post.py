@@ -249,27 +249,31 @@ def test_resistance_agrees_with_ac_admittance(tmp_path):
     assert 1 / 1.5 < from_dc / from_ac < 1.5
 
 
-def test_low_edge_agrees_with_the_operating_point(tmp_path):
-    """The low edge at V = 0 against the drain of M12 plus the Vdsat of MC12.
+def test_edges_agree_with_the_operating_point(tmp_path):
+    """The edges at V = 0 against the cascode drains plus their Vdsat.
 
-    The edge is taken from the V = 0 sweep by the code that gives vlow_v,
-    and the operating point holds OUT at 1.65 V with V = 0. At V = +0.3 V
-    the cascode carries less current and keeps 500 MOhm further into triode,
-    so the saturation voltage alone would be 0.14 V off there.
+    The low edge is the drain of M12 plus the Vdsat of MC12, the high edge the
+    drain of M9 less the Vdsat of MC9, both with OUT held at 1.65 V and V = 0.
+    The edges come from the V = 0 sweep through the code that gives vlow_v
+    and vhigh_v. At V = +0.3 V MC12 carries less current and keeps 500 MOhm
+    further into triode, so there the saturation voltage alone is 0.14 V off.
     """
     netlist = schematic_netlist()
     sweeps = run_sweeps(netlist, tmp_path / "sweeps")
     assert out_post.nominal()["out"]["vdiff_v"][0] == 0
-    edge = out_post.compliance(*sweeps[0], CENTRE, LEAST)[0]
-    assert figures(*sweeps)["vlow_v"] >= edge
+    low, high = out_post.compliance(*sweeps[0], CENTRE, LEAST)
+    worst = figures(*sweeps)
+    assert worst["vlow_v"] >= low and worst["vhigh_v"] <= high
 
-    head, circuit, _ = bench_parts(netlist, "out low edge from the operating point")
+    head, circuit, _ = bench_parts(netlist, "out edges from the operating point")
     deck = (head + circuit + ".control\nop\n"
-            "let edge_v = v(xdut.n12) + @n.xdut.xmc12.nsg13_hv_nmos[vdss]\n"
-            "print edge_v\n.endc\n.end\n")
-    expected = ngspice.run(deck, tmp_path / "op", ["edge_v"], 60, name="op")["edge_v"]
-    assert 0.5 < expected < 1.5
-    assert edge == pytest.approx(expected, abs=0.1)
+            "let low_v = v(xdut.n12) + abs(@n.xdut.xmc12.nsg13_hv_nmos[vdss])\n"
+            "let high_v = v(xdut.p9) - abs(@n.xdut.xmc9.nsg13_hv_pmos[vdss])\n"
+            "print low_v\nprint high_v\n.endc\n.end\n")
+    expected = ngspice.run(deck, tmp_path / "op", ["low_v", "high_v"], 60, name="op")
+    assert 0.5 < expected["low_v"] < 1.5 and 2.0 < expected["high_v"] < 3.3
+    assert low == pytest.approx(expected["low_v"], abs=0.1)
+    assert high == pytest.approx(expected["high_v"], abs=0.1)
 
 
 # ----------------------------------------------------------------------------
