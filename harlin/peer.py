@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -93,8 +94,39 @@ def parse_value(text):
     return float(match.group(1)) * scale
 
 
+@dataclass
+class _Placement:
+    line: str
+    child: str
+    nets: int
+    copies: int
+
+
+@dataclass
+class _Circuit:
+    pins: int
+    devices: list = field(default_factory=list)
+    placements: list = field(default_factory=list)
+
+
 def parse_devices(text):
-    """MOS devices of an extracted netlist as (model, W, L, AS, AD, PS, PD)."""
+    """MOS devices of an extracted netlist as (model, W, L, AS, AD, PS, PD).
+
+    The netlist is flattened from its top circuit, so a device counts once
+    for every placement of the subcircuit that holds it.
+    """
+    circuits = _read_circuits(_statements(text))
+    _check_placements(circuits)
+    _check_loops(circuits)
+    placed = {placement.child for circuit in circuits.values() for placement in circuit.placements}
+    tops = [name for name in circuits if name not in placed]
+    if len(tops) != 1:
+        raise ValueError(f"extracted netlist has {len(tops)} top circuits "
+                         f"({', '.join(tops) or 'none'}), expected exactly one")
+    return list(_flatten(circuits, tops[0], {}))
+
+
+def _statements(text):
     if not isinstance(text, str) or not text.strip():
         raise ValueError("extracted netlist is empty")
 
@@ -109,32 +141,117 @@ def parse_devices(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
 
-    devices = []
-    depth = 0
-    circuits = 0
+
+def _read_circuits(lines):
+    circuits = {}
+    current = None
     for line in lines:
         word = line.split()[0].upper()
         if word == ".SUBCKT":
-            depth += 1
-            circuits += 1
+            tokens, _ = _split_parameters(line)
+            if len(tokens) < 2:
+                raise ValueError(f".SUBCKT without a name: {line!r}")
+            name = tokens[1]
+            if current is not None:
+                raise ValueError(f"nested .SUBCKT {name} inside {current}: {line!r}")
+            if name in circuits:
+                raise ValueError(f".SUBCKT {name} is defined twice")
+            circuits[name] = _Circuit(pins=len(tokens) - 2)
+            current = name
         elif word == ".ENDS":
-            depth -= 1
-            if depth < 0:
+            if current is None:
                 raise ValueError(f".ENDS without .SUBCKT: {line!r}")
+            tokens = line.split()
+            if len(tokens) > 1 and tokens[1] != current:
+                raise ValueError(f".ENDS {tokens[1]} closes .SUBCKT {current}")
+            current = None
         elif word == ".END":
             pass
+        elif current is None:
+            raise ValueError(f"statement outside a .SUBCKT: {line!r}")
         elif word.startswith("X"):
-            pass
+            circuits[current].placements.append(_parse_placement(line))
         elif word.startswith("M"):
-            devices.append(_parse_mos(line))
+            circuits[current].devices.append(_parse_mos(line))
         else:
             raise ValueError(f"unparsed netlist line: {line!r}")
-    if depth != 0:
+    if current is not None:
         raise ValueError("extracted netlist ends inside a .SUBCKT")
-    if circuits == 0:
+    if not circuits:
         raise ValueError("extracted netlist has no .SUBCKT")
-    return devices
+    return circuits
+
+
+def _split_parameters(line):
+    """Plain tokens of a statement and its trailing KEY=VALUE parameters."""
+    tokens = line.split()
+    parameters = {}
+    while tokens and "=" in tokens[-1]:
+        key, value = tokens.pop().split("=", 1)
+        if not key or not value:
+            raise ValueError(f"garbled parameter {key}={value} in {line!r}")
+        parameters[key.upper()] = value
+    if tokens and tokens[-1].upper() == "PARAMS:":
+        tokens.pop()
+    if any("=" in token or token.upper() == "PARAMS:" for token in tokens):
+        raise ValueError(f"garbled statement: {line!r}")
+    return tokens, parameters
+
+
+def _parse_placement(line):
+    tokens, parameters = _split_parameters(line)
+    if len(tokens) < 2:
+        raise ValueError(f"subcircuit call names no subcircuit: {line!r}")
+    copies = 1
+    for key, value in parameters.items():
+        if key != "M":
+            raise ValueError(f"unsupported parameter {key} on a subcircuit call: {line!r}")
+        multiplier = parse_value(value)
+        if multiplier < 1 or multiplier != int(multiplier):
+            raise ValueError(f"multiplier M={value} is not a whole number of copies: {line!r}")
+        copies = int(multiplier)
+    return _Placement(line=line, child=tokens[-1], nets=len(tokens) - 2, copies=copies)
+
+
+def _check_placements(circuits):
+    for name, circuit in circuits.items():
+        for placement in circuit.placements:
+            child = circuits.get(placement.child)
+            if child is None:
+                raise ValueError(f"subcircuit {placement.child} placed in {name} is not defined: "
+                                 f"{placement.line!r}")
+            if placement.nets != child.pins:
+                raise ValueError(f"call of {placement.child} in {name} connects {placement.nets} nets "
+                                 f"to {child.pins} pins: {placement.line!r}")
+
+
+def _check_loops(circuits):
+    finished = set()
+
+    def visit(name, path):
+        if name in path:
+            loop = path[path.index(name):] + [name]
+            raise ValueError(f"subcircuits place each other in a loop: {' -> '.join(loop)}")
+        if name in finished:
+            return
+        for placement in circuits[name].placements:
+            visit(placement.child, path + [name])
+        finished.add(name)
+
+    for name in circuits:
+        visit(name, [])
+
+
+def _flatten(circuits, name, flat):
+    if name not in flat:
+        circuit = circuits[name]
+        devices = list(circuit.devices)
+        for placement in circuit.placements:
+            devices += _flatten(circuits, placement.child, flat) * placement.copies
+        flat[name] = devices
+    return flat[name]
 
 
 def _parse_mos(line):
@@ -151,6 +268,11 @@ def _parse_mos(line):
     missing = [key for key in DEVICE_KEYS if key not in parameters]
     if missing:
         raise ValueError(f"device line lacks {', '.join(missing)}: {line!r}")
+
+    # a multiplier would stand for devices that the list does not hold
+    for key in ("M", "NF"):
+        if key in parameters and parse_value(parameters[key]) != 1:
+            raise ValueError(f"device line has {key}={parameters[key]}, which is not read: {line!r}")
     return (model,) + tuple(parse_value(parameters[key]) for key in DEVICE_KEYS)
 
 

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "peer"
 SCRIPT = Path(__file__).resolve().parent / "peer_pcell.py"
 KLAYOUT_TIMEOUT = 120      # seconds
+PLACEMENT_GAP = 5.0        # um between placed units
 
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
@@ -26,12 +27,14 @@ def run_folder(label):
     return Path(tempfile.mkdtemp(prefix=f"{label}-", dir=RUNS))
 
 
-def draw_own(device, w, l, ng, folder):
+def draw_own(device, w, l, ng, folder, placements=1):
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("OWN")
     unit = unit_mos(layout, device, w, l, ng=ng)
-    top.insert(kdb.DCellInstArray(unit.cell.cell_index(), kdb.DTrans()))
+    pitch = unit.bbox.width() + PLACEMENT_GAP
+    for index in range(placements):
+        top.insert(kdb.DCellInstArray(unit.cell.cell_index(), kdb.DTrans(index * pitch, 0)))
     path = folder / "OWN.gds"
     layout.write(str(path))
     return path
@@ -82,19 +85,41 @@ def test_unit_matches_pcell(device, w, l, ng):
     assert own[0][2] == pytest.approx(l * 1e-6)
 
 
+def test_unit_placed_twice_counts_twice():
+    folder = run_folder("own_placed_twice")
+    text = extract(draw_own("sg13_hv_nmos", 2.0, 1.0, 1, folder, placements=2), "OWN", folder / "own")
+    assert len([line for line in text.splitlines() if line.startswith("M")]) == 1
+    devices = parse_devices(text)
+    assert len(devices) == 2
+    for device in devices:
+        assert device[0] == "sg13_hv_nmos"
+        assert device[1:3] == pytest.approx((2e-6, 1e-6))
+
+
 # ----------------------------------------------------------------------------
 # Comparer and parser
 # ----------------------------------------------------------------------------
 
 NETLIST = """* Extracted by KLayout
 .SUBCKT OWN
-M$1 \\$1 \\$4 \\$2 \\$3 sg13_hv_nmos L=0.5u W=6u AS=1.44p AD=1.44p PS=9.44u
-+ PD=9.44u rfmode=0
 X$1 \\$1 child
 .ENDS OWN
+
+.SUBCKT child \\$4
+M$1 \\$1 \\$4 \\$2 \\$3 sg13_hv_nmos L=0.5u W=6u AS=1.44p AD=1.44p PS=9.44u
++ PD=9.44u rfmode=0
+.ENDS child
 """
 
 DEVICE = ("sg13_hv_nmos", 6e-6, 0.5e-6, 1.44e-12, 1.44e-12, 9.44e-6, 9.44e-6)
+
+
+def mos_line(name, width):
+    return f"M{name} \\$1 \\$2 \\$3 \\$4 sg13_hv_nmos L=0.5u W={width}u AS=1p AD=1p PS=4u PD=4u"
+
+
+def widths(devices):
+    return sorted(round(device[1] * 1e6, 6) for device in devices)
 
 
 def test_parse_netlist():
@@ -110,13 +135,103 @@ def test_parse_netlist():
     (NETLIST.replace("W=6u", "W=6x"), "bad number"),
     (NETLIST.replace("AS=1.44p ", ""), "lacks AS"),
     (NETLIST.replace("M$1 \\$1", "M$1"), "garbled|lacks"),
-    (NETLIST.replace("X$1", "Q$1"), "unparsed"),
-    (NETLIST.replace(".ENDS OWN", ""), "inside"),
+    (NETLIST.replace("M$1", "Q$1"), "unparsed"),
+    (NETLIST.replace(".ENDS child", ""), "ends inside"),
+    (NETLIST.replace(".ENDS OWN", ""), "nested"),
+    (NETLIST.replace(".ENDS OWN", ".ENDS child"), "closes"),
+    (NETLIST + ".ENDS child\n", "without .SUBCKT"),
+    (NETLIST.replace(".SUBCKT child \\$4", ".SUBCKT"), "without a name"),
+    (mos_line("$9", 1) + "\n" + NETLIST, "outside"),
+    (NETLIST.replace("rfmode=0", "rfmode=0 m=2"), "M=2"),
+    (NETLIST.replace("rfmode=0", "rfmode=0 nf=3"), "NF=3"),
     ("+ PD=9.44u\n", "continuation"),
 ])
 def test_garbled_netlist_raises(text, message):
     with pytest.raises(ValueError, match=message):
         parse_devices(text)
+
+
+def test_child_placed_twice_counts_twice():
+    text = f"""
+.SUBCKT OWN
+X$1 \\$1 child
+X$2 \\$1
++ child
+.ENDS OWN
+.SUBCKT child \\$4
+{mos_line("$1", 6)}
+.ENDS child
+"""
+    assert widths(parse_devices(text)) == [6, 6]
+
+
+def test_grandchild_counts_for_every_placement():
+    text = f"""
+.SUBCKT OWN
+{mos_line("$1", 1)}
+X$1 \\$1 \\$2 child
+X$2 \\$1 \\$3 child
+.ENDS OWN
+.SUBCKT grandchild \\$1
+{mos_line("$1", 3)}
+.ENDS grandchild
+.SUBCKT child \\$1 \\$2
+{mos_line("$1", 2)}
+X$1 \\$1 grandchild
+X$2 \\$2 grandchild
+.ENDS child
+"""
+    assert widths(parse_devices(text)) == [1, 2, 2, 3, 3, 3, 3]
+
+
+def test_multiplier_counts_copies():
+    text = NETLIST.replace("X$1 \\$1 child", "X$1 \\$1 child M=3")
+    assert len(parse_devices(text)) == 3
+
+
+def test_undefined_child_raises():
+    text = NETLIST.replace("X$1 \\$1 child", "X$1 \\$1 child\nX$2 \\$1 other")
+    with pytest.raises(ValueError, match="other placed in OWN is not defined"):
+        parse_devices(text)
+
+
+def test_two_top_circuits_raise():
+    text = NETLIST + NETLIST.replace("OWN", "SECOND").split(".SUBCKT child")[0]
+    with pytest.raises(ValueError, match="2 top circuits \\(OWN, SECOND\\)"):
+        parse_devices(text)
+
+
+LOOPS = [
+    ("self", NETLIST.replace(".ENDS child", "X$1 \\$4 child\n.ENDS child"), "child -> child"),
+    ("pair", NETLIST.replace(".ENDS child", "X$1 \\$4 back\n.ENDS child")
+     + ".SUBCKT back \\$1\nX$1 \\$1 child\n.ENDS back\n", "child -> back -> child"),
+]
+
+
+@pytest.mark.parametrize("text, message", [case[1:] for case in LOOPS], ids=[case[0] for case in LOOPS])
+def test_placement_loop_raises(text, message):
+    with pytest.raises(ValueError, match=f"loop: {message}"):
+        parse_devices(text)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X$1 child", "connects 0 nets to 1 pins"),
+    ("X$1 \\$1 \\$2 child", "connects 2 nets to 1 pins"),
+    ("X$1", "names no subcircuit"),
+    ("X$1 \\$1 child W=2u", "unsupported parameter W"),
+    ("X$1 \\$1 child M=1.5", "multiplier"),
+    ("X$1 \\$1 child M=0", "multiplier"),
+    ("X$1 \\$1 child M=", "garbled parameter"),
+    ("X$1 \\$1 = child", "garbled"),
+])
+def test_garbled_placement_raises(line, message):
+    with pytest.raises(ValueError, match=message):
+        parse_devices(NETLIST.replace("X$1 \\$1 child", line))
+
+
+def test_child_defined_twice_raises():
+    with pytest.raises(ValueError, match="defined twice"):
+        parse_devices(NETLIST + NETLIST.split(".ENDS OWN")[1])
 
 
 @pytest.mark.parametrize("index", range(7))
