@@ -4,7 +4,7 @@
 
 import klayout.db as kdb
 
-from harlin.primitive import Primitive, existing
+from harlin.primitive import Primitive, create_cell, existing
 from harlin.tech import RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
@@ -85,10 +85,12 @@ def guard_ring(layout, kind, width, height, name=None):
     ]
     pins = {"ring": [("Metal1", _dbox(side)) for side in sides]}
 
-    drawn = existing(layout, name, pins, bbox)
+    parameters = dict(primitive="guard_ring", kind=kind, width=inner_width / 1000,
+                      height=inner_height / 1000)
+    drawn = existing(layout, name, pins, bbox, parameters)
     if drawn is not None:
         return drawn
-    cell = layout.create_cell(name)
+    cell = create_cell(layout, name, parameters)
 
     ring = kdb.Region(outer) - kdb.Region(inner)
 

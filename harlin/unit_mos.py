@@ -6,7 +6,7 @@ import numbers
 
 import klayout.db as kdb
 
-from harlin.primitive import Primitive, existing
+from harlin.primitive import Primitive, create_cell, existing
 from harlin.tech import BBOX_GRID, DEVICES, MAX_FINGERS, RULES, check_size, layer, to_dbu
 
 # ----------------------------------------------------------------------------
@@ -183,10 +183,12 @@ def unit_mos(layout, device, w, l, ng=1, series=1, dummies=True, name=None):
     }
     bbox = kdb.DBox(0, 0, cell_width * 0.001, cell_height * 0.001)
 
-    drawn = existing(layout, name, pins, bbox)
+    parameters = dict(primitive="unit_mos", device=device, w=width / 1000, l=length / 1000,
+                      ng=fingers, series=stack, dummies=dummies)
+    drawn = existing(layout, name, pins, bbox, parameters)
     if drawn is not None:
         return drawn
-    cell = layout.create_cell(name)
+    cell = create_cell(layout, name, parameters)
 
     def draw(layer_name, shape):
         cell.shapes(layer(layout, layer_name)).insert(shape)

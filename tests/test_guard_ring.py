@@ -7,6 +7,7 @@ import pytest
 
 from harlin import tech
 from harlin.guard_ring import MAX_INNER, MIN_INNER, OUTSET, guard_ring
+from harlin.unit_mos import unit_mos
 
 
 def new_layout():
@@ -56,6 +57,50 @@ def test_bad_layout_raises():
 @pytest.mark.parametrize("width, height", [(MIN_INNER, MIN_INNER), (MAX_INNER, 1.0)])
 def test_limits_pass(width, height):
     guard_ring(new_layout(), "ntap", width, height)
+
+
+# ----------------------------------------------------------------------------
+# Reuse under one name
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [("ptap", "ntap"), ("ntap", "ptap")])
+def test_other_kind_under_one_name_raises(first, second):
+    layout = new_layout()
+    guard_ring(layout, first, 10.0, 5.0, name="ring")
+    with pytest.raises(ValueError, match="name 'ring'.*other parameters.*kind"):
+        guard_ring(layout, second, 10.0, 5.0, name="ring")
+    assert layout.cells() == 1
+
+
+@pytest.mark.parametrize("first, second", [((10.0, 5.0), (12.0, 5.0)), ((10.0, 5.0), (10.0, 6.0))])
+def test_other_size_under_one_name_raises(first, second):
+    layout = new_layout()
+    guard_ring(layout, "ptap", *first, name="ring")
+    with pytest.raises(ValueError, match="other parameters"):
+        guard_ring(layout, "ptap", *second, name="ring")
+
+
+def test_same_parameters_reuse_ring():
+    layout = new_layout()
+    first = guard_ring(layout, "ntap", 10.0, 5.0)
+    second = guard_ring(layout, "ntap", 10, 5)
+    assert first.cell.cell_index() == second.cell.cell_index()
+    assert first.pins == second.pins and first.bbox == second.bbox
+    assert layout.cells() == 1
+
+
+def test_unit_under_ring_name_raises():
+    layout = new_layout()
+    unit_mos(layout, "sg13_hv_nmos", 2.0, 1.0, name="ring")
+    with pytest.raises(ValueError, match="other parameters.*primitive 'unit_mos' against 'guard_ring'"):
+        guard_ring(layout, "ptap", 10.0, 5.0, name="ring")
+
+
+def test_plain_cell_under_name_raises():
+    layout = new_layout()
+    layout.create_cell("ring")
+    with pytest.raises(ValueError, match="no primitive parameters"):
+        guard_ring(layout, "ptap", 10.0, 5.0, name="ring")
 
 
 # ----------------------------------------------------------------------------

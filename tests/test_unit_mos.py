@@ -97,6 +97,55 @@ def test_same_name_reuses_cell():
     assert first.pins == second.pins
 
 
+# NMOS and PMOS units of one size share an outline, and so do the pmos units
+# of l = 0.4 with and without dummies, so only the parameters tell them apart.
+CLASHES = [
+    ("device", dict(device=NMOS), dict(device=PMOS)),
+    ("series", dict(device=NMOS), dict(device=NMOS, series=2)),
+    ("ng", dict(device=NMOS), dict(device=NMOS, ng=2)),
+    ("dummies", dict(device=PMOS, l=0.4), dict(device=PMOS, l=0.4, dummies=False)),
+]
+SAME_OUTLINE = [case for case in CLASHES if case[0] in ("device", "dummies")]
+
+
+def clash_unit(layout, change, name=None):
+    arguments = dict(w=2.0, l=1.0, name=name)
+    arguments.update(change)
+    return unit_mos(layout, **arguments)
+
+
+@pytest.mark.parametrize("parameter, first, second", CLASHES, ids=[case[0] for case in CLASHES])
+def test_other_parameters_under_one_name_raise_both_orders(parameter, first, second):
+    for drawn, wanted in ((first, second), (second, first)):
+        layout = new_layout()
+        clash_unit(layout, drawn, name="unit")
+        with pytest.raises(ValueError, match=f"name 'unit'.*other parameters.*{parameter}"):
+            clash_unit(layout, wanted, name="unit")
+        assert layout.cells() == 1
+
+
+@pytest.mark.parametrize("parameter, first, second", SAME_OUTLINE, ids=[case[0] for case in SAME_OUTLINE])
+def test_clashing_units_share_outline(parameter, first, second):
+    layout = new_layout()
+    assert clash_unit(layout, first).bbox == clash_unit(layout, second).bbox
+
+
+def test_same_parameters_under_one_name_reuse_cell():
+    layout = new_layout()
+    first = unit_mos(layout, PMOS, 2.0, 0.4, ng=2, series=2, dummies=False, name="unit")
+    second = unit_mos(layout, PMOS, 2, 0.4, ng=2, series=2, dummies=False, name="unit")
+    assert first.cell.cell_index() == second.cell.cell_index()
+    assert first.pins == second.pins and first.bbox == second.bbox
+    assert layout.cells() == 1
+
+
+def test_plain_cell_under_name_raises():
+    layout = new_layout()
+    layout.create_cell("unit")
+    with pytest.raises(ValueError, match="no primitive parameters"):
+        unit_mos(layout, NMOS, 2.0, 1.0, name="unit")
+
+
 # ----------------------------------------------------------------------------
 # Pins and outline
 # ----------------------------------------------------------------------------
