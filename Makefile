@@ -4,8 +4,9 @@
 PYTHON  ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds test unit signoff clean
+.PHONY: all deps views netlist gds primitives test unit signoff clean
 
 all: deps views
 
@@ -18,7 +19,7 @@ deps:
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
-views: netlist gds
+views: netlist gds primitives
 
 netlist: build/netlist/transconductor.spice
 
@@ -37,6 +38,16 @@ build/gds/transconductor.gds: $(CELL)/layout.py build/netlist/transconductor.spi
 	$(PYTHON) $(CELL)/layout.py build/netlist/transconductor.spice $@
 
 # ----------------------------------------------------------------------------
+# Primitive test layouts
+# ----------------------------------------------------------------------------
+PRIMITIVES = nmos_row pmos_row
+
+primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
+
+build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(wildcard harlin/*.py)
+	$(PYTHON) cells/primitives/layouts.py build/primitives $*
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: all unit signoff
@@ -44,8 +55,11 @@ test: all unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run signoff/transconductor.toml
+# every configuration runs, and any failure fails the target
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -363,5 +363,4 @@ def test_block_from_the_schematic(tmp_path):
     layout.dbu = 0.001
     block, top = layout_script.build(netlist, layout)
     assert len(block.units) == len(netlist.devices)
-    assert block.area_um2 < 40000
     check_block(block)

@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# layouts.py    primitive test layouts and their netlists
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from harlin import tech                  # noqa: E402
+from harlin.guard_ring import guard_ring  # noqa: E402
+from harlin.unit_mos import unit_mos      # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+RING_OF   = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap"}
+BULK_OF   = {"ptap": "VSS", "ntap": "VDD"}
+PIN_NAMES = ("D", "G", "S")
+
+#            w     l      ng  series
+NMOS_ROW = [(4.0,  10.0,  1,  1),
+            (2.0,  1.0,   3,  1),
+            (0.3,  0.45,  1,  1),
+            (1.0,  0.5,   2,  3),
+            (2.0,  1.0,   3,  1)]
+PMOS_ROW = [(4.0,  10.0,  1,  1),
+            (10.0, 0.5,   3,  1),
+            (0.3,  0.4,   2,  2),
+            (2.0,  0.4,   1,  1),
+            (2.0,  0.4,   1,  1)]
+
+
+@dataclass(frozen=True)
+class Row:
+    """Units abutted left to right inside the ring of their device."""
+    name: str
+    device: str
+    units: tuple
+
+
+CELLS = [
+    Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
+    Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
+]
+
+
+class GeneratorError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+
+
+def unit_devices(index, model, w, l, ng, series, bulk):
+    """Devices of one unit, one per finger and series gate.
+
+    Contact columns alternate source and drain from the left, and the gates
+    of one finger share Activ with no contact between them, so a stack has
+    series - 1 inner nodes.
+    """
+    drain, gate, source = (f"{pin}{index}" for pin in PIN_NAMES)
+    devices = []
+    for finger in range(ng):
+        left, right = (source, drain) if finger % 2 == 0 else (drain, source)
+        inner = [f"N{index}_{finger + 1}_{node + 1}" for node in range(series - 1)]
+        nodes = [left] + inner + [right]
+        for stage in range(series):
+            low, high = nodes[stage], nodes[stage + 1]
+            if left == source:
+                devices.append(Device(high, gate, low, bulk, model, w, l))
+            else:
+                devices.append(Device(low, gate, high, bulk, model, w, l))
+    return devices
+
+
+def spice_text(name, ports, devices):
+    lines = [f"* {name} from cells/primitives/layouts.py", f".subckt {name} {' '.join(ports)}"]
+    for number, device in enumerate(devices, start=1):
+        lines.append(f"XM{number} {device.drain} {device.gate} {device.source} {device.bulk} "
+                     f"{device.model} w={device.w:g}u l={device.l:g}u ng=1 m=1")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def dbu_box(box):
+    return kdb.Box(tech.to_dbu(box.left), tech.to_dbu(box.bottom),
+                   tech.to_dbu(box.right), tech.to_dbu(box.top))
+
+
+def place(top, primitive, x, y):
+    top.insert(kdb.CellInstArray(primitive.cell.cell_index(), kdb.Trans(x, y)))
+
+
+def label(layout, top, metal, port, box):
+    """Metal box, pin shape and text of one port in the top cell."""
+    top.shapes(tech.layer(layout, metal)).insert(box)
+    top.shapes(tech.layer(layout, metal + ".pin")).insert(box)
+    centre = box.center()
+    top.shapes(tech.layer(layout, metal + ".text")).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))
+
+
+def label_ring(layout, top, ring, port):
+    """Bulk port on the left Metal1 side of the ring."""
+    sides = [dbu_box(box) for metal, box in ring.pins["ring"] if metal == "Metal1"]
+    left = min(sides, key=lambda box: (box.left, -box.height()))
+    label(layout, top, "Metal1", port, left)
+
+
+def draw_row(layout, cell):
+    if cell.device not in RING_OF:
+        raise GeneratorError(f"unknown device {cell.device!r}, expected one of {sorted(RING_OF)}")
+    if not cell.units:
+        raise GeneratorError("a row needs at least one unit")
+    kind = RING_OF[cell.device]
+    bulk = BULK_OF[kind]
+
+    units = []
+    for sizes in cell.units:
+        if len(sizes) != 4:
+            raise GeneratorError(f"unit {sizes!r} needs w, l, ng and series")
+        w, l, ng, series = sizes
+        units.append(unit_mos(layout, cell.device, w, l, ng=ng, series=series))
+
+    # ring around the abutted units
+    width = sum(dbu_box(unit.bbox).width() for unit in units)
+    height = max(dbu_box(unit.bbox).height() for unit in units)
+    ring = guard_ring(layout, kind, width / 1000, height / 1000)
+    top = layout.create_cell(cell.name)
+    place(top, ring, 0, 0)
+
+    # units and their pin labels
+    ports, devices = [], []
+    x = 0
+    for index, (unit, (w, l, ng, series)) in enumerate(zip(units, cell.units), start=1):
+        place(top, unit, x, 0)
+        for pin in PIN_NAMES:
+            boxes = [dbu_box(box) for metal, box in unit.pins[pin] if metal == "Metal2"]
+            if len(boxes) != 1:
+                raise GeneratorError(f"{unit.cell.name}: pin {pin} needs one Metal2 box, found {len(boxes)}")
+            port = f"{pin}{index}"
+            label(layout, top, "Metal2", port, boxes[0].moved(kdb.Vector(x, 0)))
+            ports.append(port)
+        devices += unit_devices(index, cell.device, w, l, ng, series, bulk)
+        x += dbu_box(unit.bbox).width()
+
+    label_ring(layout, top, ring, bulk)
+    ports.append(bulk)
+    return top, ports, devices
+
+
+def build(cell):
+    """Layout and netlist text of one cell."""
+    layout = kdb.Layout()
+    layout.dbu = tech.DBU
+    if not isinstance(cell, Row):
+        raise GeneratorError(f"cannot draw {cell!r}")
+    top, ports, devices = draw_row(layout, cell)
+    if len(layout.top_cells()) != 1:
+        raise GeneratorError(f"layout holds {len(layout.top_cells())} top cells")
+    return layout, spice_text(cell.name, ports, devices)
+
+
+def write_gds(layout, path):
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None, cells=None):
+    cells = CELLS if cells is None else cells
+    names = [cell.name for cell in cells]
+    parser = argparse.ArgumentParser(description="Draw the primitive test layouts and write their netlists.")
+    parser.add_argument("folder", help="output folder for CELL.gds and CELL.spice")
+    parser.add_argument("cells", nargs="*", metavar="cell", help=f"cells to write (default: all of {', '.join(names)})")
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cells if name not in names]
+    if unknown:
+        print(f"layouts.py: unknown cell {', '.join(unknown)}, expected one of {', '.join(names)}", file=sys.stderr)
+        return 1
+    chosen = [cell for cell in cells if not args.cells or cell.name in args.cells]
+
+    # every cell is drawn before any file is written
+    built = {}
+    for cell in chosen:
+        try:
+            built[cell.name] = build(cell)
+        except (ValueError, RuntimeError) as error:
+            print(f"layouts.py: {cell.name}: {error}", file=sys.stderr)
+            return 1
+
+    folder = Path(args.folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, (layout, netlist) in built.items():
+            write_gds(layout, folder / f"{name}.gds")
+            (folder / f"{name}.spice").write_text(netlist)
+    except (OSError, RuntimeError) as error:
+        print(f"layouts.py: {error}", file=sys.stderr)
+        return 1
+    print(f"layouts.py: {', '.join(built)} written to {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
