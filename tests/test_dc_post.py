@@ -135,17 +135,13 @@ def test_flat_current_fails():
 # Second simulation
 # ----------------------------------------------------------------------------
 
-def test_vx_agrees_with_the_overdrive_of_m3(tmp_path):
+def test_vx_agrees_with_the_overdrive_of_m3(tmp_path, schematic_netlist):
     """vx_v of the dc bench against Vgs3 - VT3 from the operating point.
 
     M3A is the unit of M3 at S1, whose source-bulk voltage sets the threshold
     of the whole stack. A factor of sqrt(2) either way is far outside 15%.
     """
-    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    netlist = ROOT / "build" / "netlist" / "transconductor.spice"
-    if made.returncode != 0 or not netlist.is_file():
-        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
+    netlist = schematic_netlist
     with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
         nominal = tomllib.load(handle)
     head = (f"dc check\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"

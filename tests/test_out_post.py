@@ -192,15 +192,6 @@ def test_unset_folder_fails():
 # Runs of the bench
 # ----------------------------------------------------------------------------
 
-def schematic_netlist():
-    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    netlist = ROOT / "build" / "netlist" / "transconductor.spice"
-    if made.returncode != 0 or not netlist.is_file():
-        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
-    return netlist
-
-
 def bench_parts(netlist, title):
     bench = (BENCHES / "out.spice").read_text()
     body, control = bench.split(".control")
@@ -230,8 +221,8 @@ def run_sweeps(netlist, folder, title="out sweeps"):
 # Second simulations
 # ----------------------------------------------------------------------------
 
-def test_resistance_agrees_with_ac_admittance(tmp_path):
-    netlist = schematic_netlist()
+def test_resistance_agrees_with_ac_admittance(tmp_path, schematic_netlist):
+    netlist = schematic_netlist
     voltages, currents = run_sweeps(netlist, tmp_path)[0]
     at_centre = min(out_post.resistances(voltages, currents),
                     key=lambda pair: abs(pair[0] - CENTRE))
@@ -249,7 +240,7 @@ def test_resistance_agrees_with_ac_admittance(tmp_path):
     assert 1 / 1.5 < from_dc / from_ac < 1.5
 
 
-def test_edges_agree_with_the_operating_point(tmp_path):
+def test_edges_agree_with_the_operating_point(tmp_path, schematic_netlist):
     """The edges at V = 0 against the cascode drains plus their Vdsat.
 
     The low edge is the drain of M12 plus the Vdsat of MC12, the high edge the
@@ -258,7 +249,7 @@ def test_edges_agree_with_the_operating_point(tmp_path):
     and vhigh_v. At V = +0.3 V MC12 carries less current and keeps 500 MOhm
     further into triode, so there the saturation voltage alone is 0.14 V off.
     """
-    netlist = schematic_netlist()
+    netlist = schematic_netlist
     sweeps = run_sweeps(netlist, tmp_path / "sweeps")
     assert out_post.nominal()["out"]["vdiff_v"][0] == 0
     low, high = out_post.compliance(*sweeps[0], CENTRE, LEAST)
@@ -280,13 +271,13 @@ def test_edges_agree_with_the_operating_point(tmp_path):
 # Cascode bias set too high
 # ----------------------------------------------------------------------------
 
-def test_high_cascode_bias_fails_the_output_rows(tmp_path):
+def test_high_cascode_bias_fails_the_output_rows(tmp_path, schematic_netlist):
     """The gate of MC12 is raised 0.5 V above VBNC in a copy of the netlist.
 
     M12 still copies I2 at 1.65 V, so only the out rows can see the cascode
     leave saturation over the lower part of the range.
     """
-    text = schematic_netlist().read_text()
+    text = schematic_netlist.read_text()
     faulty = text.replace("XMC12 OUT VBNC N12", "XMC12 OUT VBX N12")
     faulty = faulty.replace("\n.ends", "\nBvbx VBX VSS V=v(VBNC)+0.5\n.ends", 1)
     assert faulty.count("VBX") == 2, "MC12 or the end of the subcircuit was not found"
