@@ -130,10 +130,78 @@ Each belongs to a part that is still listed in signoff/pending.
   Metal4, while the matched layout is planned on Metal1 to Metal3 only. The
   matched layout replaces it (common-centroid pair and cascode mirror rows).
 - The mirror and sink areas are first estimates well below those of the
-  offset budget (the sinks are 320 µm² against 1,000 µm²). The sizing script
-  sets them, and the offset bench judges them.
+  offset budget (each I_B sink is 160 µm² of gate, 8 µm by 20 µm, against
+  1,000 µm²). The sizing script sets them, and the offset bench judges them.
 - The gm row has 3.3% to spare at ss 85 °C and 4.1% at ff −40 °C before
   mismatch, in the run given in "Transconductor first build figures", section 1.
 - `signoff` runs no antenna rules, and the inputs reach only gates over long
   Metal3 and Metal4 routes. No own antenna check exists yet.
 - Every routed connection uses a single via cut.
+
+3. Repairs after the first build
+--------------------------------
+
+Reading the tests and post scripts of the first build, and running them with
+made-up inputs, found the faults below. Each was repaired at its cause, and
+each repair has a test that fails on the case named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Repair
+     - Test
+   * - B1
+     - A pytest file ran the kit's DRC deck on the primitive rows, judged its
+       report by a rule count and never read the deck's exit status.
+     - The file is removed. cells/primitives/layouts.py draws the rows with
+       their netlists, and signoff/primitives.toml has `signoff` judge their
+       DRC and LVS in `make test`.
+     - tests/test_primitive_layouts.py checks the generator. DRC and LVS are
+       judged by `signoff` only.
+   * - B2
+     - out_post.py took the absolute value of the output conductance, so a
+       current rising with OUT (−1 GΩ) printed 1000 MΩ and passed.
+     - The sign is kept, so a negative resistance fails the rout row. The AC
+       check compares the signed admittance.
+     - test_negative_resistance_fails_the_rout_row,
+       test_negative_stretch_inside_the_range_fails and
+       test_resistance_agrees_with_ac_admittance.
+   * - B3
+     - harlin/peer.py skipped X lines, so a child placed twice counted once.
+     - The extracted netlist is flattened from its one top circuit.
+     - test_child_placed_twice_counts_twice and
+       test_unit_placed_twice_counts_twice, with undefined children, loops and
+       multipliers that must fail.
+   * - B4
+     - Reuse of a drawn primitive was judged by outline, and an NMOS and a
+       PMOS unit of one size share an outline.
+     - Every parameter is stored on the cell and compared.
+     - test_other_parameters_under_one_name_raise_both_orders and
+       test_other_kind_under_one_name_raises.
+   * - B5
+     - A Gm window that never left its band was reported as the sweep span,
+       and vx_v was tested only against its own formula.
+     - A window that does not close fails. vx_v is compared with Vgs3 − VT3
+       from the operating point at tt 27 °C.
+     - test_window_that_never_closes_fails, test_one_open_side_fails and
+       test_vx_agrees_with_the_overdrive_of_m3 (15%).
+   * - B6
+     - The compliance edges were compared with nothing.
+     - The edges of the V = 0 sweep are compared with the drain of M12 plus
+       the Vdsat of MC12 and the drain of M9 less the Vdsat of MC9.
+     - test_edges_agree_with_the_operating_point (0.1 V).
+   * - B7
+     - Tests read sweep files from folders that were never cleared, and a
+       "Nodeset on non-existent node" warning passed.
+     - Each bench test runs in a fresh folder and requires the point count.
+       Every ngspice warning fails a run.
+     - test_ignored_statement_fails and test_parse_refuses_warning_lines.
+   * - B8
+     - test_unknown_model_fails and test_dc_gm_uses_the_points_beside_zero
+       could pass for another cause.
+     - The first names the ngspice error, the second requires one match
+       for each sweep.
+     - The two tests themselves.

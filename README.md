@@ -2,13 +2,16 @@
 
 Harlin is a Python library of layout primitives for the thick-oxide devices of
 IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and rppd), together with the analog
-blocks drawn from them. Every primitive is drawn with klayout.db and compared
-with the kit's own device cells through the kit's LVS extraction. The first
-block is the linear transconductor of Noceti Filho, Schneider and Robert
-("New CMOS OTA for fully integrated continuous-time circuit applications",
-Electronics Letters, 1989), signed off over process corners, temperature,
-mismatch and extraction. A chopped instrumentation amplifier built from two of
-these cells comes next.
+blocks drawn from them. Every primitive is drawn with klayout.db. The unit MOS
+is compared with the kit's own device cells through the kit's LVS extraction,
+and the guard ring is not compared with them yet. The first block is the
+linear transconductor of Noceti Filho, Schneider and Robert ("New CMOS OTA for
+fully integrated continuous-time circuit applications", Electronics Letters,
+1989). It is to be signed off over process corners, temperature, mismatch and
+RC extraction. Its sign-off is still open, because the THD, common-mode span
+and offset rows have no bench yet, so mismatch is not simulated, and
+signoff/pending lists what remains. A chopped instrumentation amplifier built
+from two of these cells comes next.
 
 ## 1. Set-up
 
@@ -48,13 +51,22 @@ klayout Python module is 0.30.12, while the KLayout program is 0.30.8.
 
 ## 3. Sign-off
 
-`signoff` is a required tool. `make test` runs
-`signoff run signoff/transconductor.toml`, which runs the kit's DRC and LVS,
-extracts the block, simulates every bench on the extracted netlist at every
-corner and temperature and compares the locked specification. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in signoff/pending, which holds one row for each figure not
-yet met and each part not yet built.
+`signoff` is a required tool, and only a last line of SIGNOFF PASS is signed
+off. `make test` runs `signoff run` on every configuration in signoff/, which
+are listed in the table below. SIGNOFF OPEN means that everything that failed
+is listed in signoff/pending, which holds one row for each figure not yet met
+and each part not yet built. .ci/run fails unless every configuration ends in
+SIGNOFF PASS or SIGNOFF OPEN.
+
+| Configuration              | What it judges                                                        |
+|----------------------------|-----------------------------------------------------------------------|
+| signoff/primitives.toml    | DRC, LVS and extraction of the primitive test layouts (`make primitives`) |
+| signoff/transconductor.toml| DRC, LVS and RC extraction of the block, and every bench on the extracted netlist at every corner and temperature, against the locked specification |
+
+The primitive test layouts have no bench. signoff's analog kind fails its
+spec check without one, so that item stands in signoff/pending as a row whose
+reason starts with 'tool:', and DRC, LVS and extraction are what that
+configuration judges.
 
 ## 4. Repository
 
@@ -62,9 +74,10 @@ The repository is arranged as in the table below.
 
 | Path                  | Contents                                                   |
 |-----------------------|------------------------------------------------------------|
-| harlin/               | layer table, unit MOS, guard ring, ngspice runner          |
+| harlin/               | layer table, unit MOS, guard ring, peer extraction, ngspice runner |
 | cells/transconductor/ | schematic, its generator, layout script, benches           |
-| signoff/              | sign-off configuration, locked limits, pending list        |
-| tests/                | pytest suites, cases/ and fixtures/                        |
+| cells/primitives/     | generator of the primitive test layouts and their netlists |
+| signoff/              | sign-off configurations, locked limits, pending list       |
+| tests/                | pytest suites, and cases/ for inputs written here          |
 | doc/                  | design review table, figures of the first build            |
 | build/                | everything `make` builds (not committed)                   |
