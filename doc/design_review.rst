@@ -123,8 +123,8 @@ comes with the part named in its row of signoff/pending.
 2. Known weaknesses of the first build
 --------------------------------------
 
-The points below were found while the first layout and benches were built.
-Each belongs to a part that is still listed in signoff/pending.
+The points below were found while the first layout and benches were built
+and repaired. Most belong to a part that is still listed in signoff/pending.
 
 - The first layout routes its trunks and the drops of the upper rows on
   Metal4, while the matched layout is planned on Metal1 to Metal3 only. The
@@ -132,11 +132,26 @@ Each belongs to a part that is still listed in signoff/pending.
 - The mirror and sink areas are first estimates well below those of the
   offset budget (each I_B sink is 160 µm² of gate, 8 µm by 20 µm, against
   1,000 µm²). The sizing script sets them, and the offset bench judges them.
-- The gm row has 3.3% to spare at ss 85 °C and 4.1% at ff −40 °C before
-  mismatch, in the run given in "Transconductor first build figures", section 1.
+- The gm row has 3.2% to spare at ss 85 °C and 4.2% at ff −40 °C before
+  mismatch, in the run given in "Transconductor first build figures",
+  section 1.
 - `signoff` runs no antenna rules, and the inputs reach only gates over long
   Metal3 and Metal4 routes. No own antenna check exists yet.
 - Every routed connection uses a single via cut.
+- The linear window is narrowest when cold: 0.566 V at ff −40 °C, so Gm is
+  within 5% of its value at V = 0 only up to about ±0.28 V, while the thd
+  row drives 0.3 V peak (transconductor:spec:thd).
+- The window_v figure is compared with no hand value or second simulation
+  yet (harlin:analysis:paper_equations).
+- The compliance edges agree with the cascode Vdsat at V = 0 only. At
+  V = +0.3 V MC12 carries less current and keeps 500 MΩ about 0.14 V further
+  into triode, in a run of the out bench on the schematic netlist at tt 27 °C.
+- The guard rings are judged by `signoff` only inside the primitive rows,
+  where LVS sees each ring as the bulk of its devices. A lone ring has no LVS,
+  because the analog kind refuses a schematic with no device.
+- A primitive's parameters are kept as a cell property, which GDS written
+  with default options drops, so a primitive read back from a file is not
+  reused.
 
 3. Repairs after the first build
 --------------------------------
