@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # conftest.py    shared fixtures of the test suites
 # ----------------------------------------------------------------------------
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,8 @@ NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 @pytest.fixture
 def schematic_netlist():
     """Path of the block's schematic netlist, made by make netlist."""
+    if shutil.which("make") is None:
+        pytest.fail("make not found, so the schematic netlist cannot be built")
     made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
                           text=True, timeout=120)
     if made.returncode != 0 or not NETLIST.is_file():

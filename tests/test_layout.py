@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -13,7 +12,6 @@ from harlin.primitive import Primitive
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "small_block.spice"
-NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 
 spec = importlib.util.spec_from_file_location("block_layout", ROOT / "cells" / "transconductor" / "layout.py")
 layout_script = importlib.util.module_from_spec(spec)
@@ -355,10 +353,8 @@ def test_pin_off_the_edge_raises(tmp_path):
 # The block itself
 # ----------------------------------------------------------------------------
 
-def test_block_from_the_schematic(tmp_path):
-    made = subprocess.run(["make", "netlist"], cwd=ROOT, capture_output=True, text=True)
-    assert made.returncode == 0, f"make netlist failed:\n{made.stdout}{made.stderr}"
-    netlist = layout_script.read_netlist(NETLIST)
+def test_block_from_the_schematic(schematic_netlist):
+    netlist = layout_script.read_netlist(schematic_netlist)
     layout = kdb.Layout()
     layout.dbu = 0.001
     block, top = layout_script.build(netlist, layout)

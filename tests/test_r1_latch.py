@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import re
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,7 +11,6 @@ import pytest
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 OP_BENCH = ROOT / "cells" / "transconductor" / "benches" / "op.spice"
 SCHEMATIC = ROOT / "cells" / "transconductor" / "schematic.py"
 RUNS = ROOT / "build" / "sim" / "r1"
@@ -34,16 +31,6 @@ LIMIT_S = 60
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def netlist():
-    if shutil.which("make") is None:
-        pytest.fail("make not found, so the schematic netlist cannot be built")
-    result = subprocess.run(["make", "-s", "netlist"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=120)
-    if result.returncode != 0 or not NETLIST.is_file():
-        pytest.fail(f"make netlist failed:\n{result.stdout}{result.stderr}")
-    return NETLIST.read_text()
-
 
 def bench_circuit():
     text = OP_BENCH.read_text()
@@ -116,8 +103,8 @@ def problems(first, second, ib):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner, temp", CONDITIONS)
-def test_block_has_one_balanced_solution(corner, temp):
-    cell = netlist()
+def test_block_has_one_balanced_solution(corner, temp, schematic_netlist):
+    cell = schematic_netlist.read_text()
     folder = RUNS / f"{corner}_{temp}"
     first, second = (solve(cell, corner, temp, start, folder) for start in STARTS)
     assert problems(first, second, IB) == []
@@ -138,9 +125,9 @@ def drain_units():
 
 
 @pytest.mark.parametrize("vdiff", [0.3, -0.3])
-def test_every_device_saturated_at_ff_cold(vdiff):
+def test_every_device_saturated_at_ff_cold(vdiff, schematic_netlist):
     # MB2 and MB4 are meant to sit at the edge of triode under their cascodes.
-    cell = netlist()
+    cell = schematic_netlist.read_text()
     units = {device: unit for device, unit in drain_units().items()
              if device not in ("MB2", "MB4")}
     circuit = bench_circuit()
@@ -164,9 +151,9 @@ def test_every_device_saturated_at_ff_cold(vdiff):
     assert short == []
 
 
-def test_copy_ratio_of_three_is_caught():
+def test_copy_ratio_of_three_is_caught(schematic_netlist):
     # Two more chains beside M14 make its copy ratio three, past the latch.
-    cell = netlist()
+    cell = schematic_netlist.read_text()
     extra = []
     for chain in (1, 2):
         extra.append(f"XM14P{chain} M14_X{chain} D13 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1")

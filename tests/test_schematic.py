@@ -3,14 +3,10 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import re
-import subprocess
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "transconductor"
-NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 
 MAX_INSTANCES = 80
 MAX_AREA_UM2 = 16000
@@ -35,12 +31,8 @@ def test_layout_budget_and_unit_limits():
         assert width <= 10 and length <= 10, name
 
 
-def test_netlist_devices_and_ports():
-    made = subprocess.run(["make", "-s", "netlist"], cwd=ROOT, capture_output=True,
-                          text=True, timeout=120)
-    if made.returncode != 0 or not NETLIST.is_file():
-        pytest.fail(f"make netlist failed:\n{made.stdout}{made.stderr}")
-    lines = [line for line in NETLIST.read_text().splitlines() if line.strip()]
+def test_netlist_devices_and_ports(schematic_netlist):
+    lines = [line for line in schematic_netlist.read_text().splitlines() if line.strip()]
     subckt = [line for line in lines if line.startswith(".subckt")]
     assert subckt == [".subckt transconductor VDD VSS INP INN OUT IBIAS"]
 
