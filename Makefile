@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds primitives test unit signoff clean
+.PHONY: all deps views netlist gds primitives fit sizing compare offset test unit signoff clean
 
 all: deps views
 
@@ -25,6 +25,9 @@ netlist: build/netlist/transconductor.spice
 
 gds: build/gds/transconductor.gds
 
+$(CELL)/transconductor.sch: $(CELL)/schematic.py $(CELL)/sizes.spice
+	$(PYTHON) $(CELL)/schematic.py $@
+
 # xschem refuses to start without its user folder
 build/netlist/transconductor.spice: $(CELL)/transconductor.sch
 	mkdir -p $(HOME)/.xschem build/netlist
@@ -33,9 +36,29 @@ build/netlist/transconductor.spice: $(CELL)/transconductor.sch
 	    -o build/netlist -N transconductor.spice $<
 	grep -q '^\.subckt transconductor VDD VSS INP INN OUT IBIAS' $@
 
-build/gds/transconductor.gds: $(CELL)/layout.py build/netlist/transconductor.spice $(wildcard harlin/*.py)
+build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlist/transconductor.spice \
+                              $(wildcard harlin/*.py)
 	mkdir -p build/gds
 	$(PYTHON) $(CELL)/layout.py build/netlist/transconductor.spice $@
+
+# ----------------------------------------------------------------------------
+# Hand analysis and sizing
+# ----------------------------------------------------------------------------
+# fit and sizing rewrite the committed beta_vt.toml and sizes.spice. compare
+# and offset run outside CI and print what they find.
+
+fit:
+	$(PYTHON) $(CELL)/fit.py
+
+sizing:
+	$(PYTHON) $(CELL)/sizing.py
+
+compare: netlist
+	$(PYTHON) $(CELL)/compare.py
+
+offset: netlist
+	$(PYTHON) $(CELL)/offset_check.py sensitivity
+	$(PYTHON) $(CELL)/offset_check.py mc --samples 40
 
 # ----------------------------------------------------------------------------
 # Primitive test layouts

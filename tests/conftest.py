@@ -1,15 +1,77 @@
 # ----------------------------------------------------------------------------
-# conftest.py    shared fixtures of the test suites
+# conftest.py    fixtures and deck helpers shared by the tests
 # ----------------------------------------------------------------------------
+import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
+from harlin import params
 
+ROOT    = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
+CELL    = ROOT / "cells" / "transconductor"
+BENCHES = CELL / "benches"
+SIZES   = CELL / "sizes.spice"
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+# ----------------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------------
+
+def with_root(text):
+    """Deck text with $ROOT set to the repository root, as signoff sets it.
+
+    Every .include must then name an existing file, so that a deck never runs
+    without its sizes.
+    """
+    resolved = text.replace("$ROOT", str(ROOT))
+    for name in INCLUDE.findall(resolved):
+        path = Path(name.strip("'\""))
+        if not path.is_absolute() or not path.is_file():
+            raise FileNotFoundError(f"include missing: {name}")
+    return resolved
+
+
+def bench_deck(name):
+    """Text of bench NAME, ready to run outside signoff."""
+    return with_root((BENCHES / f"{name}.spice").read_text())
+
+
+def sizes(*names):
+    """Values of the named parameters of sizes.spice."""
+    return params.require(params.read(SIZES), names, where=str(SIZES))
+
+
+# ----------------------------------------------------------------------------
+# Schematic units
+# ----------------------------------------------------------------------------
+
+def schematic():
+    spec = importlib.util.spec_from_file_location("schematic", CELL / "schematic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def units_of(device):
+    """Units of one device as schematic.units() gives them, source end first."""
+    module = schematic()
+    units = iter(module.units())
+    for name, *_, series, parallel in module.devices():
+        group = [next(units) for _ in range(series * parallel)]
+        if name == device:
+            return group
+    raise KeyError(f"no device {device} in the schematic")
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
 
 @pytest.fixture
 def schematic_netlist():

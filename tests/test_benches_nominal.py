@@ -1,17 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_benches_nominal.py    benches against the nominal conditions
 # ----------------------------------------------------------------------------
-import importlib.util
-import math
 import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import SIZES, bench_deck, sizes, with_root
+from harlin import ngspice, params
+
 ROOT = Path(__file__).resolve().parents[1]
-CELL = ROOT / "cells" / "transconductor"
-BENCHES = CELL / "benches"
+BENCHES = ROOT / "cells" / "transconductor" / "benches"
+INCLUDE = ".include $ROOT/cells/transconductor/sizes.spice"
+COMMON_MODES = ("vcm_quarter", "vcm_half", "vcm_full")
 
 with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
     NOMINAL = tomllib.load(handle)
@@ -30,23 +32,32 @@ def deck(name):
     return (BENCHES / f"{name}.spice").read_text()
 
 
-def params(text):
+def params_of(text):
+    """Plain-number parameters of a deck."""
     return {name: number(value)
             for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE)}
 
 
-def schematic():
-    spec = importlib.util.spec_from_file_location("schematic", CELL / "schematic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def expressions(text):
+    """Every parameter a deck sets, as its unparsed value."""
+    return dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", text, re.MULTILINE))
 
 
-def aspect(module, name):
-    for device, _, _, _, _, width, length, series, parallel in module.DEVICES:
-        if device == name:
-            return width * parallel / (length * series)
-    raise KeyError(name)
+def select(expression, step):
+    """Value of a nested {step == K ? A : (...)} expression at one step."""
+    text = expression.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    while True:
+        text = text.strip()
+        while text.startswith("(") and text.endswith(")"):
+            text = text[1:-1].strip()
+        match = re.fullmatch(r"step == (\d+) \? ([^\s:]+) : (.+)", text)
+        if not match:
+            return text
+        if int(match.group(1)) == step:
+            return match.group(2)
+        text = match.group(3)
 
 
 # ----------------------------------------------------------------------------
@@ -61,7 +72,31 @@ def test_deck_shape(name):
     assert re.search(r"^vdd\s+VDD\s+0\s+\{vdd\}$", text, re.MULTILINE)
     assert re.search(r"^ibias\s+VDD\s+IBIAS\s+\{ib\b", text, re.MULTILINE)
     assert "set num_threads=1" in text
-    assert params(text)["ib"] == pytest.approx(NOMINAL["bias"]["ib_a"])
+
+
+@pytest.mark.parametrize("name", ["op", "dc", "out"])
+def test_bias_comes_from_sizes(name):
+    text = deck(name)
+    includes = [line for line in text.splitlines() if line.lower().startswith(".inc")]
+    assert includes == [INCLUDE]
+    uses = [text.index(mark) for mark in (".param", "Xdut") if mark in text]
+    assert text.index(INCLUDE) < min(uses)
+    assert not set(expressions(text)) & set(params.read(SIZES)), "the deck sets a name of sizes.spice again"
+    assert with_root(INCLUDE) == f".include {SIZES}"
+    ib, vcm = sizes("ib", "vcm")
+    assert ib > 0 and 0 < vcm < NOMINAL["bias"]["vdd_v"]
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="include missing"):
+        with_root(".include $ROOT/cells/transconductor/absent.spice\n")
+    with pytest.raises(FileNotFoundError, match="include missing"):
+        with_root(".include cells/transconductor/sizes.spice\n")
+    present = tmp_path / "present.spice"
+    present.write_text("")
+    assert with_root(f".inc {present}\n") == f".inc {present}\n"
+    for name in ("op", "dc", "out"):
+        assert "$ROOT" not in bench_deck(name)
 
 
 def test_symmetric_drive():
@@ -79,10 +114,10 @@ def test_symmetric_drive():
 # ----------------------------------------------------------------------------
 
 def test_op_conditions():
-    values = params(deck("op"))
-    assert values["vcm"] == pytest.approx(NOMINAL["bias"]["vcm_v"])
+    values = params_of(deck("op"))
     assert values["vout"] == pytest.approx(NOMINAL["bias"]["vout_v"])
     assert values["vdiff"] == 0
+    assert "vcm" not in expressions(deck("op"))
 
 
 # ----------------------------------------------------------------------------
@@ -92,17 +127,33 @@ def test_op_conditions():
 def test_dc_sweeps_follow_nominal():
     text = deck("dc")
     dc = NOMINAL["dc"]
-    assert params(text)["vout"] == pytest.approx(NOMINAL["bias"]["vout_v"])
-    scales = [float(value) for value in re.findall(r"^alterparam ibscale\s*=\s*(\S+)", text, re.MULTILINE)]
-    centres = [float(value) for value in re.findall(r"^alterparam vcm\s*=\s*(\S+)", text, re.MULTILINE)]
-    sweeps = re.findall(r"^dc vd (\S+) (\S+) (\S+)$", text, re.MULTILINE)
-    assert scales == dc["ib_scale"]
-    assert centres == pytest.approx(dc["vcm_v"])
-    assert len(sweeps) == len(scales)
-    for (start, stop, step), vmax in zip(sweeps, dc["vmax_v"]):
-        assert float(start) == -vmax and float(stop) == vmax
-        assert round(2 * vmax / float(step)) + 1 == dc["points"]
-    assert params(text)["vcm"] == pytest.approx(dc["vcm_v"][-1])
+    own = expressions(text)
+    assert params_of(text)["vout"] == pytest.approx(NOMINAL["bias"]["vout_v"])
+    assert re.search(r"^vcm\s+CM\s+0\s+\{cm\}$", text, re.MULTILINE)
+    assert not re.search(r"^alterparam (?!step\b)", text, re.MULTILINE)
+    steps = [int(value) for value in re.findall(r"^alterparam step\s*=\s*(\S+)$", text, re.MULTILINE)]
+    assert [float(select(own["ibscale"], step)) for step in steps] == dc["ib_scale"]
+    assert [select(own["cm"], step) for step in steps] == list(COMMON_MODES)
+
+    # each step probes Gm beside V = 0, then sweeps 90 steps either side to 1.7 Vx
+    assert re.search(r"^\.csparam bias = \{ib\}$", text, re.MULTILINE)
+    probes = re.findall(r"^dc vd -0\.001 0\.001 0\.001$", text, re.MULTILINE)
+    ends = re.findall(r"^let end = 1\.7 \* 4 \* bias \* (\S+) / \(\(probe\[2\] - probe\[0\]\) / 0\.002\)$",
+                      text, re.MULTILINE)
+    sweeps = re.findall(r"^dc vd \$&start \$&stop \$&increment$", text, re.MULTILINE)
+    assert len(re.findall(r"^let stop = end \+ increment / 2$", text, re.MULTILINE)) == len(steps)
+    assert len(probes) == len(sweeps) == len(steps)
+    assert [float(scale) for scale in ends] == dc["ib_scale"]
+    assert len(re.findall(r"^let increment = end / (\d+)$", text, re.MULTILINE)) == len(steps)
+    assert all(int(count) * 2 + 1 == dc["points"]
+               for count in re.findall(r"^let increment = end / (\d+)$", text, re.MULTILINE))
+    default = int(own["step"])
+    assert float(select(own["ibscale"], default)) == 1 and select(own["cm"], default) == "vcm_full"
+
+
+def test_step_selection_reads_every_branch():
+    expression = "{step == 0 ? 0.25 : (step == 1 ? 0.5 : 1)}"
+    assert [select(expression, step) for step in (0, 1, 2, 7)] == ["0.25", "0.5", "1", "1"]
 
 
 def test_dc_gm_uses_the_points_beside_zero():
@@ -115,20 +166,37 @@ def test_dc_gm_uses_the_points_beside_zero():
         assert [int(index) for index in match] == [centre + 1, centre - 1]
 
 
-def test_dc_common_modes_are_hand_centres():
-    hand, dc = NOMINAL["hand"], NOMINAL["dc"]
-    module = schematic()
-    beta1 = aspect(module, "M1")
-    ratio_11 = math.sqrt(beta1 / aspect(module, "M11"))
-    ratio_15 = math.sqrt(aspect(module, "M3") / aspect(module, "M15"))
-    ratio_5 = math.sqrt(beta1 / (aspect(module, "M5") / hand["kp_ratio"]))
-    vdd = NOMINAL["bias"]["vdd_v"]
-    for scale, vcm, vmax in zip(dc["ib_scale"], dc["vcm_v"], dc["vmax_v"]):
-        vx = hand["vx_v"] * math.sqrt(scale)
-        low = hand["vtn_v"] + 1.5 * vx + vx * max(ratio_15, 2 * ratio_11)
-        high = vdd - hand["vtp_v"] + hand["vtn_v"] - 0.5 * vx - 2 * vx * ratio_5
-        assert vcm == pytest.approx((low + high) / 2, abs=0.006)
-        assert vmax == pytest.approx(1.5 * vx, rel=0.05)
+def test_dc_steps_apply_their_bias(tmp_path, schematic_netlist):
+    """alterparam and reset give each sweep its own I_B and common mode."""
+    text = bench_deck("dc").split("\n", 1)[1]
+    lines, count, probes = [], 0, 0
+    for line in text.splitlines():
+        lines.append(line)
+        if line.startswith("let end = "):
+            lines += [f"let applied_gm_{probes} = (probe[2] - probe[0]) / 0.002",
+                      f"print applied_gm_{probes}"]
+            probes += 1
+        if line.startswith("dc vd $&start"):
+            lines += [f"let applied_cm_{count} = v(cm)[0]", f"print applied_cm_{count}",
+                      f"let applied_ib_{count} = @ibias[current]", f"print applied_ib_{count}",
+                      f"let applied_end_{count} = v(vd)[{NOMINAL['dc']['points'] - 1}]",
+                      f"print applied_end_{count}",
+                      f"let applied_points_{count} = length(v(vd))", f"print applied_points_{count}"]
+            count += 1
+    assert count == probes == len(COMMON_MODES)
+    head = (f"dc steps\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
+            f".temp 27\n.include {schematic_netlist}\n")
+    names = [f"applied_{quantity}_{index}" for index in range(count)
+             for quantity in ("cm", "ib", "end", "points", "gm")]
+    applied = ngspice.run(head + "\n".join(lines) + "\n", tmp_path, names, 60, name="dc")
+    ib = sizes("ib")[0]
+    for index, (scale, centre) in enumerate(zip(NOMINAL["dc"]["ib_scale"], sizes(*COMMON_MODES))):
+        assert applied[f"applied_cm_{index}"] == pytest.approx(centre, abs=1e-9)
+        assert applied[f"applied_ib_{index}"] == pytest.approx(scale * ib, rel=1e-9)
+        assert applied[f"applied_points_{index}"] == NOMINAL["dc"]["points"]
+        vx = 4 * scale * ib / applied[f"applied_gm_{index}"]
+        assert 0.3 < vx < 0.8
+        assert applied[f"applied_end_{index}"] == pytest.approx(1.7 * vx, rel=1e-5)
 
 
 # ----------------------------------------------------------------------------
@@ -138,7 +206,8 @@ def test_dc_common_modes_are_hand_centres():
 def test_out_sweeps_follow_nominal():
     text = deck("out")
     out = NOMINAL["out"]
-    assert params(text)["vcm"] == pytest.approx(NOMINAL["bias"]["vcm_v"])
+    assert "vcm" not in expressions(text)
+    assert re.search(r"^vcm\s+CM\s+0\s+\{vcm\}$", text, re.MULTILINE)
     inputs = [float(value) for value in re.findall(r"^alter vd dc=(\S+)$", text, re.MULTILINE)]
     assert inputs == out["vdiff_v"]
     assert max(abs(value) for value in inputs) == NOMINAL["stimulus"]["peak_v"]

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from harlin import ngspice
+from conftest import bench_deck, sizes, units_of
+from harlin import ngspice, params
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
@@ -36,6 +37,12 @@ def cubic(positive_edge=0.4, negative_edge=0.4):
 def write(folder, pair):
     lines = [" v-sweep         i(vout)"] + [f"{v:.8e} {i:.8e}" for v, i in zip(*pair)]
     (folder / dc_post.SWEEP).write_text("\n".join(lines) + "\n")
+
+
+def sizes_file(folder, text):
+    path = folder / "sizes.spice"
+    path.write_text(text)
+    return path
 
 
 def run_post(folder):
@@ -114,6 +121,34 @@ def test_garbled_line_fails(tmp_path):
     assert result.returncode != 0 and "garbled" in result.stderr
 
 
+def test_vx_takes_ib_from_the_sizes_file(tmp_path, capsys):
+    write(tmp_path, cubic())
+    printed = []
+    for ib in (IB, 2 * IB):
+        path = sizes_file(tmp_path, f".param ib = {ib}\n.param vcm = 2\n")
+        dc_post.main({"SIGNOFF_DIR": str(tmp_path)}, sizes=path)
+        lines = capsys.readouterr().out.splitlines()
+        printed.append(dict(line.split(" = ") for line in lines))
+    gm = dc_post.gm_at_zero(*cubic())
+    assert float(printed[0]["vx_v"]) == pytest.approx(4 * IB / gm, rel=1e-5)
+    assert float(printed[1]["vx_v"]) == pytest.approx(2 * float(printed[0]["vx_v"]), rel=1e-5)
+
+
+@pytest.mark.parametrize("text, error", [
+    (None, "missing"),
+    (".param vcm = 2\n", "missing parameter"),
+    (".param ib = 1.4u\n", "plain number"),
+    ("ib = 1.4e-6\n", "not a .param line"),
+    (".param ib = 0\n", "not positive"),
+    (".param ib = -1e-6\n", "not positive"),
+])
+def test_bad_sizes_file_fails(tmp_path, text, error):
+    write(tmp_path, cubic())
+    path = tmp_path / "absent.spice" if text is None else sizes_file(tmp_path, text)
+    with pytest.raises((dc_post.PostError, params.ParamError), match=error):
+        dc_post.main({"SIGNOFF_DIR": str(tmp_path)}, sizes=path)
+
+
 def test_sweep_without_zero_fails():
     shifted = [voltage + 0.005 for voltage in GRID]
     with pytest.raises(dc_post.PostError):
@@ -138,28 +173,35 @@ def test_flat_current_fails():
 def test_vx_agrees_with_the_overdrive_of_m3(tmp_path, schematic_netlist):
     """vx_v of the dc bench against Vgs3 - VT3 from the operating point.
 
-    M3A is the unit of M3 at S1, whose source-bulk voltage sets the threshold
-    of the whole stack. A factor of sqrt(2) either way is far outside 15%.
+    The first unit of M3 sits at S1, whose source-bulk voltage sets the
+    threshold of the whole stack. A factor of sqrt(2) either way is far
+    outside 15%.
     """
     netlist = schematic_netlist
+    unit = units_of("M3")[0]
+    assert unit[4] == "S1"
     with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
         nominal = tomllib.load(handle)
+    ib, vcm = sizes("ib", "vcm_full")
     head = (f"dc check\n.param vdd=3.3\n.lib {ngspice.corner_library()} mos_tt\n"
             f".temp 27\n.include {netlist}\n")
 
-    bench = (BENCHES / "dc.spice").read_text().split("\n", 1)[1]
+    bench = bench_deck("dc").split("\n", 1)[1]
     sweep_folder = tmp_path / "dc"
     ngspice.run(head + bench, sweep_folder, ["gm_uav"], 60, name="dc")
     sweep, current = dc_post.read_sweep(sweep_folder / dc_post.SWEEP)
-    vx = dc_post.figures(sweep, current, nominal["bias"]["ib_a"], nominal["dc"]["band"])["vx_v"]
+    vx = dc_post.figures(sweep, current, ib, nominal["dc"]["band"])["vx_v"]
 
-    circuit = (BENCHES / "op.spice").read_text().split("\n", 1)[1].split(".control")[0]
-    vcm = nominal["dc"]["vcm_v"][-1]
-    centred = circuit.replace(f".param vcm   = {nominal['bias']['vcm_v']}\n", f".param vcm   = {vcm}\n")
-    assert centred != circuit
+    # the operating point at the common mode of the full I_B sweep
+    circuit = bench_deck("op").split("\n", 1)[1].split(".control")[0]
+    centred = circuit.replace("{vcm ", "{vcm_full ")
+    assert centred.count("{vcm_full ") == 2
     deck = (head + centred + ".control\nop\n"
-            "let vov3_v = v(inn) - v(xdut.s1) - @n.xdut.xm3a.nsg13_hv_nmos[vth]\n"
+            "let vcm_v = v(inp)\nprint vcm_v\n"
+            f"let vov3_v = v(inn) - v(xdut.s1) - @n.xdut.x{unit[0].lower()}.nsg13_hv_nmos[vth]\n"
             "print vov3_v\n.endc\n.end\n")
-    overdrive = ngspice.run(deck, tmp_path / "op", ["vov3_v"], 60, name="op")["vov3_v"]
+    result = ngspice.run(deck, tmp_path / "op", ["vcm_v", "vov3_v"], 60, name="op")
+    assert result["vcm_v"] == pytest.approx(vcm, abs=1e-9)
+    overdrive = result["vov3_v"]
     assert 0.3 < overdrive < 1.0
     assert vx == pytest.approx(overdrive, rel=0.15)

@@ -8,10 +8,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from harlin import params
 from harlin.primitive import Primitive
 
 ROOT = Path(__file__).resolve().parents[1]
 SMALL = ROOT / "tests" / "cases" / "small_block.spice"
+SIZES = ROOT / "cells" / "transconductor" / "sizes.spice"
 
 spec = importlib.util.spec_from_file_location("block_layout", ROOT / "cells" / "transconductor" / "layout.py")
 layout_script = importlib.util.module_from_spec(spec)
@@ -175,6 +177,88 @@ def test_missing_or_broken_netlists_raise(tmp_path):
     twice = write_netlist(tmp_path, ["XM1 D INP S VSS sg13_hv_nmos w=4u l=10u"] * 2)
     with pytest.raises(layout_script.NetlistError, match="twice"):
         layout_script.read_netlist(twice)
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the sizes file
+# ----------------------------------------------------------------------------
+
+def sizes_copy(tmp_path, change=None, drop=()):
+    values = params.read(SIZES)
+    values.update(change or {})
+    for name in drop:
+        del values[name]
+    path = tmp_path / "sizes.spice"
+    path.write_text("".join(params.line([(name, value)]) + "\n" for name, value in values.items()))
+    return path
+
+
+def two_unit_sizes(tmp_path, **change):
+    values = {"m1_w": 4, "m1_l": 10, "m1_series": 1, "m1_parallel": 2, "ib": 1e-6}
+    values.update(change)
+    path = tmp_path / "two.spice"
+    path.write_text(params.line(values.items()) + "\n")
+    return layout_script.read_sizes(path)
+
+
+def test_schematic_netlist_agrees_with_the_sizes(schematic_netlist):
+    netlist = layout_script.read_netlist(schematic_netlist)
+    layout_script.check_sizes(netlist, layout_script.read_sizes(SIZES))
+
+
+@pytest.mark.parametrize("name, message", [("m1_w", "the unit of M1 "), ("m5_parallel", "M5 has")])
+def test_sizes_that_disagree_with_the_netlist_fail(tmp_path, capsys, schematic_netlist, name, message):
+    path = sizes_copy(tmp_path, {name: params.read(SIZES)[name] + 1})
+    netlist = layout_script.read_netlist(schematic_netlist)
+    with pytest.raises(layout_script.SizesError, match=message):
+        layout_script.check_sizes(netlist, layout_script.read_sizes(path))
+    gds = tmp_path / "block.gds"
+    assert layout_script.main([str(schematic_netlist), str(gds), "--sizes", str(path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not gds.exists()
+
+
+def test_unit_count_and_size_must_match(tmp_path):
+    pair = write_netlist(tmp_path, ["XM1A D INP S VSS sg13_hv_nmos w=4u l=10u",
+                                    "XM1B D INP S VSS sg13_hv_nmos w=4u l=10u"])
+    netlist = layout_script.read_netlist(pair)
+    layout_script.check_sizes(netlist, two_unit_sizes(tmp_path))
+    for change, message in [({"m1_parallel": 1}, "M1 has 2 units, not 1"),
+                            ({"m1_parallel": 3}, "M1 has 2 units, not 3"),
+                            ({"m1_series": 2, "m1_parallel": 2}, "not 4"),
+                            ({"m1_w": 4.005}, "XM1A is 4 x 10 um"),
+                            ({"m1_l": 9.995}, "XM1B is 4 x 10 um")]:
+        with pytest.raises(layout_script.SizesError, match=message):
+            layout_script.check_sizes(netlist, two_unit_sizes(tmp_path, **change))
+
+
+def test_unit_without_a_device_fails(tmp_path):
+    lines = ["XM1A D INP S VSS sg13_hv_nmos w=4u l=10u", "XM1B D INP S VSS sg13_hv_nmos w=4u l=10u",
+             "XM12 D INN S VSS sg13_hv_nmos w=4u l=10u"]
+    netlist = layout_script.read_netlist(write_netlist(tmp_path, lines))
+    with pytest.raises(layout_script.SizesError, match="XM12 is a unit of no device"):
+        layout_script.check_sizes(netlist, two_unit_sizes(tmp_path))
+
+
+def test_unit_of_two_devices_fails(tmp_path):
+    lines = ["XM1A D INP S VSS sg13_hv_nmos w=4u l=10u"]
+    netlist = layout_script.read_netlist(write_netlist(tmp_path, lines))
+    sizes = two_unit_sizes(tmp_path, m1a_w=4, m1a_l=10, m1a_series=1, m1a_parallel=1)
+    with pytest.raises(layout_script.SizesError, match="could be a unit of"):
+        layout_script.check_sizes(netlist, sizes)
+
+
+def test_missing_or_incomplete_sizes_fail(tmp_path, schematic_netlist):
+    with pytest.raises(params.ParamError, match="missing"):
+        layout_script.read_sizes(tmp_path / "absent.spice")
+    with pytest.raises(params.ParamError, match="m5_l"):
+        layout_script.read_sizes(sizes_copy(tmp_path, drop=["m5_l"]))
+    bias_only = tmp_path / "bias.spice"
+    bias_only.write_text(".param ib = 1e-6\n")
+    with pytest.raises(layout_script.SizesError, match="no device sizes"):
+        layout_script.read_sizes(bias_only)
+    assert layout_script.main([str(schematic_netlist), str(tmp_path / "block.gds"),
+                               "--sizes", str(tmp_path / "absent.spice")]) == 1
 
 
 # ----------------------------------------------------------------------------

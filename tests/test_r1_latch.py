@@ -1,22 +1,18 @@
 # ----------------------------------------------------------------------------
 # test_r1_latch.py    one operating point from two starts
 # ----------------------------------------------------------------------------
-import importlib.util
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import bench_deck, schematic, sizes, units_of
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-OP_BENCH = ROOT / "cells" / "transconductor" / "benches" / "op.spice"
-SCHEMATIC = ROOT / "cells" / "transconductor" / "schematic.py"
 RUNS = ROOT / "build" / "sim" / "r1"
 
-with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
-    IB = tomllib.load(handle)["bias"]["ib_a"]
+IB, = sizes("ib")
 
 CONDITIONS = [("tt", 27), ("ff", -40), ("ss", -40)]
 STARTS = (0.8, 2.5)
@@ -33,9 +29,15 @@ LIMIT_S = 60
 # ----------------------------------------------------------------------------
 
 def bench_circuit():
-    text = OP_BENCH.read_text()
-    body = text.split(".control")[0]
+    body = bench_deck("op").split(".control")[0]
     return body.split("\n", 1)[1]
+
+
+def current_of(device):
+    """Sum of the unit currents of the drain-end stage of an NMOS device."""
+    drain = next(row[2] for row in schematic().TOPOLOGY if row[0] == device)
+    units = [unit for unit, _, unit_drain, *_ in units_of(device) if unit_drain == drain]
+    return " + ".join(f"@n.xdut.x{unit.lower()}.nsg13_hv_nmos[ids]" for unit in units)
 
 
 def deck(cell, corner, temp, start):
@@ -53,8 +55,8 @@ def deck(cell, corner, temp, start):
     for node in NODES:
         lines += [f"let v_{node} = v(xdut.{node})", f"print v_{node}"]
     lines += [
-        "let i1 = @n.xdut.xm1e.nsg13_hv_nmos[ids]",
-        "let i2 = @n.xdut.xm2e.nsg13_hv_nmos[ids]",
+        f"let i1 = {current_of('M1')}",
+        f"let i2 = {current_of('M2')}",
         "print i1",
         "print i2",
         ".endc",
@@ -111,16 +113,12 @@ def test_block_has_one_balanced_solution(corner, temp, schematic_netlist):
 
 
 def drain_units():
-    """Instance and model of the unit at the drain end of every device."""
-    spec = importlib.util.spec_from_file_location("schematic", SCHEMATIC)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    drains = {name: drain for name, _, drain, *_ in module.DEVICES}
+    """Instance and model of a unit at the drain end of every device."""
     found = {}
-    for instance, model, drain, *_ in module.units():
-        device = instance.rstrip("ABCDEFGH") if instance not in drains else instance
-        if drains.get(device) == drain:
-            found[device] = (instance.lower(), model)
+    for device, _, drain, *_ in schematic().TOPOLOGY:
+        instance, model = next((unit, model) for unit, model, unit_drain, *_ in units_of(device)
+                               if unit_drain == drain)
+        found[device] = (instance.lower(), model)
     return found
 
 
@@ -152,12 +150,14 @@ def test_every_device_saturated_at_ff_cold(vdiff, schematic_netlist):
 
 
 def test_copy_ratio_of_three_is_caught(schematic_netlist):
-    # Two more chains beside M14 make its copy ratio three, past the latch.
+    # Two more copies of M14 beside it make its copy ratio three, past the latch.
     cell = schematic_netlist.read_text()
     extra = []
     for chain in (1, 2):
-        extra.append(f"XM14P{chain} M14_X{chain} D13 VSS VSS sg13_hv_nmos w=8u l=10u ng=1 m=1")
-        extra.append(f"XM14Q{chain} S2 D13 M14_X{chain} VSS sg13_hv_nmos w=8u l=10u ng=1 m=1")
+        for instance, model, drain, gate, source, bulk, width, length in units_of("M14"):
+            drain, source = (re.sub(r"^M14_", f"M14_X{chain}_", node) for node in (drain, source))
+            extra.append(f"X{instance}X{chain} {drain} {gate} {source} {bulk} {model} "
+                         f"w={width:g}u l={length:g}u ng=1 m=1")
     latched = re.sub(r"^(\.ends)", "\n".join(extra) + r"\n\1", cell, count=1, flags=re.MULTILINE)
     assert latched != cell
     folder = RUNS / "ratio_three"
@@ -187,7 +187,7 @@ def test_starts_reach_both_states_of_a_bistable_pair():
 # Judgement on made-up solutions
 # ----------------------------------------------------------------------------
 
-def made_up(offset=0.0, i1=1.42e-6, i2=1.42e-6):
+def made_up(offset=0.0, i1=IB, i2=IB):
     return {"v_s1": 1.0, "v_d13": 0.85 + offset, "i1": i1, "i2": i2}
 
 
@@ -205,9 +205,9 @@ def test_worst_node_in_both_orders():
 
 
 def test_imbalance_just_past_limit_fails():
-    assert problems(made_up(), made_up(i2=1.42e-6 * 1.011), IB) != []
-    assert problems(made_up(i1=1.42e-6 * 1.011), made_up(), IB) != []
-    assert problems(made_up(), made_up(i2=1.42e-6 * 1.009), IB) == []
+    assert problems(made_up(), made_up(i2=IB * 1.011), IB) != []
+    assert problems(made_up(i1=IB * 1.011), made_up(), IB) != []
+    assert problems(made_up(), made_up(i2=IB * 1.009), IB) == []
 
 
 def test_missing_node_fails():

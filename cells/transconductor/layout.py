@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from harlin import tech  # noqa: E402
+from harlin import params, tech  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Routing geometry in database units (nm)
@@ -55,6 +55,10 @@ class NetlistError(ValueError):
 
 
 class LayoutError(RuntimeError):
+    pass
+
+
+class SizesError(ValueError):
     pass
 
 
@@ -189,6 +193,63 @@ def read_netlist(path, cell="transconductor", supply="VDD", ground="VSS"):
         if port not in ports:
             raise NetlistError(f"{path}: port {port} is missing from .subckt {cell}")
     return Netlist(cell, ports, devices)
+
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+# The netlist must hold, for every device of sizes.spice, series x parallel
+# units named after the device, each of the unit W and L.
+
+SIZES      = Path(__file__).with_name("sizes.spice")
+QUANTITIES = ("w", "l", "series", "parallel")
+SIZE_NAME  = re.compile(r"(.+)_(w|l|series|parallel)\Z")
+
+
+def read_sizes(path):
+    """Unit W, unit L and unit count of every device, by lowercase name."""
+    values = params.read(path)
+    names = sorted({match.group(1) for match in map(SIZE_NAME.match, values) if match})
+    if not names:
+        raise SizesError(f"{path}: no device sizes")
+    devices = {}
+    for name in names:
+        width, length, series, parallel = params.require(
+            values, [f"{name}_{quantity}" for quantity in QUANTITIES], where=str(path))
+        devices[name] = (width, length, series * parallel)
+    return devices
+
+
+def device_of(instance, names):
+    """Device of a unit instance: its name, or its name and unit letters."""
+    unit = instance.lower()
+    unit = unit[1:] if unit.startswith("x") else unit
+    found = [name for name in names
+             if unit == name or (unit.startswith(name) and re.fullmatch(r"[a-z]+", unit[len(name):]))]
+    if len(found) > 1:
+        raise SizesError(f"{instance} could be a unit of {' or '.join(name.upper() for name in found)}")
+    return found[0] if found else None
+
+
+def check_sizes(netlist, sizes, where="the sizes file"):
+    """Raise unless the netlist's units are exactly those of the sizes."""
+    problems = []
+    units = {name: [] for name in sizes}
+    for device in netlist.devices:
+        name = device_of(device.name, sizes)
+        if name is None:
+            problems.append(f"{device.name} is a unit of no device")
+            continue
+        units[name].append(device)
+        width, length, _ = sizes[name]
+        if abs(device.w - width) > 1e-6 or abs(device.l - length) > 1e-6:
+            problems.append(f"{device.name} is {device.w:g} x {device.l:g} um, "
+                            f"the unit of {name.upper()} {width:g} x {length:g} um")
+    for name, (_, _, count) in sizes.items():
+        if len(units[name]) != count:
+            problems.append(f"{name.upper()} has {len(units[name])} units, not {count:g}")
+    if problems:
+        raise SizesError(f"netlist and {where} disagree: " + "; ".join(problems))
 
 
 # ----------------------------------------------------------------------------
@@ -638,15 +699,17 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("gds")
     parser.add_argument("--row-width", type=float, help="row width in um (default: least area)")
+    parser.add_argument("--sizes", default=str(SIZES), help="sizes file (default: sizes.spice beside this script)")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
         netlist = read_netlist(args.netlist)
+        check_sizes(netlist, read_sizes(args.sizes), args.sizes)
         layout = kdb.Layout()
         layout.dbu = tech.DBU
         block, top = build(netlist, layout, row_width=args.row_width)
-    except (NetlistError, LayoutError) as error:
+    except (NetlistError, SizesError, params.ParamError, LayoutError) as error:
         print(f"layout.py: {error}", file=sys.stderr)
         return 1
     write_gds(layout, args.gds)

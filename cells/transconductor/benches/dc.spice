@@ -2,10 +2,18 @@ transconductor dc transfer
 * ----------------------------------------------------------------------------
 * dc.spice    output current against differential input
 * ----------------------------------------------------------------------------
-.param ib      = 1.42u
+
+* I_B and the common modes of the three steps
+.include $ROOT/cells/transconductor/sizes.spice
+
+* step 0, 1 and 2 run I_B/4, I_B/2 and I_B
 .param vout    = 1.65
-.param ibscale = 1
-.param vcm     = 2.53
+.param step    = 2
+.param ibscale = {step == 0 ? 0.25 : (step == 1 ? 0.5 : 1)}
+.param cm      = {step == 0 ? vcm_quarter : (step == 1 ? vcm_half : vcm_full)}
+
+* I_B for the control section
+.csparam bias = {ib}
 
 Xdut VDD VSS INP INN OUT IBIAS transconductor
 
@@ -15,7 +23,7 @@ vss   VSS   0     0
 ibias VDD   IBIAS {ib * ibscale}
 
 * symmetric input, V across vd
-vcm   CM    0     {vcm}
+vcm   CM    0     {cm}
 vd    VD    0     0
 einp  INP   CM    VD 0  0.5
 einn  INN   CM    VD 0 -0.5
@@ -23,8 +31,12 @@ einn  INN   CM    VD 0 -0.5
 * OUT at a fixed voltage
 vout  OUT   0     {vout}
 
-* Each I_B runs at the common mode that the hand model centres, the middle
-* of the input window for |V| up to Vx, and the sweep stops at about 1.5 Vx.
+* Each I_B runs at its own common mode from sizes.spice. Each sweep first
+* finds its own Vx = 4 I_B/Gm from two points beside V = 0 and then ends at
+* 1.7 Vx, because at ss 85 C the window closes on the negative side only
+* past 1.6 Vx, and a sweep that starts much further out needs source
+* stepping at -40 C. The sweep is asked to stop half a step past its end, so
+* that rounding never drops the last of its 181 points.
 * gm is the central difference over one step either side of V = 0, which is
 * point 90 of the 181.
 *
@@ -38,10 +50,15 @@ set wr_singlescale
 set wr_vecnames
 
 * I_B/4
-alterparam ibscale = 0.25
-alterparam vcm     = 2.33
+alterparam step = 0
 reset
-dc vd -0.45 0.45 0.005
+dc vd -0.001 0.001 0.001
+let probe = i(vout)
+let end = 1.7 * 4 * bias * 0.25 / ((probe[2] - probe[0]) / 0.002)
+let start = -end
+let increment = end / 90
+let stop = end + increment / 2
+dc vd $&start $&stop $&increment
 wrdata dc_quarter.txt i(vout)
 let current = i(vout)
 let input   = v(vd)
@@ -49,10 +66,15 @@ let gm_quarter_uav = (current[91] - current[89]) / (input[91] - input[89]) * 1e6
 print gm_quarter_uav
 
 * I_B/2
-alterparam ibscale = 0.5
-alterparam vcm     = 2.41
+alterparam step = 1
 reset
-dc vd -0.63 0.63 0.007
+dc vd -0.001 0.001 0.001
+let probe = i(vout)
+let end = 1.7 * 4 * bias * 0.5 / ((probe[2] - probe[0]) / 0.002)
+let start = -end
+let increment = end / 90
+let stop = end + increment / 2
+dc vd $&start $&stop $&increment
 wrdata dc_half.txt i(vout)
 let current = i(vout)
 let input   = v(vd)
@@ -60,10 +82,15 @@ let gm_half_uav = (current[91] - current[89]) / (input[91] - input[89]) * 1e6
 print gm_half_uav
 
 * nominal I_B
-alterparam ibscale = 1
-alterparam vcm     = 2.53
+alterparam step = 2
 reset
-dc vd -0.9 0.9 0.01
+dc vd -0.001 0.001 0.001
+let probe = i(vout)
+let end = 1.7 * 4 * bias * 1 / ((probe[2] - probe[0]) / 0.002)
+let start = -end
+let increment = end / 90
+let stop = end + increment / 2
+dc vd $&start $&stop $&increment
 wrdata dc_full.txt i(vout)
 let current = i(vout)
 let input   = v(vd)

@@ -8,6 +8,13 @@ from pathlib import Path
 
 from out_post import PostError, nominal, read_sweep
 
+ROOT = Path(__file__).resolve().parents[3]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from harlin import params  # noqa: E402
+
+SIZES = ROOT / "cells" / "transconductor" / "sizes.spice"
 SWEEP = "dc_full.txt"
 
 
@@ -73,13 +80,16 @@ def figures(sweep, current, ib, band):
 # Entry
 # ----------------------------------------------------------------------------
 
-def main(environ=os.environ):
+def main(environ=os.environ, sizes=SIZES):
     folder = environ.get("SIGNOFF_DIR")
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
-    settings = nominal()
+    ib, = params.require(params.read(sizes), ["ib"], where=str(sizes))
+    if ib <= 0:
+        raise PostError(f"{sizes}: ib = {ib} A is not positive")
+    band = nominal()["dc"]["band"]
     sweep, current = read_sweep(Path(folder) / SWEEP)
-    result = figures(sweep, current, settings["bias"]["ib_a"], settings["dc"]["band"])
+    result = figures(sweep, current, ib, band)
     for name, number in result.items():
         print(f"{name} = {number:.6g}")
 
@@ -87,5 +97,5 @@ def main(environ=os.environ):
 if __name__ == "__main__":
     try:
         main()
-    except (PostError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (PostError, params.ParamError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"dc_post: {error}")

@@ -2,8 +2,10 @@ transconductor operating point
 * ----------------------------------------------------------------------------
 * op.spice    supply current at rest
 * ----------------------------------------------------------------------------
-.param ib    = 1.42u
-.param vcm   = 2.4
+
+* I_B and vcm
+.include $ROOT/cells/transconductor/sizes.spice
+
 .param vout  = 1.65
 .param vdiff = 0
 

@@ -2,8 +2,9 @@ transconductor output compliance
 * ----------------------------------------------------------------------------
 * out.spice    output current against OUT voltage
 * ----------------------------------------------------------------------------
-.param ib  = 1.42u
-.param vcm = 2.4
+
+* I_B and vcm
+.include $ROOT/cells/transconductor/sizes.spice
 
 Xdut VDD VSS INP INN OUT IBIAS transconductor
 
