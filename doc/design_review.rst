@@ -129,23 +129,28 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
 - The first layout routes its trunks and the drops of the upper rows on
   Metal4, while the matched layout is planned on Metal1 to Metal3 only. The
   matched layout replaces it (common-centroid pair and cascode mirror rows).
-- The mirror and sink areas are first estimates well below those of the
-  offset budget (each I_B sink is 160 µm² of gate, 8 µm by 20 µm, against
-  1,000 µm²). The sizing script sets them, and the offset bench judges them.
-- The gm row has 3.2% to spare at ss 85 °C and 4.2% at ff −40 °C before
-  mismatch, in the run given in "Transconductor first build figures",
-  section 1.
+- The mirror and sink areas of the first build were first estimates. The
+  sizing script now sets them ("Transconductor hand analysis and sizing",
+  section 5), and its offset estimate is 1.40 to 1.44 mV. The offset bench
+  is still to judge them.
+- The gm row has little room by nature. β spreads 1.39 times from ss 85 °C
+  to ff −40 °C, which leaves at most 3.9% at each side with I_B centred.
 - `signoff` runs no antenna rules, and the inputs reach only gates over long
   Metal3 and Metal4 routes. No own antenna check exists yet.
 - Every routed connection uses a single via cut.
-- The linear window is narrowest when cold: 0.566 V at ff −40 °C, so Gm is
-  within 5% of its value at V = 0 only up to about ±0.28 V, while the thd
-  row drives 0.3 V peak (transconductor:spec:thd).
-- The window_v figure is compared with no hand value or second simulation
-  yet (harlin:analysis:paper_equations).
-- The compliance edges agree with the cascode Vdsat at V = 0 only. At
-  V = +0.3 V MC12 carries less current and keeps 500 MΩ about 0.14 V further
-  into triode, in a run of the out bench on the schematic netlist at tt 27 °C.
+- The linear window is narrowest when cold, about 0.56 V at ff −40 °C, so
+  Gm is within 5% of its value at V = 0 only up to about ±0.28 V, while the
+  thd row drives 0.3 V peak (transconductor:spec:thd). The cause is the
+  quad's β, which rises with density ("Transconductor hand analysis and
+  sizing", section 2). The hand THD at that condition is −47 dB with ideal
+  mirrors.
+- The compliance edges no longer agree with the cascode Vdsat at the low
+  edge. With M12 four 10 µm units long, M12 alone keeps 500 MΩ with MC12 in
+  triode, and the low edge lies 0.10 V below V(N12) + Vdsat(MC12) at V = 0
+  and tt 27 °C (a listed miss in tests/test_out_post.py). At V = +0.3 V the
+  difference was 0.14 V already in the first build.
+- The hand window leaves out the mirror chains and is 15% short of the
+  simulated one at ss 85 °C.
 - The guard rings are judged by `signoff` only inside the primitive rows,
   where LVS sees each ring as the bulk of its devices. A lone ring has no LVS,
   because the analog kind refuses a schematic with no device.
