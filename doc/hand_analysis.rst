@@ -121,7 +121,8 @@ stages against 0.11, 0.12, 0.14, 0.19 and 0.45 from that weighting.
 ``make compare`` ran the op bench and the dc bench on the schematic netlist
 at the nine conditions, with the final sizes (I_B 1.445 µA, commit given in
 section 7). The sim Vx is Vgs3 from the operating point less the fitted VT.
-The table below gives the figures (V and µA/V).
+Vgs4 agreed with its hand value as closely as Vgs3, within 0.6 mV at every
+condition. The table below gives the figures (V and µA/V).
 
 .. list-table::
    :header-rows: 1
@@ -208,9 +209,9 @@ errors and requires each to be caught.
    * - Quantity
      - Tolerance
      - Worst in the run above
-   * - Vgs3, refined law
+   * - Vgs3 and Vgs4, refined law
      - 30 mV
-     - 1 mV
+     - 0.6 mV
    * - Vx, equation 3
      - 10%
      - 2.6% (ff −40 °C)

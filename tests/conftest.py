@@ -47,6 +47,17 @@ def sizes(*names):
     return params.require(params.read(SIZES), names, where=str(SIZES))
 
 
+def sizes_file(tmp_path, change=None, drop=()):
+    """Copy of sizes.spice with some values changed or left out."""
+    values = params.read(SIZES)
+    values.update(change or {})
+    for name in drop:
+        del values[name]
+    path = tmp_path / "sizes.spice"
+    path.write_text("".join(params.line([(name, value)]) + "\n" for name, value in values.items()))
+    return path
+
+
 # ----------------------------------------------------------------------------
 # Schematic units
 # ----------------------------------------------------------------------------

@@ -217,16 +217,16 @@ def test_table_without_a_quad_fit_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_misses_catch_a_factor_of_root_two():
-    row = {"vgs3": 1.5, "vt": 0.9, "vx": 0.6, "window": 1.0, "window_paper": 1.2}
-    sim = {"vgs3": 1.5, "window": 1.0}
+    row = {"vgs3": 1.5, "vgs4": 1.5, "vt": 0.9, "vx": 0.6, "window": 1.0, "window_paper": 1.2}
+    sim = {"vgs3": 1.5, "vgs4": 1.5, "window": 1.0}
     for name, _, _ in compare.SCALES:
         row[f"gm_{name}"] = row[f"gm_paper_{name}"] = sim[f"gm_{name}"] = 10e-6
     assert compare.misses(row, sim) == []
     for key, factor in (("vx", math.sqrt(2)), ("window", 1 / math.sqrt(2)), ("gm_half", math.sqrt(2))):
         wrong = dict(row, **{key: row[key] * factor})
         assert compare.misses(wrong, sim), key
-    shifted = dict(sim, vgs3=1.5 + 0.031)
-    assert compare.misses(row, shifted)
+    assert compare.misses(row, dict(sim, vgs3=1.5 + 0.031))
+    assert compare.misses(row, dict(sim, vgs4=1.5 - 0.031))
     assert not compare.misses(row, dict(sim, vgs3=1.5 + 0.029, window=1.0 / 1.19))
     with pytest.raises(compare.CompareError):
         compare.misses(dict(row, window=math.nan), sim)

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import sizes_file
 from harlin import params
 from harlin.primitive import Primitive
 
@@ -183,16 +184,6 @@ def test_missing_or_broken_netlists_raise(tmp_path):
 # Agreement with the sizes file
 # ----------------------------------------------------------------------------
 
-def sizes_copy(tmp_path, change=None, drop=()):
-    values = params.read(SIZES)
-    values.update(change or {})
-    for name in drop:
-        del values[name]
-    path = tmp_path / "sizes.spice"
-    path.write_text("".join(params.line([(name, value)]) + "\n" for name, value in values.items()))
-    return path
-
-
 def two_unit_sizes(tmp_path, **change):
     values = {"m1_w": 4, "m1_l": 10, "m1_series": 1, "m1_parallel": 2, "ib": 1e-6}
     values.update(change)
@@ -208,7 +199,7 @@ def test_schematic_netlist_agrees_with_the_sizes(schematic_netlist):
 
 @pytest.mark.parametrize("name, message", [("m1_w", "the unit of M1 "), ("m5_parallel", "M5 has")])
 def test_sizes_that_disagree_with_the_netlist_fail(tmp_path, capsys, schematic_netlist, name, message):
-    path = sizes_copy(tmp_path, {name: params.read(SIZES)[name] + 1})
+    path = sizes_file(tmp_path, {name: params.read(SIZES)[name] + 1})
     netlist = layout_script.read_netlist(schematic_netlist)
     with pytest.raises(layout_script.SizesError, match=message):
         layout_script.check_sizes(netlist, layout_script.read_sizes(path))
@@ -252,7 +243,7 @@ def test_missing_or_incomplete_sizes_fail(tmp_path, schematic_netlist):
     with pytest.raises(params.ParamError, match="missing"):
         layout_script.read_sizes(tmp_path / "absent.spice")
     with pytest.raises(params.ParamError, match="m5_l"):
-        layout_script.read_sizes(sizes_copy(tmp_path, drop=["m5_l"]))
+        layout_script.read_sizes(sizes_file(tmp_path, drop=["m5_l"]))
     bias_only = tmp_path / "bias.spice"
     bias_only.write_text(".param ib = 1e-6\n")
     with pytest.raises(layout_script.SizesError, match="no device sizes"):

@@ -45,6 +45,7 @@ SCALES = [("quarter", 0.25, "vcm_quarter"), ("half", 0.5, "vcm_half"), ("full", 
 
 TOLERANCE = {
     "vgs3":         ("abs", 0.03),
+    "vgs4":         ("abs", 0.03),
     "vx":           ("rel", 0.10),
     "gm_paper":     ("rel", 0.20),
     "gm":           ("rel", 0.03),
@@ -105,6 +106,7 @@ def hand_values(laws, sizes, values, corner, temp):
     result = {}
     nominal = hand.quad_of(laws, sizes, corner, temp, ib, values["vcm"])
     result["vgs3"] = nominal.vgs3(ib)
+    result["vgs4"] = nominal.vgs4(ib)
     result["vt"] = nominal.law.vt
     result["vx"] = math.sqrt(2 * ib / (nominal.law.beta * sizes["M3"].aspect))
     for name, scale, mode in SCALES:
@@ -122,6 +124,7 @@ def hand_values(laws, sizes, values, corner, temp):
 def misses(hand_row, sim_row):
     """Quantities outside their tolerance, as (name, hand, simulated)."""
     pairs = [("vgs3", hand_row["vgs3"], sim_row["vgs3"]),
+             ("vgs4", hand_row["vgs4"], sim_row["vgs4"]),
              ("vx", hand_row["vx"], sim_row["vgs3"] - hand_row["vt"]),
              ("window", hand_row["window"], sim_row["window"])]
     for name, _, _ in SCALES:

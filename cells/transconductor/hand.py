@@ -106,6 +106,19 @@ def load_fit_module():
     return module
 
 
+def invert(density_of, density, low, high):
+    """Gate voltage between low and high at which a rising law gives density."""
+    if density_of(high) < density:
+        raise HandError(f"{density * 1e6:.3g} uA per square is beyond the refined law")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if density_of(middle) < density:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 @dataclass(frozen=True)
 class Law:
     """One fitted unit: the square law and the refined law, per square."""
@@ -165,17 +178,7 @@ class Law:
     def vgs(self, density):
         if density <= 0:
             raise HandError("a current must be positive to give a gate voltage")
-        bottom, top = self.span
-        if self.density(top) < density:
-            raise HandError(f"{density * 1e6:.3g} uA per square is beyond the refined law")
-        low, high = bottom, top
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self.density(middle) < density:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        return invert(self.density, density, *self.span)
 
     def gm_over_id(self, density):
         vgs = self.vgs(density)
@@ -234,17 +237,9 @@ class BodyLaw:
     def vgs(self, density):
         if density <= 0:
             raise HandError("a current must be positive to give a gate voltage")
-        low = min(law.span[0] for _, law in self.fits)
-        high = max(law.span[1] for _, law in self.fits)
-        if self.density(high) < density:
-            raise HandError(f"{density * 1e6:.3g} uA per square is beyond the refined law")
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self.density(middle) < density:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        return invert(self.density, density,
+                      min(law.span[0] for _, law in self.fits),
+                      max(law.span[1] for _, law in self.fits))
 
 
 QUAD_FITS = ("quad_low", "quad", "quad_high")
