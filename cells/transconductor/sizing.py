@@ -44,12 +44,15 @@ OUT_ROOM_V         = 0.0
 # 0.9947 of it at the nine conditions, so I_B is centred on 0.993 of the hand
 # value.
 
-# The hand edges of OUT lay 0.03 to 0.09 V inside the first build's simulated
-# ones, because the out rows take the edge where the output resistance falls
-# below its minimum, a little past saturation. That is the room left on them.
+# The hand edges of OUT lay 0.03 to 0.09 V inside the simulated ones of the
+# first build, and 0.07 to 0.09 V inside those of the first RC run of these
+# sizes, because the out rows take the edge where the output resistance falls
+# below its minimum, past saturation. That is the room left on them. The
+# edges are the range of the out rows, in nominal.toml.
 
 # The first build's layout held 1.77 um2 of block per um2 of unit footprint,
-# where a unit's footprint is its gate area grown by 1.5 um on every side.
+# and the resized one 1.67, where a unit's footprint is its gate area grown
+# by 1.5 um on every side.
 FOOTPRINT_GROWTH_UM = 3.0
 
 # ----------------------------------------------------------------------------
@@ -99,6 +102,12 @@ def read_nominal(path=NOMINAL):
     with open(path, "rb") as handle:
         nominal = tomllib.load(handle)
     return nominal["bias"]["vdd_v"], nominal["stimulus"]["peak_v"]
+
+
+def out_range(path=NOMINAL):
+    with open(path, "rb") as handle:
+        low, high = tomllib.load(handle)["out"]["range_v"]
+    return low, high
 
 
 # ----------------------------------------------------------------------------
@@ -232,10 +241,11 @@ def problems(rows, sizes, limits, gm_low, gm_high):
         found.append(f"expected block area {area:.0f} um2 above {AREA_TARGET_UM2} um2")
     out_low = max(row.out_low for row in rows.values())
     out_high = min(row.out_high for row in rows.values())
-    if out_low > 1.2 - OUT_ROOM_V:
-        found.append(f"OUT low edge {out_low:.2f} V above {1.2 - OUT_ROOM_V:.2f} V")
-    if out_high < 2.7 + OUT_ROOM_V:
-        found.append(f"OUT high edge {out_high:.2f} V below {2.7 + OUT_ROOM_V:.2f} V")
+    range_low, range_high = out_range()
+    if out_low > range_low - OUT_ROOM_V:
+        found.append(f"OUT low edge {out_low:.2f} V above {range_low - OUT_ROOM_V:.2f} V")
+    if out_high < range_high + OUT_ROOM_V:
+        found.append(f"OUT high edge {out_high:.2f} V below {range_high + OUT_ROOM_V:.2f} V")
     return found
 
 
@@ -277,8 +287,9 @@ def size_block(laws, mismatch, limits, vdd, peak):
             sizes = choose_bias_width(laws, sizes, first_ib, mirror_room(laws, sizes, first_ib, FIRST_VCM))
             edges = [output_edges(laws, sizes, first_ib, vdd, FIRST_VCM, corner, temp)
                      for corner, temp in hand.CONDITIONS]
-            if (max(low for low, _ in edges) > 1.2 - OUT_ROOM_V
-                    or min(high for _, high in edges) < 2.7 + OUT_ROOM_V):
+            range_low, range_high = out_range()
+            if (max(low for low, _ in edges) > range_low - OUT_ROOM_V
+                    or min(high for _, high in edges) < range_high + OUT_ROOM_V):
                 reasons["OUT edges"] = reasons.get("OUT edges", 0) + 1
                 continue
             ib = first_ib
