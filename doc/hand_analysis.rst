@@ -80,8 +80,9 @@ of the current in %).
      - 95.3 / 0.768 / 14.9 / 0.21
 
 The local β of the quad rises with density over the whole range that the
-block uses (at ff −40 °C from about 96 µA/V² at 3 µA per square to 144 at
-23 µA per square of one unit). The square law therefore cannot give the
+block uses. A sweep of one 4/10 unit at a source-bulk voltage of 1.0 V, made
+while the fit was written, gave a local β at ff −40 °C of about 96 µA/V² at
+3 µA per square and 144 µA/V² at 23 µA per square. The square law therefore cannot give the
 window, and Gm rises with \|V\| in the cold instead of staying flat. The
 refined law follows this to within 0.2%. The PMOS and the cascodes run in
 moderate inversion, where the square law is 11 to 22% off, so every
