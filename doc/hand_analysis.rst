@@ -435,5 +435,7 @@ in "Transconductor first build figures".
   M12 four units long, it holds 500 MΩ alone with MC12 in triode, so the
   low edge lies 0.10 V below V(N12) + Vdsat(MC12) at tt 27 °C. This is a
   listed miss in tests/test_out_post.py.
-- The doubled-M3-width fault is caught by hand by 0.97 µA/V on the gm row at
-  85 °C and by 1.9 dB on the thd row at −40 °C (ff), with ideal mirrors.
+- The hand analysis, with ideal mirrors, puts the doubled-M3-width fault
+  0.97 µA/V past the gm row at 85 °C and 1.9 dB past the thd row at −40 °C
+  (ff). No bench has run the fault yet; the thd bench and the fault entries
+  come with the next issue.
