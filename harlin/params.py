@@ -83,3 +83,36 @@ def line(pairs):
         if not NAME.match(name):
             raise ParamError(f"bad parameter name: {name}")
     return ".param " + "  ".join(f"{name} = {format_value(value):<8}" for name, value in pairs).rstrip()
+
+
+# ----------------------------------------------------------------------------
+# Device sizes
+# ----------------------------------------------------------------------------
+# A sizes file gives each device NAME the width and length of one unit in um
+# (NAME_w, NAME_l). The device is NAME_series stages from source to drain,
+# each of NAME_parallel units. The schematic, the layout and the hand
+# analysis all read a device's size through device_sizes.
+
+SIZE_QUANTITIES = ("w", "l", "series", "parallel")
+SIZE_NAME = re.compile(r"(.+)_(w|l|series|parallel)\Z")
+
+
+def device_sizes(values, where="parameters", required=()):
+    """{device: (width, length, series, parallel)} by lowercase name.
+
+    Every device named in values and every one in required needs all four
+    quantities, a positive unit and whole counts of at least 1.
+    """
+    names = {match.group(1) for match in map(SIZE_NAME.match, values) if match}
+    names |= {name.lower() for name in required}
+    sizes = {}
+    for name in sorted(names):
+        width, length, series, parallel = require(
+            values, [f"{name}_{quantity}" for quantity in SIZE_QUANTITIES], where)
+        if width <= 0 or length <= 0:
+            raise ParamError(f"{where}: {name.upper()} has a unit of {width:g} x {length:g} um")
+        for quantity, count in (("series", series), ("parallel", parallel)):
+            if count != int(count) or count < 1:
+                raise ParamError(f"{where}: {name}_{quantity} = {count:g} is not a whole count")
+        sizes[name] = (width, length, int(series), int(parallel))
+    return sizes

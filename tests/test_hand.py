@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from harlin import params
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "transconductor"
 
@@ -189,7 +191,7 @@ def test_fractional_series_count_fails(tmp_path):
     text = (CELL / "sizes.spice").read_text().replace("m13_series  = 4", "m13_series  = 4.5")
     broken = tmp_path / "sizes.spice"
     broken.write_text(text)
-    with pytest.raises(hand.HandError, match="M13"):
+    with pytest.raises(params.ParamError, match="m13_series = 4.5 is not a whole count"):
         hand.read_sizes(broken)
 
 

@@ -244,6 +244,10 @@ def test_missing_or_incomplete_sizes_fail(tmp_path, schematic_netlist):
         layout_script.read_sizes(tmp_path / "absent.spice")
     with pytest.raises(params.ParamError, match="m5_l"):
         layout_script.read_sizes(sizes_file(tmp_path, drop=["m5_l"]))
+    with pytest.raises(params.ParamError, match="m1_series = 1.5 is not a whole count"):
+        two_unit_sizes(tmp_path, m1_series=1.5)
+    with pytest.raises(params.ParamError, match="M1 has a unit of 0 x 10 um"):
+        two_unit_sizes(tmp_path, m1_w=0)
     bias_only = tmp_path / "bias.spice"
     bias_only.write_text(".param ib = 1e-6\n")
     with pytest.raises(layout_script.SizesError, match="no device sizes"):

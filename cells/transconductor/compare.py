@@ -13,7 +13,7 @@ ROOT = HERE.parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from harlin import ngspice  # noqa: E402
+from harlin import ngspice, params  # noqa: E402
 
 
 def load(name, path):
@@ -196,5 +196,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CompareError, ngspice.SimulationError, hand.HandError, OSError) as error:
+    except (CompareError, ngspice.SimulationError, hand.HandError, params.ParamError,
+            OSError) as error:
         sys.exit(f"compare: {error}")

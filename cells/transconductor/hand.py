@@ -84,15 +84,8 @@ class Size:
 
 def read_sizes(path=SIZES):
     values = params.read(path)
-    sizes = {}
-    for device in DEVICES:
-        key = device.lower()
-        width, length, series, parallel = params.require(
-            values, [f"{key}_w", f"{key}_l", f"{key}_series", f"{key}_parallel"], str(path))
-        if series != int(series) or parallel != int(parallel) or series < 1 or parallel < 1:
-            raise HandError(f"{path}: {device} needs whole series and parallel counts")
-        sizes[device] = Size(width, length, int(series), int(parallel))
-    return values, sizes
+    found = params.device_sizes(values, where=str(path), required=DEVICES)
+    return values, {device: Size(*found[device.lower()]) for device in DEVICES}
 
 
 # ----------------------------------------------------------------------------

@@ -201,23 +201,16 @@ def read_netlist(path, cell="transconductor", supply="VDD", ground="VSS"):
 # The netlist must hold, for every device of sizes.spice, series x parallel
 # units named after the device, each of the unit W and L.
 
-SIZES      = Path(__file__).with_name("sizes.spice")
-QUANTITIES = ("w", "l", "series", "parallel")
-SIZE_NAME  = re.compile(r"(.+)_(w|l|series|parallel)\Z")
+SIZES = Path(__file__).with_name("sizes.spice")
 
 
 def read_sizes(path):
     """Unit W, unit L and unit count of every device, by lowercase name."""
-    values = params.read(path)
-    names = sorted({match.group(1) for match in map(SIZE_NAME.match, values) if match})
-    if not names:
+    devices = params.device_sizes(params.read(path), where=str(path))
+    if not devices:
         raise SizesError(f"{path}: no device sizes")
-    devices = {}
-    for name in names:
-        width, length, series, parallel = params.require(
-            values, [f"{name}_{quantity}" for quantity in QUANTITIES], where=str(path))
-        devices[name] = (width, length, series * parallel)
-    return devices
+    return {name: (width, length, series * parallel)
+            for name, (width, length, series, parallel) in devices.items()}
 
 
 def device_of(instance, names):

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # schematic.py    writes the transconductor schematic for xschem
 # ----------------------------------------------------------------------------
-import re
 import sys
 from pathlib import Path
 
@@ -80,37 +79,23 @@ TOPOLOGY = [
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-# sizes.spice gives each device NAME the width and length of one unit in um
-# (NAME_w, NAME_l). A device is built of NAME_series stages from source to
-# drain, each of NAME_parallel units.
+# sizes.spice gives every device its unit and its series and parallel counts
+# (harlin.params.device_sizes reads them).
 
-SIZES      = Path(__file__).with_name("sizes.spice")
-QUANTITIES = ("w", "l", "series", "parallel")
-SIZE_NAME  = re.compile(r"(.+)_(w|l|series|parallel)\Z")
+SIZES = Path(__file__).with_name("sizes.spice")
 
 
 def devices(sizes=SIZES):
     """Topology rows with width, length, series and parallel appended."""
     values = params.read(sizes)
-    known = {name.lower() for name, *_ in TOPOLOGY}
-    strangers = sorted({match.group(1) for match in map(SIZE_NAME.match, values)
-                        if match and match.group(1) not in known})
+    names = [name for name, *_ in TOPOLOGY]
+    strangers = sorted({match.group(1) for match in map(params.SIZE_NAME.match, values) if match}
+                       - {name.lower() for name in names})
     if strangers:
         raise params.ParamError(f"{sizes}: sizes of devices the schematic does not have: "
                                 f"{', '.join(strangers)}")
-
-    rows = []
-    for name, kind, drain, gate, source in TOPOLOGY:
-        names = [f"{name.lower()}_{quantity}" for quantity in QUANTITIES]
-        width, length, series, parallel = params.require(values, names, where=str(sizes))
-        if width <= 0 or length <= 0:
-            raise params.ParamError(f"{sizes}: {name} has a unit of {width} x {length} um")
-        for quantity, count in (("series", series), ("parallel", parallel)):
-            if count != int(count) or count < 1:
-                raise params.ParamError(f"{sizes}: {name.lower()}_{quantity} = {count} "
-                                        f"is not a whole count")
-        rows.append((name, kind, drain, gate, source, width, length, int(series), int(parallel)))
-    return rows
+    found = params.device_sizes(values, where=str(sizes), required=names)
+    return [row + found[row[0].lower()] for row in TOPOLOGY]
 
 
 # ----------------------------------------------------------------------------

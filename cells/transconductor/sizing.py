@@ -420,7 +420,6 @@ def budget_table(rows, sizes, ib, modes, limits, gm_low, gm_high, peak):
                    f"{size.series} x {size.parallel} of {params.format_value(size.width)}/"
                    f"{params.format_value(size.length)}")
     out.append("")
-    lows = [row.cm_low for row in rows.values()]
     out.append(f"Common mode: nominal {modes['vcm'][0]:.2f} V (window {modes['vcm'][1]:.2f} to "
                f"{modes['vcm'][2]:.2f} V at 0.3 V peak); dc bench {modes['vcm_quarter'][0]:.2f}, "
                f"{modes['vcm_half'][0]:.2f}, {modes['vcm_full'][0]:.2f} V at I_B/4, I_B/2, I_B")
@@ -441,7 +440,7 @@ def main(argv=None):
     laws = hand.read_laws(args.table)
     mismatch = hand.read_mismatch()
     try:
-        choice, sizes, ib, modes, rows, gm_low, gm_high = size_block(laws, mismatch, limits, vdd, peak)
+        _, sizes, ib, modes, rows, gm_low, gm_high = size_block(laws, mismatch, limits, vdd, peak)
     except SizingError as error:
         sys.exit(f"sizing failed: {error}")
     Path(args.output).write_text(sizes_text(sizes, ib, modes))
