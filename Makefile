@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds primitives fit sizing compare offset test unit signoff clean
+.PHONY: all deps views netlist gds primitives fit sizing compare offset mc test unit signoff clean
 
 all: deps views
 
@@ -44,8 +44,10 @@ build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlis
 # ----------------------------------------------------------------------------
 # Hand analysis and sizing
 # ----------------------------------------------------------------------------
-# fit and sizing rewrite the committed beta_vt.toml and sizes.spice. compare
-# and offset run outside CI and print what they find.
+# fit and sizing rewrite the committed beta_vt.toml and sizes.spice. compare,
+# offset and mc run outside CI and print what they find. mc runs the offset
+# bench on the extracted netlist with SAMPLES mismatch draws at CORNER and
+# every temperature of the row (make mc SAMPLES=500 CORNER=ss).
 
 fit:
 	$(PYTHON) $(CELL)/fit.py
@@ -59,6 +61,12 @@ compare: netlist
 offset: netlist
 	$(PYTHON) $(CELL)/offset_check.py sensitivity
 	$(PYTHON) $(CELL)/offset_check.py mc --samples 40
+
+SAMPLES ?= 200
+CORNER  ?= tt
+
+mc: views
+	signoff sim signoff/transconductor.toml offset --corner $(CORNER) --samples $(SAMPLES)
 
 # ----------------------------------------------------------------------------
 # Primitive test layouts

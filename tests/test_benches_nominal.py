@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
 INCLUDE = ".include $ROOT/cells/transconductor/sizes.spice"
 COMMON_MODES = ("vcm_quarter", "vcm_half", "vcm_full")
+BENCH_NAMES = ["op", "dc", "out", "thd", "cm", "offset"]
 
 with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
     NOMINAL = tomllib.load(handle)
@@ -64,7 +65,7 @@ def select(expression, step):
 # Every bench
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["op", "dc", "out"])
+@pytest.mark.parametrize("name", BENCH_NAMES)
 def test_deck_shape(name):
     text = deck(name)
     assert not text.startswith(("*", ".")), "the first line must be a title"
@@ -74,7 +75,7 @@ def test_deck_shape(name):
     assert "set num_threads=1" in text
 
 
-@pytest.mark.parametrize("name", ["op", "dc", "out"])
+@pytest.mark.parametrize("name", BENCH_NAMES)
 def test_bias_comes_from_sizes(name):
     text = deck(name)
     includes = [line for line in text.splitlines() if line.lower().startswith(".inc")]
@@ -95,7 +96,7 @@ def test_missing_include_fails(tmp_path):
     present = tmp_path / "present.spice"
     present.write_text("")
     assert with_root(f".inc {present}\n") == f".inc {present}\n"
-    for name in ("op", "dc", "out"):
+    for name in BENCH_NAMES:
         assert "$ROOT" not in bench_deck(name)
 
 
@@ -103,7 +104,7 @@ def test_symmetric_drive():
     op = deck("op")
     assert re.search(r"^vinp\s+INP\s+0\s+\{vcm \+ vdiff/2\}$", op, re.MULTILINE)
     assert re.search(r"^vinn\s+INN\s+0\s+\{vcm - vdiff/2\}$", op, re.MULTILINE)
-    for name in ("dc", "out"):
+    for name in ("dc", "out", "thd", "cm", "offset"):
         text = deck(name)
         assert re.search(r"^einp\s+INP\s+CM\s+VD 0\s+0\.5$", text, re.MULTILINE)
         assert re.search(r"^einn\s+INN\s+CM\s+VD 0\s+-0\.5$", text, re.MULTILINE)

@@ -156,3 +156,32 @@ def test_limits_without_a_row_fail(tmp_path):
     limits.write_text('kind = "analog"\n[[spec]]\nname = "idd"\nfigure = "op.idd_ua"\nmax = 25\n')
     with pytest.raises(sizing.SizingError, match="no gm row"):
         sizing.read_limits(limits)
+
+
+# ----------------------------------------------------------------------------
+# Planted fault (design-review finding R2)
+# ----------------------------------------------------------------------------
+
+def test_fault_is_caught_by_the_hand_figures(committed):
+    # A margin that is not positive is a listed miss of the sizes, never a
+    # reason to resize for the fault's sake.
+    _, _, _, rows = committed
+    gm_margin, thd_margin = sizing.fault_margins(rows, sizing.read_limits())
+    misses = [f"{name} margin {value:+.2f}" for name, value in
+              (("gm", gm_margin), ("thd", thd_margin)) if value <= 0]
+    if misses:
+        pytest.xfail("listed miss: the doubled M3 width escapes by hand, " + ", ".join(misses))
+    assert gm_margin == pytest.approx(0.97, abs=0.05)
+    assert thd_margin == pytest.approx(1.9, abs=0.1)
+
+
+def test_catch_margin_takes_the_best_condition_in_either_order(committed):
+    _, _, _, rows = committed
+    limits = sizing.read_limits()
+    hot = {key: row for key, row in rows.items() if key[1] == 85}
+    cold = {key: row for key, row in rows.items() if key[1] == -40}
+    forward = sizing.fault_margins(dict(list(hot.items()) + list(cold.items())), limits)
+    backward = sizing.fault_margins(dict(list(reversed(cold.items())) + list(reversed(hot.items()))), limits)
+    assert forward == backward
+    with pytest.raises(sizing.SizingError):
+        sizing.fault_margins(hot, limits)

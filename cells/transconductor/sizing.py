@@ -378,6 +378,17 @@ def sizes_text(sizes, ib, modes):
     return "\n".join(lines) + "\n"
 
 
+def fault_margins(rows, limits):
+    """Best hand margin of the doubled-M3 fault on the gm row at 85 C (uA/V)
+    and on the thd row at -40 C (dB), positive where the fault is caught."""
+    hot = [row for (_, temp), row in rows.items() if temp == 85]
+    cold = [row for (_, temp), row in rows.items() if temp == -40]
+    if not hot or not cold:
+        raise SizingError("the conditions hold no 85 C or no -40 C row")
+    return (max(limits["gm"]["min"] - row.gm_fault * 1e6 for row in hot),
+            max(row.thd_fault_db - limits["thd"]["max"] for row in cold))
+
+
 def budget_table(rows, sizes, ib, modes, limits, gm_low, gm_high, peak):
     out = []
     gm_min, gm_max = limits["gm"]["min"], limits["gm"]["max"]
@@ -401,10 +412,7 @@ def budget_table(rows, sizes, ib, modes, limits, gm_low, gm_high, peak):
                f"{peak:.1f} V peak of the thd row")
 
     # fault catch margins (finding R2)
-    hot = [row for (corner, temp), row in rows.items() if temp == 85]
-    cold = [row for (corner, temp), row in rows.items() if temp == -40]
-    gm_catch = max(gm_min - row.gm_fault * 1e6 for row in hot)
-    thd_catch = max(row.thd_fault_db - limits["thd"]["max"] for row in cold)
+    gm_catch, thd_catch = fault_margins(rows, limits)
     out.append(f"M3 width doubled: best gm catch at 85 C {gm_catch:+.2f} uA/V below {gm_min} uA/V; "
                f"best THD catch at -40 C {thd_catch:+.1f} dB above {limits['thd']['max']} dB "
                f"(positive is caught)")

@@ -38,3 +38,18 @@ vdiff_v       = [0.0, 0.3, -0.3]
 range_v       = [1.2, 2.7]
 centre_v      = 1.65
 rout_min_mohm = 500
+
+# Harmonics 2 to 9 over the kept periods, after the settling ones.
+
+[thd]
+settle_periods = 1
+kept_periods   = 2
+points         = 256
+
+# Gm at each common mode from V = -d, 0 and +d.
+
+[cm]
+low_v    = 0.5
+step_v   = 0.01
+delta_v  = 0.005
+band     = 0.05
