@@ -36,8 +36,9 @@ comes with the part named in its row of signoff/pending.
      - tests/test_r1_latch.py runs the operating point on the schematic
        netlist at tt 27 °C, ff −40 °C and ss −40 °C from two starting points
        of the M13 gate (0.8 V and 2.5 V). It fails if the two solutions differ
-       or if abs(I1 − I2) at V = 0 exceeds 1% of I_B. The THD bench at the
-       same conditions is later (transconductor:spec:thd).
+       or if abs(I1 − I2) at V = 0 exceeds 1% of I_B. The thd bench runs
+       under `signoff` at all nine conditions after extraction, these three
+       among them, and the THD was −59.5, −46.7 and −50.4 dB there.
      - yes
    * - R2
      - serious
@@ -47,8 +48,17 @@ comes with the part named in its row of signoff/pending.
      - The fault patch changes M3 alone, each fault entry names the condition
        expected to fail, and the sizing script prints the catch margins. An
        escape is listed as a miss and the design is not weakened.
-     - Fault runs m3_width_gm and m3_width_thd at nine conditions.
-     - later
+     - The fault entries m3_width_gm and m3_width_thd of
+       signoff/transconductor.toml apply tests/faults/m3_width.patch to a
+       copy, rebuild the views and run the gm and the thd row at nine
+       conditions after extraction. Both were caught: Gm 6.976 µA/V at ss
+       85 °C (1.02 µA/V past the limit, 0.97 by hand) and THD −37.44 dB at
+       ff −40 °C (2.56 dB past, 1.9 by hand), with the figures in
+       "Transconductor benches and sign-off figures", section 5.
+       tests/test_sizing.py holds the hand margins and lists a miss when one
+       is not positive. tests/test_faults.py checks that the patch changes
+       the width of M3 alone.
+     - yes
    * - R3
      - moderate
      - At 4·I_B the sinks leave saturation at 85 °C, no linear range remains
@@ -56,8 +66,13 @@ comes with the part named in its row of signoff/pending.
      - The dc bench sweeps at I_B/4, I_B/2 and I_B, each at its centred common
        mode, and the tuning range is I_B/16 to I_B.
      - The dc bench (three I_B values) runs under `signoff` at nine
-       conditions. The comparison of hand and bench windows and the tuning
-       bench at ss 85 °C are later.
+       conditions, and `make compare` holds the hand window within 20% of
+       the bench's at nominal I_B. The cm bench sweeps the common mode at
+       nine conditions, so a sink that leaves saturation lowers Gm there, and
+       tests/test_cm_post.py holds its lower end at tt 27 °C within 0.1 V
+       below and 0.05 V above the hand edge (1.64 V against 1.714 V on the
+       schematic). The tuning bench at ss 85 °C is later
+       (harlin:bench:tune).
      - partly
    * - R4
      - moderate
@@ -94,15 +109,20 @@ comes with the part named in its row of signoff/pending.
        source-node errors.
      - The offset estimate uses one half for each of M1 to M4 and ε·Vx/4 for
        the sinks and mirrors, counting M5, M6, M8 and M13 twice.
-     - The offset row (40 samples at nine conditions) and the sizing script's
-       estimate compared with its sigma.
-     - later
+     - The offset row runs 40 samples at nine conditions after extraction
+       (sigma 1.452 to 1.509 mV). tests/test_offset_bench.py runs 40 samples
+       of the same bench on the schematic at tt 27 °C and holds their sigma
+       within 25% of the sizing script's estimate (1.441 against 1.420 mV).
+     - yes
    * - R8
      - moderate
      - Gm moves from 0.85 to 1.19 times its typical value over the corners,
        so a centre of 9.8 µA/V leaves 3% at the top.
      - I_B is chosen so that Gm at tt 27 °C is near 9.7 µA/V.
-     - The gm row at nine conditions after extraction, under `signoff`.
+     - The gm row at nine conditions after extraction, under `signoff`:
+       8.307 µA/V at ss 85 °C and 11.547 µA/V at ff −40 °C, 3.8% inside each
+       limit, as the sizing script predicted. The same centring sets the
+       small margins of the M3 fault (R2).
      - yes
    * - O1
      - moderate
@@ -131,8 +151,8 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
   matched layout replaces it (common-centroid pair and cascode mirror rows).
 - The mirror and sink areas of the first build were first estimates. The
   sizing script now sets them ("Transconductor hand analysis and sizing",
-  section 5), and its offset estimate is 1.40 to 1.44 mV. The offset bench
-  is still to judge them.
+  section 5), and its offset estimate is 1.40 to 1.44 mV. The offset row
+  measured 1.452 to 1.509 mV after extraction.
 - The gm row has little room by nature. β spreads 1.39 times from ss 85 °C
   to ff −40 °C, which leaves at most 3.9% at each side with I_B centred.
 - `signoff` runs no antenna rules, and the inputs reach only gates over long
@@ -140,10 +160,17 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
 - Every routed connection uses a single via cut.
 - The linear window is narrowest when cold, about 0.56 V at ff −40 °C, so
   Gm is within 5% of its value at V = 0 only up to about ±0.28 V, while the
-  thd row drives 0.3 V peak (transconductor:spec:thd). The cause is the
-  quad's β, which rises with density ("Transconductor hand analysis and
-  sizing", section 2). The hand THD at that condition is −47 dB with ideal
-  mirrors.
+  thd row drives 0.3 V peak. The cause is the quad's β, which rises with
+  density ("Transconductor hand analysis and sizing", section 2). The thd
+  bench measured −46.7 dB there after extraction, against −47.4 dB by hand.
+- The catches of the M3 fault are small by nature: 1.02 µA/V on the gm row
+  and 2.6 dB on the thd row at their best conditions. A Vx 5% larger would
+  let the thd catch escape (R2).
+- Every sign-off simulation runs with KLU and a 1e15 Ω shunt on each node,
+  which KLU needs while the mirrors are off ("Transconductor benches and
+  sign-off figures", section 2). The figures moved by at most 2.5e-4.
+- The cm sweep starts at 0.5 V. Below it the quad is off and every point
+  needed source stepping.
 - The compliance edges no longer agree with the cascode Vdsat at the low
   edge. With M12 four 10 µm units long, M12 alone keeps 500 MΩ with MC12 in
   triode, and the low edge lies 0.10 V below V(N12) + Vdsat(MC12) at V = 0

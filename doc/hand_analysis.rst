@@ -416,7 +416,10 @@ below.
 
 The dc bench's window ran from 0.568 V (ff −40 °C) to 1.901 V (ss 85 °C),
 and its Vx = 4·I_B/Gm from 0.501 V to 0.696 V. The first build's figures are
-in "Transconductor first build figures".
+in "Transconductor first build figures". The thd, cm_span and offset rows
+were measured later on the same sizes, and every row was met. Their figures,
+set beside the hand values, are in "Transconductor benches and sign-off
+figures".
 
 8. Findings
 -----------
@@ -437,5 +440,10 @@ in "Transconductor first build figures".
   listed miss in tests/test_out_post.py.
 - The hand analysis, with ideal mirrors, puts the doubled-M3-width fault
   0.97 µA/V past the gm row at 85 °C and 1.9 dB past the thd row at −40 °C
-  (ff). No bench has run the fault yet; the thd bench and the fault entries
-  come with the next issue.
+  (ff). The fault entries caught it after extraction by 1.02 µA/V (ss
+  85 °C) and 2.56 dB (ff −40 °C).
+- The hand THD follows the bench within 0.7 to 3.3 dB wherever the third
+  harmonic sets it, except at ss 27 °C, where the hand value dips 8.7 dB
+  below the bench's. In the warm a second harmonic of −64 to −71 dB sets it
+  after extraction (−72 to −75 dB on the schematic), which the symmetric
+  hand model cannot give.

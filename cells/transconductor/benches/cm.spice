@@ -34,10 +34,11 @@ einn  INN   CM    VD 0 -0.5
 vout  OUT   0     {vout}
 
 * The inner sweep takes V to -5, 0 and +5 mV at each common mode, so that
-* each Gm comes from three neighbouring solutions. The sweep starts at 0.5 V,
-* where Gm is below 1% of its value, because below it the quad is off and
-* every point needed source stepping (9 minutes for three conditions). Gm is a difference of
+* each Gm comes from three neighbouring solutions. Gm is a difference of
 * 100 nA on currents of a few uA, so the tolerances are tightened.
+* The sweep starts at 0.5 V, where Gm is below 1% of its value. Below it the
+* quad is off and every point needed source stepping (9 minutes for three
+* conditions against 11 s).
 * cm_post.py reads cm.txt.
 
 .control

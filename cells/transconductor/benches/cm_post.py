@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from out_post import PostError, nominal
+from out_post import PostError, _is_number, nominal
 
 TABLE = "cm.txt"
 GRID_TOLERANCE = 1e-6
@@ -34,13 +34,6 @@ def read_table(path):
             raise PostError(f"{path.name}: garbled line {number}: {line.strip()}")
         rows.append(tuple(float(field) for field in fields))
     return rows
-
-
-def _is_number(text):
-    try:
-        return math.isfinite(float(text))
-    except ValueError:
-        return False
 
 
 def gm_curve(rows):

@@ -24,9 +24,9 @@ einn  INN   CM    VD 0 -0.5
 * OUT at a fixed voltage
 vout  OUT   0     {vout}
 
-* The offset is the V that makes the output current zero, I(0) / Gm with Gm
-* from the points at -5 and +5 mV. The cubic term moves it by less than 1e-4
-* of itself inside the linear window. The current at V = 0 is a few nA out of
+* The offset is the V that makes the output current zero, -I(0) / Gm with Gm
+* from the points at -5 and +5 mV. Inside the linear window the cubic term
+* moves it by less than 1e-5 of itself. The current at V = 0 is a few nA out of
 * uA branch currents, so the tolerances are tightened.
 
 .control

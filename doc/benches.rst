@@ -1,0 +1,422 @@
+..  ---------------------------------------------------------------------------
+..  benches.rst    benches and sign-off figures of the transconductor
+..  ---------------------------------------------------------------------------
+
+Transconductor benches and sign-off figures
+===========================================
+
+1. Benches
+----------
+
+Every bench is a plain ngspice deck in cells/transconductor/benches. It
+takes I_B, the common modes and every size from sizes.spice, drives the
+inputs symmetrically about a common mode (INP = Vcm + V/2, INN = Vcm − V/2)
+and holds OUT at 1.65 V unless it sweeps OUT. `signoff` runs each deck on
+the RC-extracted netlist at tt, ss and ff and at −40, 27 and 85 °C, and a
+post script, where there is one, reads the files that the deck wrote. The
+benches are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 30 20
+
+   * - Bench
+     - Stimulus
+     - Figures
+     - Row
+   * - op
+     - V = 0 at 2.70 V
+     - idd_ua
+     - idd
+   * - dc
+     - V swept to ±1.7·Vx at I_B/4, I_B/2 and I_B (2.50, 2.60 and 2.71 V)
+     - gm_uav, gm_half_uav, gm_quarter_uav, window_v, vx_v
+     - gm
+   * - out
+     - OUT swept from 0.2 V to 3.3 V at V = 0 and ±0.3 V
+     - rout_mohm, vlow_v, vhigh_v
+     - rout, out_low, out_high
+   * - thd
+     - 0.3 V peak sine at 1 kHz about 2.70 V
+     - thd_db, hd2_db, hd3_db, fund_ua
+     - thd
+   * - cm
+     - common mode from 0.5 V to VDD in 10 mV steps, V = −5, 0 and +5 mV at each
+     - span_v, low_v, high_v, gm_mid_uav
+     - cm_span
+   * - offset
+     - V = −5, 0 and +5 mV at 2.70 V, 40 mismatch samples
+     - vos_mv
+     - offset
+
+The thd bench integrates with gear, because the trapezoidal rule lets the
+current of the source that holds OUT ring between time points. The sine
+starts from the operating point at V = 0. The first period is discarded and
+the next two are kept. `linearize` puts the current on 256 points per period
+while the internal step is held to a quarter of that grid. thd_post.py takes
+the amplitudes of harmonics 1 to 9 by a discrete Fourier transform over the
+two kept periods, which hold a whole number of cycles, so no window is
+needed. THD is the root sum of the squares of harmonics 2 to 9 over the
+fundamental. A run fails if the two kept periods differ by more than 1e-4 of
+the fundamental (they differed by 1e-7 at tt 27 °C), if the fundamental is
+less than half the swing, or if the grid is not uniform.
+
+The cm bench takes Gm at each common mode from the points at ±5 mV. span_v
+is the longest interval of common mode over which Gm stays within ±5% of its
+value at the middle of that interval, and low_v and high_v are its ends. The
+ends lie on the 10 mV grid, and the sweep ends at VDD, which is then the
+upper end. A sweep that forms no interval of two points fails. The sweep
+starts at 0.5 V, where Gm is below 1% of its value, because below it the
+quad is off and every point fell back to source stepping (9 minutes for
+three conditions against 11 s).
+
+The offset bench gives the V at which the output current is zero, as
+−I(0)/Gm with Gm from the points at ±5 mV. The row takes the sigma of 40
+samples with the kit's mismatch at each of the nine conditions. `make mc`
+runs the same bench with more samples outside CI (`make mc SAMPLES=500
+CORNER=ss`).
+
+2. Simulator settings
+---------------------
+
+The coupling capacitors of the RC extraction (5,105 of them) give the
+SPARSE solver a fill-in of 118,838 entries on 1,707 equations, so one
+operating point took 29 s, of which 26 s were factorisation. KLU solves the
+same operating point in 0.7 s. Without help it reports the matrix singular
+while the mirrors are still off, and the dc sweeps then fell back to gmin
+and source stepping at many points, which made them slower than SPARSE.
+signoff/transconductor.toml therefore sets `klu rshunt=1e15` for every
+simulation, so that each node sees 1e-15 S to ground, a thousandth of gmin.
+
+The op, dc and out benches were run both ways at all nine conditions. The
+SPARSE figures come from the CI run of commit d2732c4, and the KLU figures
+from `signoff run signoff/transconductor.toml` on the sources of commit
+6ed88b1, which changes only the options. The table below gives the largest
+relative difference over the nine conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+     - Where
+   * - idd
+     - 2.5e-7
+     - ff 85 °C
+   * - gm
+     - 4.2e-8
+     - ff −40 °C
+   * - rout
+     - 2.5e-4 (3,909.6 against 3,910.6 MΩ)
+     - ss 85 °C
+   * - out_low
+     - 9.7e-6
+     - tt 85 °C
+   * - out_high
+     - 0
+     -
+   * - window_v, vx_v
+     - 0 to the six printed digits, except vx_v at tt 85 °C (1.5e-6)
+     -
+
+The spec benches took 58 s against 2,527 s on two cores.
+
+3. Sign-off figures
+-------------------
+
+The figures below come from ``bash .ci/run`` with an empty HOME on two
+cores, on a fresh clone of commit 1b35f37 (section 6 gives the run). DRC,
+LVS (131 devices, 6 ports), RC extraction (826 resistors and 3,106 fF of
+wiring) and the lock passed, and every row of the specification was met at
+every condition. The worst figure of each row is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Range over the nine conditions
+   * - idd
+     - at most 25 µA
+     - 14.47 µA (ff 27 °C)
+     - 14.45 to 14.47 µA
+   * - gm
+     - 8 to 12 µA/V
+     - 8.307 µA/V (ss 85 °C), 11.547 µA/V (ff −40 °C)
+     - 3.8% to spare on each side
+   * - thd
+     - at most −40 dB
+     - −46.72 dB (ff −40 °C)
+     - −70.15 to −46.72 dB
+   * - cm_span
+     - at least 0.8 V
+     - 1.51 V (ss 85 °C)
+     - 1.51 to 1.79 V
+   * - offset
+     - sigma at most 2 mV
+     - 1.509 mV (ss 85 °C)
+     - 1.452 to 1.509 mV
+   * - area
+     - at most 40,000 µm²
+     - 30,725 µm²
+     -
+   * - rout
+     - at least 500 MΩ
+     - 2,628 MΩ (ff −40 °C)
+     - 2,628 to 4,658 MΩ
+   * - out_low
+     - at most 1.2 V
+     - 1.101 V (ss −40 °C)
+     - 0.975 to 1.101 V
+   * - out_high
+     - at least 2.7 V
+     - 2.808 V (ff 85 °C)
+     - 2.808 to 2.883 V
+
+The table below gives the figures of the new benches at each condition,
+beside the hand values of the sizing script (``make sizing``). The hand THD
+is that of the quad with ideal mirrors, and the hand lower edge is where a
+sink of the quad leaves saturation at V = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - thd_db
+     - hd2_db
+     - hd3_db
+     - Hand THD
+     - span_v
+     - low_v
+     - Hand low edge
+     - Offset sigma
+     - Hand sigma
+   * - tt −40 °C
+     - −48.59
+     - −64.21
+     - −48.72
+     - −49.7
+     - 1.72
+     - 1.58
+     - 1.646
+     - 1.467 mV
+     - 1.41 mV
+   * - tt 27 °C
+     - −59.50
+     - −67.62
+     - −60.23
+     - −62.8
+     - 1.65
+     - 1.65
+     - 1.714
+     - 1.478 mV
+     - 1.42 mV
+   * - tt 85 °C
+     - −70.15
+     - −70.64
+     - −80.08
+     - −71.8
+     - 1.58
+     - 1.72
+     - 1.793
+     - 1.492 mV
+     - 1.43 mV
+   * - ss −40 °C
+     - −50.43
+     - −64.77
+     - −50.59
+     - −52.0
+     - 1.65
+     - 1.65
+     - 1.722
+     - 1.480 mV
+     - 1.42 mV
+   * - ss 27 °C
+     - −63.34
+     - −68.10
+     - −65.11
+     - −72.0
+     - 1.58
+     - 1.72
+     - 1.793
+     - 1.493 mV
+     - 1.43 mV
+   * - ss 85 °C
+     - −66.83
+     - −71.04
+     - −68.91
+     - −65.1
+     - 1.51
+     - 1.79
+     - 1.876
+     - 1.509 mV
+     - 1.44 mV
+   * - ff −40 °C
+     - −46.72
+     - −63.59
+     - −46.81
+     - −47.4
+     - 1.79
+     - 1.51
+     - 1.567
+     - 1.452 mV
+     - 1.40 mV
+   * - ff 27 °C
+     - −55.92
+     - −67.09
+     - −56.27
+     - −57.3
+     - 1.73
+     - 1.57
+     - 1.632
+     - 1.461 mV
+     - 1.41 mV
+   * - ff 85 °C
+     - −67.64
+     - −70.20
+     - −71.19
+     - −75.3
+     - 1.66
+     - 1.64
+     - 1.707
+     - 1.473 mV
+     - 1.42 mV
+
+Where the third harmonic sets the THD (every condition at −40 °C, and
+27 °C at tt and ff) the bench lies within 0.7 to 3.3 dB of the hand value.
+At ss 27 °C the third harmonic sets it too, but the hand value is 8.7 dB
+lower. The hand THD dips there, below its value at ss 85 °C, and the bench
+shows no such dip. Elsewhere a second harmonic of −64 to −71 dB sets it. The hand model, a
+symmetric quad with ideal mirrors, has no even harmonic. The same deck on
+the schematic netlist gave −72 to −75 dB for that line (tt at 27 and 85 °C,
+ss at 27 and 85 °C, ff at 85 and −40 °C), so the circuit has it before
+extraction, and the extracted layout raises it by 3 to 8 dB. Every upper end of the span is VDD. The lower ends
+lie 0.06 to 0.09 V below the hand edges.
+
+4. Checks of the benches
+------------------------
+
+The post scripts and decks are checked by the tests named below, each
+against a hand calculation or a second simulation.
+
+- tests/test_thd_post.py feeds thd_post.py a sine with a third harmonic
+  40 dB down (−40.00 dB), harmonics at −40 and −50 dB (which add as powers),
+  harmonics 9 and 10 (only 9 counts), an inverted wave, a drift just inside
+  and just past the settling limit, and missing or damaged files. It runs
+  the deck on the schematic netlist at tt 27 °C and compares thd_db, hd2_db
+  and hd3_db with ngspice's own `fourier` of the same run within 0.1 dB.
+  The same comparison was made once by hand on the extracted run at tt
+  27 °C: both gave −59.50 dB.
+- tests/test_cm_post.py checks the span on made-up curves: a point 0.1%
+  inside and 0.1% outside the band above and below, a 9% ramp that stays
+  within 5% of its middle, two flat stretches of unequal length in both
+  orders, no window, and damaged tables. It runs the deck on the schematic
+  netlist at tt 27 °C, where the lower end is 1.64 V against the hand edge
+  of 1.714 V, inside the allowed 0.1 V below to 0.05 V above.
+- tests/test_offset_bench.py runs the deck on the schematic netlist at tt
+  27 °C with seeds 1 to 3 and compares vos_mv with offset_check.py's null
+  (which drives the inputs to the offset it finds and confirms that the
+  output current vanishes) within 2 µV. It then runs 40 samples, whose sigma
+  was 1.441 mV against the hand estimate of 1.420 mV (allowed 25%).
+
+`make mc SAMPLES=200` ran the offset bench on the extracted netlist at tt
+with 200 samples (seeds as `signoff` gives them) on the sources of commit
+1b35f37: sigma 1.396 mV at −40 °C, 1.405 mV at 27 °C and 1.416 mV at 85 °C,
+against the hand estimate of 1.41 to 1.43 mV. The 40-sample figures of the
+row lie 5 to 6% above these, inside the spread of 40 samples (11% at one
+sigma).
+
+5. Planted fault
+----------------
+
+The first planted fault of the specification doubles the width of M3
+(tests/faults/m3_width.patch), and the build remakes the schematic, netlist
+and layout from the changed sizes file. Two fault entries run it, one on
+the gm row and one on the thd row, on the extracted netlist at the nine
+conditions. Both were caught in the run of section 6. The table below gives
+the figures beside the hand values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Gm (µA/V)
+     - Hand Gm
+     - THD (dB)
+     - Hand THD
+   * - tt −40 °C
+     - 9.224
+     - 9.31
+     - −38.64
+     - −39.6
+   * - tt 27 °C
+     - 8.121
+     - 8.19
+     - −45.36
+     - −46.1
+   * - tt 85 °C
+     - 7.220
+     - 7.27
+     - −53.26
+     - −53.1
+   * - ss −40 °C
+     - 8.924
+     - 9.02
+     - −39.78
+     - −41.0
+   * - ss 27 °C
+     - 7.850
+     - 7.92
+     - −47.24
+     - −48.4
+   * - ss 85 °C
+     - 6.976
+     - 7.03
+     - −57.23
+     - −57.7
+   * - ff −40 °C
+     - 9.554
+     - 9.64
+     - −37.44
+     - −38.1
+   * - ff 27 °C
+     - 8.423
+     - 8.49
+     - −43.45
+     - −43.8
+   * - ff 85 °C
+     - 7.495
+     - 7.55
+     - −49.88
+     - −49.4
+
+The gm row fails at four conditions (tt, ss and ff at 85 °C, and ss at
+27 °C), worst 6.976 µA/V at ss 85 °C, 1.02 µA/V past the limit against
+0.97 µA/V by hand. The thd row fails at the three conditions at −40 °C,
+worst −37.44 dB at ff −40 °C, 2.56 dB past the limit against 1.9 dB by
+hand. Gm is 0.827 to 0.840 times its value without the fault, against
+about 0.85 in design-review finding R2. With M3 wider than M1
+the two halves of the quad differ, and the second harmonic sets the
+faulted THD (−38.9 dB at ff −40 °C).
+
+6. Runs
+-------
+
+The figures of sections 3 and 5 come from one run of ``bash .ci/run`` on a
+fresh clone of commit 1b35f37, with an empty HOME, on two cores, on
+2026-12-25. It took 8 min 23 s, of which the spec check took 249 s and the
+two fault entries 94 s, and pytest passed 436 tests with the one listed
+miss. `signoff` ended in SIGNOFF PASS for the transconductor configuration
+and in SIGNOFF OPEN for the primitive test layouts, whose open item is the
+'tool:' row of signoff/pending. The figures equal, to every printed digit,
+those of an earlier `signoff run` on the same sources in the working copy.
+
+.ci/run exited 1 on that commit all the same. Its verdict line read
+"SIGNOFF PASS transconductor:", while the script looked for the name
+followed by a space, as in an OPEN line, and so found no verdict. The next
+commit accepts a colon there.
+
+The stretch rows (cmrr, noise and tuning) have no bench yet and were not
+measured. The offset row was run with 40 samples at each condition. More
+samples were run at tt only (section 4).

@@ -7,10 +7,10 @@ is compared with the kit's own device cells through the kit's LVS extraction,
 and the guard ring is not compared with them yet. The first block is the
 linear transconductor of Noceti Filho, Schneider and Robert ("New CMOS OTA for
 fully integrated continuous-time circuit applications", Electronics Letters,
-1989). It is to be signed off over process corners, temperature, mismatch and
-RC extraction. Its sign-off is still open, because the THD, common-mode span
-and offset rows have no bench yet, so mismatch is not simulated, and
-signoff/pending lists what remains. A chopped instrumentation amplifier built
+1989). Its benches run over process corners, temperature, mismatch and RC
+extraction, and every row of its specification is met. The stretch rows
+(CMRR, noise and tuning) have no bench yet, the planned matched layout and
+views are not built, and signoff/pending lists what remains. A chopped instrumentation amplifier built
 from two of these cells comes next.
 
 ## 1. Set-up
@@ -32,6 +32,7 @@ the tests require them to be up to date.
 | `make sizing`  | chooses I_B and every size, writes cells/transconductor/sizes.spice and prints the budget table |
 | `make compare` | runs the op and dc benches on the schematic netlist and prints them beside the hand values |
 | `make offset`  | offset sensitivity of every unit and 40 Monte Carlo samples at tt 27 °C, outside CI |
+| `make mc`      | the offset bench on the extracted netlist with more mismatch samples (SAMPLES=200, CORNER=tt), outside CI |
 
 `bash .ci/run` is what CI runs. It calls `make test`, prints the pending list
 and passes with an empty HOME.
@@ -90,5 +91,5 @@ The repository is arranged as in the table below.
 | cells/primitives/     | generator of the primitive test layouts and their netlists |
 | signoff/              | sign-off configurations, locked limits, pending list       |
 | tests/                | pytest suites, and cases/ for inputs written here          |
-| doc/                  | design review table, figures of the first build, hand analysis and sizing |
+| doc/                  | design review table, figures of the first build, hand analysis and sizing, benches and sign-off figures |
 | build/                | everything `make` builds (not committed)                   |
