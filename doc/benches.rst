@@ -305,7 +305,8 @@ against a hand calculation or a second simulation.
   harmonics 9 and 10 (only 9 counts), an inverted wave, a drift just inside
   and just past the settling limit, and missing or damaged files. It runs
   the deck on the schematic netlist at tt 27 °C and compares thd_db, hd2_db
-  and hd3_db with ngspice's own `fourier` of the same run within 0.1 dB.
+  and hd3_db with ngspice's own `fourier` of the same run within 0.1 dB,
+  and fund_ua with its fundamental within 0.5%.
   The same comparison was made once by hand on the extracted run at tt
   27 °C: both gave −59.50 dB.
 - tests/test_cm_post.py checks the span on made-up curves: a point 0.1%
@@ -313,7 +314,8 @@ against a hand calculation or a second simulation.
   within 5% of its middle, two flat stretches of unequal length in both
   orders, no window, and damaged tables. It runs the deck on the schematic
   netlist at tt 27 °C, where the lower end is 1.64 V against the hand edge
-  of 1.714 V, inside the allowed 0.1 V below to 0.05 V above.
+  of 1.714 V, inside the allowed 0.1 V below to 0.05 V above. At 2.71 V its
+  Gm matches the dc bench's gm_uav of the same netlist within 0.2%.
 - tests/test_offset_bench.py runs the deck on the schematic netlist at tt
   27 °C with seeds 1 to 3 and compares vos_mv with offset_check.py's null
   (which drives the inputs to the offset it finds and confirms that the

@@ -223,8 +223,15 @@ def test_lower_edge_against_the_hand_window(tmp_path, schematic_netlist):
 
     laws = hand.read_laws()
     _, block = hand.read_sizes()
-    ib, = sizes("ib")
+    ib, centre = sizes("ib", "vcm_full")
     low, high = hand.common_mode(laws, block, ib, VDD, "tt", 27, 0.0)
     assert low - 0.1 <= figures["low_v"] <= low + 0.05
     assert figures["high_v"] == pytest.approx(min(high, VDD))
     assert figures["span_v"] > 0.8
+
+    # Gm at the dc bench's common mode against the dc bench's own figure
+    dc = ngspice.run(head + bench_deck("dc").split("\n", 1)[1], tmp_path / "dc", ["gm_uav"], 300,
+                     name="dc")
+    index = min(range(len(common)), key=lambda position: abs(common[position] - centre))
+    assert common[index] == pytest.approx(centre, abs=1e-6)
+    assert gm[index] * 1e6 == pytest.approx(dc["gm_uav"], rel=0.002)

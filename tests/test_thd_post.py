@@ -208,9 +208,10 @@ def test_post_agrees_with_ngspice_fourier(tmp_path, schematic_netlist):
     log = done.stdout
 
     thd_percent = float(re.search(r"THD:\s*(\S+)\s*%", log).group(1))
-    norm = {int(match[0]): float(match[4]) for match in
-            (FOURIER_LINE.match(line).groups() for line in log.splitlines()
-             if FOURIER_LINE.match(line))}
+    table = [FOURIER_LINE.match(line).groups() for line in log.splitlines()
+             if FOURIER_LINE.match(line)]
+    norm = {int(row[0]): float(row[4]) for row in table}
+    magnitude = {int(row[0]): float(row[2]) for row in table}
     assert sorted(norm) == list(range(10))
 
     time, current = thd_post.read_sweep(folder / thd_post.WAVE)
@@ -218,4 +219,5 @@ def test_post_agrees_with_ngspice_fourier(tmp_path, schematic_netlist):
     assert figures["thd_db"] == pytest.approx(20 * math.log10(thd_percent / 100), abs=0.1)
     assert figures["hd2_db"] == pytest.approx(20 * math.log10(norm[2]), abs=0.1)
     assert figures["hd3_db"] == pytest.approx(20 * math.log10(norm[3]), abs=0.1)
+    assert figures["fund_ua"] == pytest.approx(magnitude[1] * 1e6, rel=0.005)
     assert -80 < figures["thd_db"] < -40
