@@ -307,8 +307,9 @@ against a hand calculation or a second simulation.
   the deck on the schematic netlist at tt 27 °C and compares thd_db, hd2_db
   and hd3_db with ngspice's own `fourier` of the same run within 0.1 dB,
   and fund_ua with its fundamental within 0.5%.
-  The same comparison was made once by hand on the extracted run at tt
-  27 °C: both gave −59.50 dB.
+  The same comparison was run once outside the tests, on the extracted
+  netlist at tt 27 °C (the sign-off run's deck with `fourier` added): both
+  gave −59.50 dB.
 - tests/test_cm_post.py checks the span on made-up curves: a point 0.1%
   inside and 0.1% outside the band above and below, a 9% ramp that stays
   within 5% of its middle, two flat stretches of unequal length in both
@@ -395,11 +396,11 @@ the figures beside the hand values.
 
 The gm row fails at four conditions (tt, ss and ff at 85 °C, and ss at
 27 °C), worst 6.976 µA/V at ss 85 °C, 1.02 µA/V past the limit against
-0.97 µA/V by hand. The thd row fails at the three conditions at −40 °C,
-worst −37.44 dB at ff −40 °C, 2.56 dB past the limit against 1.9 dB by
-hand. Gm is 0.827 to 0.840 times its value without the fault, against
-about 0.85 in design-review finding R2. With M3 wider than M1
-the two halves of the quad differ, and the second harmonic sets the
+0.97 µA/V in the hand analysis. The thd row fails at the three conditions
+at −40 °C, worst −37.44 dB at ff −40 °C, 2.56 dB past the limit against
+1.9 dB in the hand analysis. Gm is 0.827 to 0.840 times its value without
+the fault, against about 0.85 in design-review finding R2. With M3 wider
+than M1 the two halves of the quad differ, and the second harmonic sets the
 faulted THD (−38.9 dB at ff −40 °C).
 
 6. Runs

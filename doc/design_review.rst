@@ -52,9 +52,10 @@ comes with the part named in its row of signoff/pending.
        signoff/transconductor.toml apply tests/faults/m3_width.patch to a
        copy, rebuild the views and run the gm and the thd row at nine
        conditions after extraction. Both were caught: Gm 6.976 µA/V at ss
-       85 °C (1.02 µA/V past the limit, 0.97 by hand) and THD −37.44 dB at
-       ff −40 °C (2.56 dB past, 1.9 by hand), with the figures in
-       "Transconductor benches and sign-off figures", section 5.
+       85 °C (1.02 µA/V past the limit, 0.97 in the hand analysis) and THD
+       −37.44 dB at ff −40 °C (2.56 dB past, 1.9 in the hand analysis), with
+       the figures in "Transconductor benches and sign-off figures",
+       section 5.
        tests/test_sizing.py holds the hand margins and lists a miss when one
        is not positive. tests/test_faults.py checks that the patch changes
        the width of M3 alone.
@@ -162,7 +163,7 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
   Gm is within 5% of its value at V = 0 only up to about ±0.28 V, while the
   thd row drives 0.3 V peak. The cause is the quad's β, which rises with
   density ("Transconductor hand analysis and sizing", section 2). The thd
-  bench measured −46.7 dB there after extraction, against −47.4 dB by hand.
+  bench measured −46.7 dB there after extraction, against −47.4 dB in the hand analysis.
 - The catches of the M3 fault are small by nature: 1.02 µA/V on the gm row
   and 2.6 dB on the thd row at their best conditions. A Vx 5% larger would
   let the thd catch escape (R2).

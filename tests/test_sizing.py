@@ -170,7 +170,7 @@ def test_fault_is_caught_by_the_hand_figures(committed):
     misses = [f"{name} margin {value:+.2f}" for name, value in
               (("gm", gm_margin), ("thd", thd_margin)) if value <= 0]
     if misses:
-        pytest.xfail("listed miss: the doubled M3 width escapes by hand, " + ", ".join(misses))
+        pytest.xfail("listed miss: the doubled M3 width escapes in the hand analysis, " + ", ".join(misses))
     assert gm_margin == pytest.approx(0.97, abs=0.05)
     assert thd_margin == pytest.approx(1.9, abs=0.1)
 
