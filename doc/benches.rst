@@ -418,7 +418,9 @@ those of an earlier `signoff run` on the same sources in the working copy.
 .ci/run exited 1 on that commit all the same. Its verdict line read
 "SIGNOFF PASS transconductor:", while the script looked for the name
 followed by a space, as in an OPEN line, and so found no verdict. The next
-commit accepts a colon there.
+commit accepts a colon there. A second run of ``bash .ci/run`` on a fresh
+clone of commit db3e7dc, which carries that repair, exited 0 after 7 min
+58 s and gave the same spec figures to every digit.
 
 The stretch rows (cmrr, noise and tuning) have no bench yet and were not
 measured. The offset row was run with 40 samples at each condition. More

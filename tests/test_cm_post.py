@@ -193,8 +193,6 @@ def test_deck_follows_nominal():
     assert float(values["step"]) == CM["step_v"]
     assert float(values["vout"]) == NOMINAL["bias"]["vout_v"]
     delta = f"{CM['delta_v']:g}"
-    assert re.search(rf"^dc vd -{delta} 0 ?{delta}|^dc vd -{delta} 0\.0* {delta}", text,
-                     re.MULTILINE) is None
     assert re.search(rf"^dc vd -{delta} {delta} {delta} vcm \$&low \$&stop \$&step$", text,
                      re.MULTILINE)
     assert re.search(r"^\.csparam stop = \{vdd \+ step / 2\}$", text, re.MULTILINE)

@@ -54,5 +54,7 @@ def test_m3_patch_doubles_m3_width_only(tmp_path):
 
 
 def test_m3_patch_leaves_the_product_untouched(tmp_path):
+    product = (ROOT / SIZES).read_bytes()
     applied(FAULTS["m3_width_gm"]["patch"], tmp_path)
+    assert (ROOT / SIZES).read_bytes() == product
     assert params.read(ROOT / SIZES)["m3_w"] == params.read(ROOT / SIZES)["m1_w"]

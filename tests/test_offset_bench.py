@@ -28,9 +28,9 @@ def deck_text():
     return (CELL / "benches" / "offset.spice").read_text()
 
 
-def sample_deck(netlist, seed, corner="tt"):
+def sample_deck(netlist, seed):
     head = (f"offset sample {seed}\n.param vdd=3.3\n"
-            f"{offset_check.library_section(f'mos_{corner}_mismatch')}\n"
+            f"{offset_check.library_section('mos_tt_mismatch')}\n"
             f".option seed={seed}\n.temp {TEMP}\n.include {netlist}\n")
     return head + bench_deck("offset").split("\n", 1)[1]
 
@@ -61,9 +61,9 @@ def test_bench_agrees_with_the_confirmed_null(tmp_path, schematic_netlist, seed)
     """vos_mv of the bench against offset_check's null, which drives the inputs
     to the offset it finds and confirms that the output current vanishes.
 
-    Both decks draw the same mismatch from the same seed, so they agree to
-    well under a microvolt; a swapped sign or a factor of 2 misses by the
-    offset itself.
+    Both decks draw the same mismatch from the same seed, so they must agree
+    within 2 uV. A swapped sign or a factor of 2 misses by the offset itself,
+    which is held above 50 uV.
     """
     bench = bench_vos(schematic_netlist, seed, tmp_path / "bench")
     subcircuit = offset_check.subcircuit_text(Path(schematic_netlist).read_text())

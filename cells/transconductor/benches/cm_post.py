@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from out_post import PostError, _is_number, nominal
+from out_post import PostError, nominal, read_rows
 
 TABLE = "cm.txt"
 GRID_TOLERANCE = 1e-6
@@ -19,20 +19,9 @@ GRID_TOLERANCE = 1e-6
 
 def read_table(path):
     """Rows of V, common mode and output current from the nested sweep."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path.name}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise PostError(f"{path.name}: empty")
-    if not _is_number(lines[0].split()[0]):
-        lines = lines[1:]
-    rows = []
-    for number, line in enumerate(lines, start=2):
-        fields = line.split()
-        if len(fields) != 3 or not all(_is_number(field) for field in fields):
-            raise PostError(f"{path.name}: garbled line {number}: {line.strip()}")
-        rows.append(tuple(float(field) for field in fields))
+    rows = read_rows(path, 3)
+    if not rows:
+        raise PostError(f"{Path(path).name}: empty")
     return rows
 
 

@@ -19,25 +19,35 @@ class PostError(RuntimeError):
 # Input
 # ----------------------------------------------------------------------------
 
-def read_sweep(path):
-    """Read a two-column wrdata file into (sweep, value) lists."""
+def read_rows(path, columns):
+    """Rows of a wrdata file with the given number of columns, as float tuples.
+
+    A header line of vector names is skipped.
+    """
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path.name}: missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if lines and not _is_number(lines[0].split()[0]):
         lines = lines[1:]
-    sweep, value = [], []
+    rows = []
     for number, line in enumerate(lines, start=2):
         fields = line.split()
-        if len(fields) != 2 or not all(_is_number(field) for field in fields):
+        if len(fields) != columns or not all(_is_number(field) for field in fields):
             raise PostError(f"{path.name}: garbled line {number}: {line.strip()}")
-        sweep.append(float(fields[0]))
-        value.append(float(fields[1]))
+        rows.append(tuple(float(field) for field in fields))
+    return rows
+
+
+def read_sweep(path):
+    """Read a two-column wrdata file into (sweep, value) lists."""
+    rows = read_rows(path, 2)
+    sweep = [row[0] for row in rows]
+    value = [row[1] for row in rows]
     if len(sweep) < 3:
-        raise PostError(f"{path.name}: fewer than three points")
+        raise PostError(f"{Path(path).name}: fewer than three points")
     if any(later <= earlier for earlier, later in zip(sweep, sweep[1:])):
-        raise PostError(f"{path.name}: sweep is not strictly increasing")
+        raise PostError(f"{Path(path).name}: sweep is not strictly increasing")
     return sweep, value
 
 
