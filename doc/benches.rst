@@ -287,18 +287,25 @@ Where the third harmonic sets the THD (every condition at −40 °C, and
 27 °C at tt and ff) the bench lies within 0.7 to 3.3 dB of the hand value.
 At ss 27 °C the third harmonic sets it too, but the hand value is 8.7 dB
 lower. The hand THD dips there, below its value at ss 85 °C, and the bench
-shows no such dip. Elsewhere a second harmonic of −64 to −71 dB sets it. The hand model, a
+shows no such dip.
+
+Elsewhere a second harmonic of −64 to −71 dB sets it. The hand model, a
 symmetric quad with ideal mirrors, has no even harmonic. The same deck on
-the schematic netlist gave −72 to −75 dB for that line (tt at 27 and 85 °C,
-ss at 27 and 85 °C, ff at 85 and −40 °C), so the circuit has it before
-extraction, and the extracted layout raises it by 3 to 8 dB. Every upper end of the span is VDD. The lower ends
-lie 0.06 to 0.09 V below the hand edges.
+the schematic netlist, run outside the tests on the sources of commit
+1b35f37, gave −72 to −75 dB for that line (tt at 27 and 85 °C, ss at 27 and
+85 °C, ff at 85 and −40 °C). The circuit therefore has it before
+extraction, and the extracted layout raises it by 3 to 8 dB.
+
+Every upper end of the span is VDD. The lower ends lie 0.06 to 0.09 V below
+the hand edges.
 
 4. Checks of the benches
 ------------------------
 
 The post scripts and decks are checked by the tests named below, each
-against a hand calculation or a second simulation.
+against a hand calculation or a second simulation. The tests print no
+figures, so the ones quoted here were read from the same test code run on
+the sources of commit 1b35f37.
 
 - tests/test_thd_post.py feeds thd_post.py a sine with a third harmonic
   40 dB down (−40.00 dB), harmonics at −40 and −50 dB (which add as powers),

@@ -13,7 +13,9 @@ layout was drawn, and a second reading added one case on the output stage. The
 findings are listed below in order of severity, each with the fix that the
 design carries and the test or run that covers it. The column "now" says
 whether that test exists in this repository today. A test marked "later"
-comes with the part named in its row of signoff/pending.
+comes with the part named in its row of signoff/pending. The figures quoted
+in the table come from the runs named in "Transconductor benches and
+sign-off figures", sections 4 and 6.
 
 .. list-table::
    :header-rows: 1
