@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds primitives fit sizing compare offset mc test unit signoff clean
+.PHONY: all deps views netlist gds primitives fit sizing compare offset noise mc test unit signoff clean
 
 all: deps views
 
@@ -45,9 +45,10 @@ build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlis
 # Hand analysis and sizing
 # ----------------------------------------------------------------------------
 # fit and sizing rewrite the committed beta_vt.toml and sizes.spice. compare,
-# offset and mc run outside CI and print what they find. mc runs the offset
-# bench on the extracted netlist with SAMPLES mismatch draws at CORNER and
-# every temperature of the row (make mc SAMPLES=500 CORNER=ss).
+# offset, noise and mc run outside CI and print what they find. mc runs BENCH
+# (the offset bench unless named) on the extracted netlist with SAMPLES
+# mismatch draws at CORNER, at every temperature of its row or at TEMP alone
+# (make mc SAMPLES=500 CORNER=ss, make mc BENCH=cmrr SAMPLES=40 TEMP=27).
 
 fit:
 	$(PYTHON) $(CELL)/fit.py
@@ -62,11 +63,17 @@ offset: netlist
 	$(PYTHON) $(CELL)/offset_check.py sensitivity
 	$(PYTHON) $(CELL)/offset_check.py mc --samples 40
 
+noise:
+	$(PYTHON) $(CELL)/noise_hand.py
+
+BENCH   ?= offset
 SAMPLES ?= 200
 CORNER  ?= tt
+TEMP    ?=
 
 mc: views
-	signoff sim signoff/transconductor.toml offset --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim signoff/transconductor.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) \
+	    $(if $(TEMP),--at temp=$(TEMP))
 
 # ----------------------------------------------------------------------------
 # Primitive test layouts

@@ -5,11 +5,12 @@ import importlib.util
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from harlin import params
+from harlin import ngspice, params
 
 ROOT    = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
@@ -17,6 +18,9 @@ CELL    = ROOT / "cells" / "transconductor"
 BENCHES = CELL / "benches"
 SIZES   = CELL / "sizes.spice"
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
+    NOMINAL = tomllib.load(handle)
 
 
 # ----------------------------------------------------------------------------
@@ -40,6 +44,15 @@ def with_root(text):
 def bench_deck(name):
     """Text of bench NAME, ready to run outside signoff."""
     return with_root((BENCHES / f"{name}.spice").read_text())
+
+
+def schematic_deck(name, netlist, temp, body=None, corner="tt"):
+    """Bench NAME on the schematic netlist at one condition, as signoff would
+    run it, or another deck body under the same header."""
+    body = body if body is not None else bench_deck(name).split("\n", 1)[1]
+    return (f"{name}\n.param vdd={NOMINAL['bias']['vdd_v']:g}\n"
+            f".lib {ngspice.corner_library()} mos_{corner}\n.temp {temp}\n.include {netlist}\n"
+            + body)
 
 
 def sizes(*names):

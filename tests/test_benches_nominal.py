@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
 INCLUDE = ".include $ROOT/cells/transconductor/sizes.spice"
 COMMON_MODES = ("vcm_quarter", "vcm_half", "vcm_full")
-BENCH_NAMES = ["op", "dc", "out", "thd", "cm", "offset"]
+BENCH_NAMES = ["op", "dc", "out", "thd", "cm", "offset", "noise", "cmrr", "tune"]
 
 with open(ROOT / "tests" / "cases" / "nominal.toml", "rb") as handle:
     NOMINAL = tomllib.load(handle)
@@ -104,7 +104,7 @@ def test_symmetric_drive():
     op = deck("op")
     assert re.search(r"^vinp\s+INP\s+0\s+\{vcm \+ vdiff/2\}$", op, re.MULTILINE)
     assert re.search(r"^vinn\s+INN\s+0\s+\{vcm - vdiff/2\}$", op, re.MULTILINE)
-    for name in ("dc", "out", "thd", "cm", "offset"):
+    for name in BENCH_NAMES[1:]:
         text = deck(name)
         assert re.search(r"^einp\s+INP\s+CM\s+VD 0\s+0\.5$", text, re.MULTILINE)
         assert re.search(r"^einn\s+INN\s+CM\s+VD 0\s+-0\.5$", text, re.MULTILINE)

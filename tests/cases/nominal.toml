@@ -53,3 +53,24 @@ low_v    = 0.5
 step_v   = 0.01
 delta_v  = 0.005
 band     = 0.05
+
+# Input-referred noise from 1 Hz to 10 MHz, read at at_hz. The 1/f corner is
+# where the power density has risen to corner_ratio times the white floor.
+
+[noise]
+start_hz          = 1
+stop_hz           = 1e7
+points_per_decade = 10
+at_hz             = 1e4
+corner_ratio      = 2
+
+# Differential and common-mode transconductance from AC runs at freq_hz.
+
+[cmrr]
+freq_hz = 1
+
+# Gm at V = 0 from V = -d, 0 and +d, at each I_B scale.
+
+[tune]
+ib_scale = [0.0625, 1.0]
+delta_v  = 0.005

@@ -9,9 +9,10 @@ linear transconductor of Noceti Filho, Schneider and Robert ("New CMOS OTA for
 fully integrated continuous-time circuit applications", Electronics Letters,
 1989). Its benches run over process corners, temperature, mismatch and RC
 extraction, and every row of its specification is met. The stretch rows
-(CMRR, noise and tuning) have no bench yet, the planned matched layout and
-views are not built, and signoff/pending lists what remains. A chopped instrumentation amplifier built
-from two of these cells comes next.
+(CMRR, noise and tuning) are measured and printed at every condition, and
+gate nothing. The planned matched layout and views are not built, and
+signoff/pending lists what remains. A chopped instrumentation amplifier
+built from two of these cells comes next.
 
 ## 1. Set-up
 
@@ -32,7 +33,8 @@ the tests require them to be up to date.
 | `make sizing`  | chooses I_B and every size, writes cells/transconductor/sizes.spice and prints the budget table |
 | `make compare` | runs the op and dc benches on the schematic netlist and prints them beside the hand values |
 | `make offset`  | offset sensitivity of every unit and 40 Monte Carlo samples at tt 27 °C, outside CI |
-| `make mc`      | the offset bench on the extracted netlist with more mismatch samples (SAMPLES=200, CORNER=tt), outside CI |
+| `make noise`   | the hand noise of every condition from each device's own noise, outside CI |
+| `make mc`      | a bench on the extracted netlist with mismatch samples (BENCH=offset, SAMPLES=200, CORNER=tt, TEMP for one temperature), outside CI |
 
 `bash .ci/run` is what CI runs. It calls `make test`, prints the pending list
 and passes with an empty HOME.
