@@ -48,6 +48,19 @@ benches are listed in the table below.
      - V = −5, 0 and +5 mV at 2.70 V, 40 mismatch samples
      - vos_mv
      - offset
+   * - noise
+     - V = 0 at 2.70 V, .noise from V over 1 Hz to 10 MHz, 10 points per
+       decade
+     - vn_nv_rthz, floor_nv_rthz, fc_hz, gain_uav
+     - noise (stretch)
+   * - cmrr
+     - V = 0 at 2.70 V, AC at 1 Hz with 1 V on V and then on the common mode
+     - cmrr_db, gdiff_uav, gcm_nav
+     - cmrr (stretch)
+   * - tune
+     - V = −5, 0 and +5 mV at 2.70 V, at I_B/16 and at I_B
+     - gm_ratio, gm_low_uav, gm_high_uav
+     - tuning (stretch)
 
 The thd bench integrates with gear, because the trapezoidal rule lets the
 current of the source that holds OUT ring between time points. The sine
@@ -75,6 +88,34 @@ The offset bench gives the V at which the output current is zero, as
 samples with the kit's mismatch at each of the nine conditions. `make mc`
 runs the same bench with more samples outside CI (`make mc SAMPLES=500
 CORNER=ss`).
+
+The noise bench holds OUT through a 0 V source, vsense, and an H element
+turns the current in it into a voltage of 1 V per A, which .noise takes as
+its output. A plain source on OUT would give the held node no noise, and
+.noise then reads exactly zero without a warning (design-review finding R4).
+noise_post.py reads the input-referred density and the output density. It
+prints vn_nv_rthz at 10 kHz, the white floor as the least density of the
+sweep, the 1/f corner as the highest frequency below the floor's at which
+the power density has risen to twice the floor (interpolated on log scales
+between points), and gain_uav, the output density over the input density at
+10 kHz, which is the magnitude of Gm there. A run fails if a density is zero
+or negative, if the sweep has no point at 10 kHz, if the density is least at
+1 Hz, or if it never reaches twice the floor. ngspice refuses .noise under
+KLU, so the deck selects SPARSE just before the analysis. On the RC netlist
+that makes the noise run the slowest bench of a condition, 17 to 56 s on two
+cores in the run of section 7.
+
+The cmrr bench runs two AC analyses at 1 Hz, the first with 1 V on V and the
+second with 1 V on the common mode, and takes the current in the source on
+OUT as the differential and the common-mode transconductance. cmrr_db is the
+ratio of their magnitudes. gcm_nav keeps its sign, the real part of the
+common-mode current. At 1 Hz the common-mode current on the schematic at tt
+27 °C lay 0.25° from its DC phase, so its magnitude was within 1e-5 of the
+DC slope, and section 7 compares the two.
+
+The tune bench takes Gm at V = 0 from the points at ±5 mV at the nominal
+common mode, first at I_B/16 and then at I_B, and gm_ratio is the second
+over the first.
 
 2. Simulator settings
 ---------------------
@@ -429,6 +470,256 @@ commit accepts a colon there. A second run of ``bash .ci/run`` on a fresh
 clone of commit db3e7dc, which carries that repair, exited 0 after 7 min
 58 s and gave the same spec figures to every digit.
 
-The stretch rows (cmrr, noise and tuning) have no bench yet and were not
-measured. The offset row was run with 40 samples at each condition. More
-samples were run at tt only (section 4).
+The offset row was run with 40 samples at each condition. More samples were
+run at tt only (section 4). The stretch rows were not part of that run, and
+section 7 gives their figures and runs.
+
+7. Stretch rows
+---------------
+
+The noise, cmrr and tuning rows of the specification are stretch rows.
+`signoff` prints them at the nine conditions after RC extraction, and they
+gate nothing. The figures below come from the run named at the end of this
+section.
+
+The noise bench gives the figures in the table below, beside the hand noise
+of ``make noise``. vn is read at 10 kHz, where the 1/f part adds about 1.5%
+to the power density of the white floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - vn_nv_rthz
+     - floor_nv_rthz
+     - fc_hz
+     - Hand vn
+     - Hand fc
+   * - tt −40 °C
+     - 175.2
+     - 173.6
+     - 466
+     - 169.4
+     - 429
+   * - tt 27 °C
+     - 212.1
+     - 210.6
+     - 440
+     - 205.0
+     - 402
+   * - tt 85 °C
+     - 247.4
+     - 246.0
+     - 412
+     - 239.2
+     - 377
+   * - ss −40 °C
+     - 180.0
+     - 178.3
+     - 485
+     - 174.1
+     - 447
+   * - ss 27 °C
+     - 218.3
+     - 216.6
+     - 458
+     - 211.0
+     - 420
+   * - ss 85 °C
+     - 254.7
+     - 253.1
+     - 429
+     - 246.3
+     - 392
+   * - ff −40 °C
+     - 170.0
+     - 168.6
+     - 448
+     - 164.5
+     - 411
+   * - ff 27 °C
+     - 205.6
+     - 204.2
+     - 422
+     - 198.7
+     - 386
+   * - ff 85 °C
+     - 239.6
+     - 238.2
+     - 395
+     - 231.5
+     - 362
+
+The largest noise is 254.7 nV/√Hz at ss 85 °C and the least 170.0 nV/√Hz
+at ff −40 °C. It rises with temperature because kT rises and Gm falls. The
+1/f corner lies between 395 and 485 Hz.
+
+The hand noise (cells/transconductor/noise_hand.py) simulates each of M1 to
+M16 alone, unit by unit as drawn, at its current and at the source and drain
+voltages of the hand analysis, with its gate held by a diode-connected copy
+through a network that is a short at DC and a ground at every frequency of
+the sweep. Each drain noise then reaches OUT with a gain of 1, or 2 for M5,
+M6, M8 and M13, which feed both a source-node copy and an output copy, and
+the sum is divided by the hand Gm. M17 feeds both sinks and cancels. These
+gains were checked once outside the tests, on the schematic netlist of
+commit 976f3ff at tt 27 °C, by an AC current of 1 A across each device in
+turn. OUT received 0.978 to 1.000 A from the devices of gain 1 and 1.965 to
+1.977 A from those of gain 2. The cascodes and bias devices gave at most
+7.9e-4 A and M17 1.9e-3 A. The hand lies 3.3% to 3.4% below the bench at
+every condition. The PMOS mirror inputs M5, M6 and M8 give 20% of the output
+noise power each, M7 and M9 5% each, and M13 7%, while the four devices of
+the quad give 1.8% each. The noise of the block is therefore set by the PMOS
+mirrors, whose gm in the hand analysis is 13.2 µA/V at tt 27 °C against
+4.9 µA/V for a quad device at about the same current.
+
+With every device's drain on its own gate, the hand gave 167.5 nV/√Hz at
+tt 27 °C, 21% below the bench. With each drain at its voltage in the block
+(the PMOS mirror drains 0.36 V below VDD, near the edge of saturation) the
+hand gave 205.0 nV/√Hz. The bias drop of the low-voltage cascode therefore
+sets part of the noise.
+
+The cmrr bench and the tune bench give the figures in the table below,
+beside the hand ratio of the refined law at the nominal common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - cmrr_db
+     - gcm_nav
+     - gm_low_uav
+     - gm_high_uav
+     - gm_ratio
+     - Hand ratio
+   * - tt −40 °C
+     - 107.57
+     - 0.0466
+     - 2.134
+     - 11.135
+     - 5.219
+     - 5.415
+   * - tt 27 °C
+     - 108.02
+     - 0.0386
+     - 1.925
+     - 9.731
+     - 5.054
+     - 5.196
+   * - tt 85 °C
+     - 108.23
+     - 0.0334
+     - 1.742
+     - 8.610
+     - 4.942
+     - 5.054
+   * - ss −40 °C
+     - 106.78
+     - 0.0493
+     - 2.078
+     - 10.759
+     - 5.178
+     - 5.274
+   * - ss 27 °C
+     - 107.17
+     - 0.0412
+     - 1.875
+     - 9.393
+     - 5.009
+     - 5.069
+   * - ss 85 °C
+     - 107.34
+     - 0.0357
+     - 1.697
+     - 8.308
+     - 4.896
+     - 4.923
+   * - ff −40 °C
+     - 108.49
+     - 0.0434
+     - 2.194
+     - 11.549
+     - 5.265
+     - 5.605
+   * - ff 27 °C
+     - 109.05
+     - 0.0356
+     - 1.980
+     - 10.108
+     - 5.106
+     - 5.381
+   * - ff 85 °C
+     - 109.30
+     - 0.0307
+     - 1.791
+     - 8.953
+     - 4.998
+     - 5.217
+
+The cmrr row holds the CMRR of the matched cell as extracted, with no
+mismatch, which is 106.78 dB at worst (ss −40 °C). On the schematic netlist
+the same bench gives 127.86 dB at tt 27 °C. Extraction raises the
+common-mode transconductance about tenfold, and in the same run the cm
+bench's output current at V = 0 was 2.19 nA at tt 27 °C against −4 pA on
+the schematic, so the wiring of the extracted block leaves a systematic
+mirror error that the schematic does not have.
+
+A matched cell's CMRR is set by mismatch. ``make mc BENCH=cmrr SAMPLES=40
+TEMP=27`` ran the bench with 40 fixed-seed mismatch samples at tt 27 °C on
+the extracted netlist of commit 976f3ff, outside the gate. The CMRR ranged
+from 92.97 to 134.37 dB with a sigma of 8.38 dB, and gcm_nav from −0.0818
+to 0.2184 nA/V with a sigma of 0.0746 nA/V. A common-mode transconductance
+of three times that sigma against a Gm of 9.73 µA/V gives 92.8 dB. Mismatch
+therefore takes the CMRR about 15 dB below the matched figure at the worst
+of 40 samples, still 33 dB above the 60 dB of the row. The row, as the
+specification writes it, takes no mismatch samples, so it holds the matched
+figure and not this one.
+
+The tuning ratio lies between 4.896 (ss 85 °C) and 5.265 (ff −40 °C), so it
+never falls short of the 3.6 of the row. It lies above the square law's 4
+at every condition. At I_B/16 the quad carries about 1.1 µA per square
+(90 nA in a 4/50 stack), in moderate inversion, where gm/I is higher than
+the square law gives, so Gm at I_B/16 is 0.19 to 0.20 of its value at I_B
+and not 0.25. Over the 16:1 range Gm follows I_B to the power 0.57 to 0.60
+rather than 0.5. The hand ratio of the refined law lies 0.6% (ss 85 °C) to
+6.5% (ff −40 °C) above the bench. The fitted laws cover 1 to 100 µA per
+square, so I_B/16 lies at the bottom of their range, where the refined law
+is least exact. Design-review finding R3 measured 2.8 to 3.15 over I_B/4 to
+4·I_B, where the sinks leave saturation at the top of the range, which this
+range avoids.
+
+The benches are checked by the tests named below, on the schematic netlist
+at tt 27 °C. The figures quoted were read from the same test code run on the
+sources of commit 976f3ff.
+
+- tests/test_noise_bench.py compares the bench with the hand noise: vn
+  211.7 against 205.0 nV/√Hz (allowed 15%), the floor 210.1 against
+  202.0 nV/√Hz (15%), the corner 442 against 402 Hz (a factor of 1.4), and
+  gain_uav 9.692 against the hand Gm of 9.797 µA/V (5%). It runs the same
+  deck with OUT held directly by vout and .noise on v(OUT), which reads
+  zero and must fail in noise_post.py.
+- tests/test_noise_post.py checks noise_post.py on made-up spectra: a
+  white floor with a 1/f part of known corner (440 Hz read as 441.4 Hz, the
+  chord of the log-log interpolation), a first point 2.01 and 1.99 times the
+  floor, two dips of unequal depth in both orders, a spectrum least at its
+  first point, and missing, garbled, zero, negative, unsorted and short
+  spectra, and one with no point at 10 kHz.
+- tests/test_cmrr_bench.py compares the common-mode transconductance of the
+  AC run (0.003948 nA/V) with the DC slope of the output current at V = 0
+  in the cm bench's sweep over 2.69 to 2.71 V (0.003944 nA/V), allowed 2%
+  and the same sign, and the CMRR with the ratio of the cm bench's Gm to
+  that slope (127.86 against 127.87 dB), allowed 0.2 dB. The same
+  comparison was made once outside the tests on the extracted netlist at
+  tt 27 °C, from the cm bench's table in the sign-off run: 0.03865 against
+  0.03863 nA/V.
+- tests/test_tune_bench.py compares gm_ratio with the hand ratio (5.067
+  against 5.196, allowed 5%), gm_low_uav (1.926 against 1.886 µA/V, 5%) and
+  gm_high_uav (9.760 against 9.797 µA/V, 3%).
+
+The figures of the tables come from ``bash .ci/run`` on a fresh clone of
+commit 976f3ff, with an empty HOME, on two cores. It took 10 min 2 s, of
+which the spec check took 373 s and the two fault entries 74 s, and pytest
+passed 476 tests with the one listed miss. `signoff` ended in SIGNOFF PASS
+for the transconductor and in SIGNOFF OPEN for the primitive test layouts,
+as before. The least and greatest figure of each binding row equal those of
+section 3 to the digits printed there. The hand columns come from ``make
+noise`` and from the hand analysis on the same sources.

@@ -74,18 +74,24 @@ sign-off figures", sections 4 and 6.
        nine conditions, so a sink that leaves saturation lowers Gm there, and
        tests/test_cm_post.py holds its lower end at tt 27 °C within 0.1 V
        below and 0.05 V above the hand edge (1.64 V against 1.714 V on the
-       schematic). The tuning bench at ss 85 °C is later
-       (harlin:bench:tune).
-     - partly
+       schematic). The tune bench runs I_B/16 and I_B at nine conditions
+       after extraction. Its ratio is 4.896 at ss 85 °C and at least that
+       everywhere, and tests/test_tune_bench.py holds it within 5% of the
+       hand ratio at tt 27 °C (5.067 against 5.196 on the schematic).
+     - yes
    * - R4
      - moderate
      - ngspice .noise with OUT held by a voltage source returns exactly zero,
        so the noise row would print 0.
      - The noise bench senses the output current through a 0 V source and an
        H element, and a zero or nan figure fails.
-     - Noise bench with a positive figure within a factor of two of a hand
-       value, and a case with OUT held directly that must fail.
-     - later
+     - The noise bench prints 170.0 to 254.7 nV/√Hz at 10 kHz over nine
+       conditions after extraction. tests/test_noise_bench.py holds it at tt
+       27 °C within 15% of the hand noise (211.7 against 205.0 nV/√Hz on the
+       schematic), and runs the same deck with OUT held directly, which reads
+       zero and must fail. tests/test_noise_post.py fails zero, negative and
+       missing densities.
+     - yes
    * - R5
      - moderate
      - The kit's LVS deck extracts a tap as a device only inside its substrate
@@ -171,7 +177,23 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
   let the thd catch escape (R2).
 - Every sign-off simulation runs with KLU and a 1e15 Ω shunt on each node,
   which KLU needs while the mirrors are off ("Transconductor benches and
-  sign-off figures", section 2). The figures moved by at most 2.5e-4.
+  sign-off figures", section 2). The figures moved by at most 2.5e-4. The
+  noise bench selects SPARSE before its analysis, because ngspice refuses
+  .noise under KLU.
+- The extracted block carries a systematic output current of 2.19 nA at
+  V = 0 and tt 27 °C, about 0.23 mV at the input, against −4 pA on the
+  schematic, and a common-mode transconductance ten times that of the
+  schematic. The wiring that causes them was not traced. The CMRR stays
+  above 106.7 dB without mismatch.
+- The cmrr row holds the CMRR of the matched cell. With mismatch it fell to
+  92.97 dB at the worst of 40 samples, which was run at tt 27 °C only and
+  outside the gate ("Transconductor benches and sign-off figures",
+  section 7).
+- The input-referred noise is set by the PMOS mirrors (about 70% of the
+  output noise power at 10 kHz in the hand noise), and their drains sit
+  0.33 V below VDD, near the edge of saturation. The quad gives 7%.
+- At I_B/16 the quad runs at the bottom of the range over which the laws
+  were fitted, and the hand tuning ratio lies up to 6.5% above the bench.
 - The cm sweep starts at 0.5 V. Below it the quad is off and every point
   needed source stepping.
 - The compliance edges no longer agree with the cascode Vdsat at the low
