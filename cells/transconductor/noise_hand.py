@@ -58,10 +58,9 @@ def device_current(device, ib, ia):
     return units_ib * ib + units_ia * ia
 
 
-def read_grid(path=NOMINAL):
+def nominal(path=NOMINAL):
     with open(path, "rb") as handle:
-        noise = tomllib.load(handle)["noise"]
-    return noise
+        return tomllib.load(handle)
 
 
 def terminals(laws, sizes, values, vdd, corner, temp):
@@ -187,12 +186,12 @@ def condition(corner, temp, folder=RUNS, grid=None):
     Returns the frequencies, the input-referred density and each device's
     share of the output noise power at the grid's reading frequency.
     """
-    grid = grid or read_grid()
+    conditions = nominal()
+    grid = grid or conditions["noise"]
+    vdd = conditions["bias"]["vdd_v"]
     laws = hand.read_laws()
     values, sizes = hand.read_sizes()
     ib, vcm = values["ib"], values["vcm"]
-    with open(NOMINAL, "rb") as handle:
-        vdd = tomllib.load(handle)["bias"]["vdd_v"]
     quad = hand.quad_of(laws, sizes, corner, temp, ib, vcm)
     ia = quad.currents(ib, 0.0)[0]
     gm = quad.gm(ib)
@@ -220,7 +219,7 @@ def condition(corner, temp, folder=RUNS, grid=None):
 
 
 def figures(corner, temp, folder=RUNS, grid=None):
-    grid = grid or read_grid()
+    grid = grid or nominal()["noise"]
     freq, density, shares, gm = condition(corner, temp, folder, grid)
     fc, floor = noise_post.corner(freq, density, grid["corner_ratio"])
     return {

@@ -25,9 +25,10 @@ einn  INN   CM    VD 0 -0.5
 vout  OUT   0     {vout}
 
 * The first run drives V and the second the common mode, each with 1 V, so
-* that i(vout) is the transconductance of each. At 1 Hz both are their DC
-* values to 1e-4. gcm_nav keeps its sign, because over mismatch samples the
-* common-mode transconductance scatters about zero.
+* that i(vout) is the transconductance of each. The common-mode current turns
+* by 0.25 degrees at 1 Hz (schematic, tt 27 C), so both are their DC values.
+* gcm_nav keeps its sign, because over mismatch samples the common-mode
+* transconductance scatters about zero.
 
 .control
 set num_threads=1
