@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import sys
-import tomllib
 from pathlib import Path
 
-from out_post import PostError, nominal, read_rows
+from out_post import PostError, entry, nominal, read_rows, report, signoff_folder
 
 TABLE = "cm.txt"
 GRID_TOLERANCE = 1e-6
@@ -95,18 +93,12 @@ def figures(common, gm, band, vdd):
 # ----------------------------------------------------------------------------
 
 def main(environ=os.environ):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
+    folder = signoff_folder(environ)
     conditions = nominal()
     vdd = float(environ.get("SIGNOFF_VDD", conditions["bias"]["vdd_v"]))
-    common, gm = gm_curve(read_table(Path(folder) / TABLE))
-    for name, number in figures(common, gm, conditions["cm"]["band"], vdd).items():
-        print(f"{name} = {number:.6g}")
+    common, gm = gm_curve(read_table(folder / TABLE))
+    report(figures(common, gm, conditions["cm"]["band"], vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"cm_post: {error}")
+    entry("cm_post", main)

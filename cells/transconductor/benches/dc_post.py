@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------
 import os
 import sys
-import tomllib
 from pathlib import Path
 
-from out_post import PostError, nominal, read_sweep
+from out_post import PostError, entry, nominal, read_sweep, report, signoff_folder
 
 ROOT = Path(__file__).resolve().parents[3]
 if str(ROOT) not in sys.path:
@@ -81,21 +80,14 @@ def figures(sweep, current, ib, band):
 # ----------------------------------------------------------------------------
 
 def main(environ=os.environ, sizes=SIZES):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
+    folder = signoff_folder(environ)
     ib, = params.require(params.read(sizes), ["ib"], where=str(sizes))
     if ib <= 0:
         raise PostError(f"{sizes}: ib = {ib} A is not positive")
     band = nominal()["dc"]["band"]
-    sweep, current = read_sweep(Path(folder) / SWEEP)
-    result = figures(sweep, current, ib, band)
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
+    sweep, current = read_sweep(folder / SWEEP)
+    report(figures(sweep, current, ib, band))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, params.ParamError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"dc_post: {error}")
+    entry("dc_post", main)

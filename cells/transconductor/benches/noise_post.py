@@ -3,11 +3,9 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import sys
-import tomllib
 from pathlib import Path
 
-from out_post import PostError, nominal, read_rows
+from out_post import PostError, entry, nominal, read_rows, report, signoff_folder
 
 SPECTRUM = "noise.txt"
 GRID_TOLERANCE = 1e-6
@@ -95,18 +93,11 @@ def figures(freq, inoise, onoise, at_hz, ratio):
 # ----------------------------------------------------------------------------
 
 def main(environ=os.environ):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
+    folder = signoff_folder(environ)
     conditions = nominal()["noise"]
-    freq, inoise, onoise = read_spectrum(Path(folder) / SPECTRUM)
-    for name, number in figures(freq, inoise, onoise, conditions["at_hz"],
-                                conditions["corner_ratio"]).items():
-        print(f"{name} = {number:.6g}")
+    freq, inoise, onoise = read_spectrum(folder / SPECTRUM)
+    report(figures(freq, inoise, onoise, conditions["at_hz"], conditions["corner_ratio"]))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"noise_post: {error}")
+    entry("noise_post", main)

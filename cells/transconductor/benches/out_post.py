@@ -64,6 +64,30 @@ def nominal():
 
 
 # ----------------------------------------------------------------------------
+# Run folder and report
+# ----------------------------------------------------------------------------
+
+def signoff_folder(environ):
+    folder = environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def report(figures):
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+def entry(tool, main):
+    """Run a post's main, turning every failure into a message and exit 1."""
+    try:
+        main()
+    except (PostError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"{tool}: {error}")
+
+
+# ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
 
@@ -141,20 +165,13 @@ def figures(sweeps, low, high, centre, least):
 # ----------------------------------------------------------------------------
 
 def main(environ=os.environ):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
+    folder = signoff_folder(environ)
     settings = nominal()
-    sweeps = [read_sweep(Path(folder) / name) for name in SWEEPS]
+    sweeps = [read_sweep(folder / name) for name in SWEEPS]
     low, high = settings["out"]["range_v"]
-    result = figures(sweeps, low, high, settings["out"]["centre_v"],
-                     settings["out"]["rout_min_mohm"] * 1e6)
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
+    report(figures(sweeps, low, high, settings["out"]["centre_v"],
+                   settings["out"]["rout_min_mohm"] * 1e6))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"out_post: {error}")
+    entry("out_post", main)

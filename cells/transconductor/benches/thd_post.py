@@ -4,11 +4,8 @@
 import cmath
 import math
 import os
-import sys
-import tomllib
-from pathlib import Path
 
-from out_post import PostError, nominal, read_sweep
+from out_post import PostError, entry, nominal, read_sweep, report, signoff_folder
 
 WAVE = "thd.txt"
 HARMONICS = range(2, 10)
@@ -93,17 +90,11 @@ def figures(time, current, freq):
 # ----------------------------------------------------------------------------
 
 def main(environ=os.environ):
-    folder = environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
+    folder = signoff_folder(environ)
     freq = nominal()["stimulus"]["freq_hz"]
-    time, current = read_sweep(Path(folder) / WAVE)
-    for name, number in figures(time, current, freq).items():
-        print(f"{name} = {number:.6g}")
+    time, current = read_sweep(folder / WAVE)
+    report(figures(time, current, freq))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (PostError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        sys.exit(f"thd_post: {error}")
+    entry("thd_post", main)

@@ -28,8 +28,8 @@ einn  INN   CM    VD 0 -0.5
 vout  OUT   0     {vout}
 
 * Gm at V = 0 is the central difference over -5 and +5 mV at the nominal
-* common mode, as in the cm and offset benches. At I_B/16 the current at
-* V = 0 is a few pA out of 90 nA branches, so the tolerances are tightened.
+* common mode, as in the cm and offset benches. At I_B/16 that difference is
+* about 19 nA on branches of 90 nA, so the tolerances are tightened.
 
 .control
 set num_threads=1
