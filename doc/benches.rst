@@ -109,9 +109,10 @@ The cmrr bench runs two AC analyses at 1 Hz, the first with 1 V on V and the
 second with 1 V on the common mode, and takes the current in the source on
 OUT as the differential and the common-mode transconductance. cmrr_db is the
 ratio of their magnitudes. gcm_nav keeps its sign, the real part of the
-common-mode current. At 1 Hz the common-mode current on the schematic at tt
-27 °C lay 0.25° from its DC phase, so its magnitude was within 1e-5 of the
-DC slope, and section 7 compares the two.
+common-mode current. In a run of the same two analyses outside the tests,
+on the schematic netlist of commit 976f3ff at tt 27 °C, the common-mode
+current at 1 Hz lay 0.25° from its DC phase, so its magnitude was within
+1e-5 of its real part. Section 7 compares it with the DC slope.
 
 The tune bench takes Gm at V = 0 from the points at ±5 mV at the nominal
 common mode, first at I_B/16 and then at I_B, and gm_ratio is the second

@@ -15,7 +15,7 @@ design carries and the test or run that covers it. The column "now" says
 whether that test exists in this repository today. A test marked "later"
 comes with the part named in its row of signoff/pending. The figures quoted
 in the table come from the runs named in "Transconductor benches and
-sign-off figures", sections 4 and 6.
+sign-off figures", sections 4, 6 and 7.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,8 @@ and repaired. Most belong to a part that is still listed in signoff/pending.
 - The extracted block carries a systematic output current of 2.19 nA at
   V = 0 and tt 27 °C, about 0.23 mV at the input, against −4 pA on the
   schematic, and a common-mode transconductance ten times that of the
-  schematic. The wiring that causes them was not traced. The CMRR stays
+  schematic (cm and cmrr benches in the CI run of commit 976f3ff, section 7
+  of the bench document). The wiring that causes them was not traced. The CMRR stays
   above 106.7 dB without mismatch.
 - The cmrr row holds the CMRR of the matched cell. With mismatch it fell to
   92.97 dB at the worst of 40 samples, which was run at tt 27 °C only and
