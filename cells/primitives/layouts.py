@@ -26,13 +26,17 @@ RING_OF   = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap"}
 BULK_OF   = {"ptap": "VSS", "ntap": "VDD"}
 PIN_NAMES = ("D", "G", "S")
 
+# Unit 1 of each row is the fitted mirror unit of beta_vt.toml, so that the
+# units bench has a hand value for it. Units 2 and 5 of the NMOS row, and 4
+# and 5 of the PMOS row, are equal pairs.
+
 #            w     l      ng  series
-NMOS_ROW = [(4.0,  10.0,  1,  1),
+NMOS_ROW = [(8.0,  10.0,  1,  1),
             (2.0,  1.0,   3,  1),
             (0.3,  0.45,  1,  1),
             (1.0,  0.5,   2,  3),
             (2.0,  1.0,   3,  1)]
-PMOS_ROW = [(4.0,  10.0,  1,  1),
+PMOS_ROW = [(10.0, 10.0,  1,  1),
             (10.0, 0.5,   3,  1),
             (0.3,  0.4,   2,  2),
             (2.0,  0.4,   1,  1),

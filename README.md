@@ -74,13 +74,15 @@ SIGNOFF PASS or SIGNOFF OPEN.
 
 | Configuration              | What it judges                                                        |
 |----------------------------|-----------------------------------------------------------------------|
-| signoff/primitives.toml    | DRC, LVS and extraction of the primitive test layouts (`make primitives`) |
+| signoff/primitives.toml    | DRC, LVS and RC extraction of the primitive test layouts (`make primitives`), and their units bench at every corner and temperature |
 | signoff/transconductor.toml| DRC, LVS and RC extraction of the block, and every bench on the extracted netlist at every corner and temperature, against the locked specification |
 
-The primitive test layouts have no bench. signoff's analog kind fails its
-spec check without one, so that item stands in signoff/pending as a row whose
-reason starts with 'tool:', and DRC, LVS and extraction are what that
-configuration judges.
+The units bench of the primitive test layouts runs every unit of both rows
+diode-connected (NMOS at 1.2 V, PMOS at 1.3 V) on the extracted netlist at tt,
+ss and ff from -40 to 85 °C. Unit 1 of each row is a fitted unit of
+beta_vt.toml, and its current is held within 5% of its square-law hand value.
+The two equal units of each row are held within 1% of each other. The rows'
+comment in signoff/primitives.toml gives the origin of both limits.
 
 ## 4. Repository
 
