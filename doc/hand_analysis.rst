@@ -37,6 +37,10 @@ script read it. tests/test_sizing.py requires the committed file to equal a
 fresh output of the sizing script, and tests/test_fit.py the same of the
 fitted table.
 
+The unit of each fitted role (width, length and series count) is given once,
+in the role list of fit.py. The sizing script reads it from beta_vt.toml and
+stops when a role is missing there or its rows disagree on the unit.
+
 2. Fitted laws
 --------------
 

@@ -160,6 +160,19 @@ def test_missing_entry_fails(tmp_path):
         fit.read_table(tmp_path / "beta_vt.toml")
 
 
+@pytest.mark.parametrize("line, other", [
+    ("length_um  = 10.0", "length_um  = 5.0"),
+    ("width_um   = 8.0", "width_um   = 8.1"),
+    ("series     = 1", "series     = 2"),
+])
+def test_entry_for_another_unit_fails(tmp_path, line, other):
+    text = TABLE.read_text()
+    at = text.index(line, text.index('role       = "nmos_mirror"'))
+    (tmp_path / "beta_vt.toml").write_text(text[:at] + other + text[at + len(line):])
+    with pytest.raises(fit.FitError, match="nmos_mirror.*another unit"):
+        fit.read_table(tmp_path / "beta_vt.toml")
+
+
 def test_non_finite_number_fails(tmp_path):
     text = TABLE.read_text()
     line = next(line for line in text.splitlines() if line.startswith("beta_uav2"))

@@ -75,6 +75,102 @@ def test_ib_is_centred_between_the_gm_limits(committed):
 
 
 # ----------------------------------------------------------------------------
+# Fitted units
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def table():
+    return hand.load_fit_module().read_table(hand.TABLE)
+
+
+def rows_of(table, role):
+    return [key for key in table if key[0] == role]
+
+
+def edited(table, keys, **fields):
+    result = {key: dict(entry) for key, entry in table.items()}
+    for key in keys:
+        result[key].update(fields)
+    return result
+
+
+def test_units_are_those_of_the_fit_table(table, committed):
+    _, sizes, _, _ = committed
+    fit = hand.load_fit_module()
+    units = sizing.fitted_units(table)
+    for role, fits in sizing.UNIT_FITS.items():
+        for name in fits:
+            unit = fit.UNITS[name]
+            assert units[role] == (unit.width_um, unit.length_um, unit.series)
+
+    # committed sizes are built of these units
+    for device, size in sizes.items():
+        width, length, series = units[hand.ROLE_OF[device]]
+        assert size.length == length, device
+        if device not in ("MB2", "MB4"):
+            assert size.width == width and size.series % series == 0, device
+    assert sizes["M1"].series == units["quad"][2]
+
+
+def test_units_follow_the_fit_table(table):
+    shorter = edited(table, rows_of(table, "nmos_mirror"), length_um=5.0)
+    units = sizing.fitted_units(shorter)
+    assert units["nmos_mirror"] == (8.0, 5.0, 1)
+    sizes = sizing.candidate(units, 4, 1, 2, 6)
+    assert all(sizes[device].length == 5.0 for device in hand.ROLES["nmos_mirror"])
+    assert sizes["MC12"].length == 4.0 and sizes["M3"].length == 10.0
+
+
+@pytest.mark.parametrize("fit_role, field, value, role", [
+    ("nmos_mirror", "length_um", 5.0, "nmos_mirror"),
+    ("pmos_mirror", "width_um", 9.9, "pmos_mirror"),
+    ("pmos_cascode", "length_um", 1.1, "pmos_cascode"),
+    ("nmos_cascode", "series", 2, "nmos_cascode"),
+    ("quad_high", "length_um", 5.0, "quad"),
+    ("quad_low", "series", 4, "quad"),
+])
+@pytest.mark.parametrize("position", [0, -1])
+def test_one_row_with_another_unit_fails(table, fit_role, field, value, role, position):
+    mismatched = edited(table, [rows_of(table, fit_role)[position]], **{field: value})
+    with pytest.raises(sizing.SizingError, match=f"the {role} rows of the fit table disagree"):
+        sizing.fitted_units(mismatched)
+
+
+@pytest.mark.parametrize("fit_role", ["quad_low", "quad", "nmos_mirror", "nmos_cascode"])
+def test_table_without_a_role_fails(table, fit_role):
+    short = {key: entry for key, entry in table.items() if key[0] != fit_role}
+    with pytest.raises(sizing.SizingError, match=f"no {fit_role} row"):
+        sizing.fitted_units(short)
+
+
+def test_table_file_with_one_length_changed_fails(tmp_path):
+    text = hand.TABLE.read_text()
+    start = text.index('role       = "nmos_mirror"')
+    line = "length_um  = 10.0"
+    at = text.index(line, start)
+    changed_table = tmp_path / "beta_vt.toml"
+    changed_table.write_text(text[:at] + "length_um  = 5.0" + text[at + len(line):])
+    with pytest.raises(sizing.SizingError, match="another unit"):
+        sizing.read_units(changed_table)
+
+    target = tmp_path / "sizes.spice"
+    run = subprocess.run([sys.executable, str(CELL / "sizing.py"), "--table", str(changed_table),
+                          "--output", str(target)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert run.returncode != 0
+    assert "sizing failed" in run.stderr and "another unit" in run.stderr
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("text", [None, "[[fit]]\nrole = \"quad\"\n", "[[fit]\n"])
+def test_missing_or_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "beta_vt.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="beta_vt.toml"):
+        sizing.read_units(path)
+
+
+# ----------------------------------------------------------------------------
 # Targets
 # ----------------------------------------------------------------------------
 
@@ -136,14 +232,15 @@ def test_no_candidate_names_the_target_missed(monkeypatch):
     monkeypatch.setattr(sizing, "OFFSET_TARGET_MV", 0.2)
     vdd, peak = sizing.read_nominal()
     with pytest.raises(sizing.SizingError, match="offset sigma"):
-        sizing.size_block(hand.read_laws(), hand.read_mismatch(), sizing.read_limits(), vdd, peak)
+        sizing.size_block(sizing.read_units(), hand.read_laws(), hand.read_mismatch(),
+                          sizing.read_limits(), vdd, peak)
 
 
 def test_bias_width_is_the_widest_that_keeps_the_mirrors_saturated(committed):
     values, sizes, laws, _ = committed
     need = sizing.mirror_room(laws, sizes, values["ib"], values["vcm"])
     chosen = sizing.choose_bias_width(laws, sizes, values["ib"], need)["MB2"].width
-    wider = dict(sizes, MB2=hand.Size(chosen + 0.1, 10, 1, 1))
+    wider = dict(sizes, MB2=hand.Size(chosen + 0.1, sizes["MB2"].length, 1, 1))
     assert any(sizing.bias_drop(laws, wider, values["ib"], *condition) < room + sizing.VSD_ROOM_V
                for condition, room in need.items())
     impossible = {condition: 5.0 for condition in need}

@@ -25,6 +25,9 @@ from harlin import ngspice  # noqa: E402
 # the stack carries about 3% more Gm at ff -40 C than one unit at five times
 # its density. Density is then per square of the whole stack.
 
+# Each unit is given here only. The table carries it to the sizing script, so
+# a changed unit needs make fit and then make sizing.
+
 ROLES = [
     # role            model            W um   L um  series  Vsb V   low uA  high uA
     ("quad_low",      "sg13_hv_nmos",   4.0,  10.0,  5,     0.6,    1.0,   100.0),

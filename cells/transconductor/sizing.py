@@ -58,18 +58,12 @@ FOOTPRINT_GROWTH_UM = 3.0
 # ----------------------------------------------------------------------------
 # Candidates
 # ----------------------------------------------------------------------------
-# Units are fixed (they are the fitted ones) and the search varies how many
-# are put in series and in parallel.
+# Units are the fitted ones, read by role from the fit table, and the search
+# varies how many are put in series and in parallel. MB2 and MB4 take the
+# length of the PMOS mirror unit, whose law they are computed with.
 
-QUAD_UNIT    = (4, 10)
-NMOS_UNIT    = (8, 10)
-PMOS_UNIT    = (10, 10)
-PCASC_UNIT   = (10, 1)
-NCASC_UNIT   = (10, 4)
-BIAS_LENGTH  = 10
 BIAS_WIDTHS  = [round(0.1 * step, 1) for step in range(5, 101)]
 
-QUAD_SERIES  = 5
 NMOS_SERIES  = [2, 3, 4, 5, 6]
 NMOS_PARALLEL = [1, 2, 3]
 PMOS_SERIES  = [1, 2, 3]
@@ -111,24 +105,67 @@ def out_range(path=NOMINAL):
 
 
 # ----------------------------------------------------------------------------
+# Fitted units
+# ----------------------------------------------------------------------------
+# The three quad fits differ only in source-bulk voltage and are read as one
+# unit, because the hand analysis interpolates between them.
+
+UNIT_FITS = {role: (role,) for role in hand.ROLES}
+UNIT_FITS["quad"] = hand.QUAD_FITS
+
+
+def fitted_units(table):
+    """Width, length and series of each role's unit, from the fit table."""
+    units = {}
+    for role, fits in UNIT_FITS.items():
+        found = {}
+        for (name, corner, temp), entry in table.items():
+            if name in fits:
+                unit = (entry["width_um"], entry["length_um"], entry["series"])
+                found.setdefault(unit, []).append(f"{name} {corner} {temp} C")
+        missing = [name for name in fits if not any(key[0] == name for key in table)]
+        if missing:
+            raise SizingError(f"the fit table has no {', '.join(missing)} row")
+        if len(found) > 1:
+            listing = "; ".join(f"{width:g}/{length:g} x {series} at {where[0]}"
+                                for (width, length, series), where in found.items())
+            raise SizingError(f"the {role} rows of the fit table disagree on the unit: {listing}")
+        units[role] = next(iter(found))
+    return units
+
+
+def read_units(path=hand.TABLE):
+    fit = hand.load_fit_module()
+    try:
+        table = fit.read_table(path)
+    except fit.FitError as error:
+        raise SizingError(str(error)) from None
+    return fitted_units(table)
+
+
+# ----------------------------------------------------------------------------
 # Sizes of one candidate
 # ----------------------------------------------------------------------------
 
-def candidate(nmos_series, nmos_parallel, pmos_series, pmos_parallel, bias_width=4.0):
-    size = hand.Size
+def unit_size(unit, series, parallel):
+    width, length, unit_series = unit
+    return hand.Size(width, length, unit_series * series, parallel)
+
+
+def candidate(units, nmos_series, nmos_parallel, pmos_series, pmos_parallel, bias_width=4.0):
     sizes = {}
     for device in hand.ROLES["quad"]:
-        sizes[device] = size(*QUAD_UNIT, QUAD_SERIES, 1)
+        sizes[device] = unit_size(units["quad"], 1, 1)
     for device in hand.ROLES["nmos_mirror"]:
-        sizes[device] = size(*NMOS_UNIT, nmos_series, nmos_parallel)
+        sizes[device] = unit_size(units["nmos_mirror"], nmos_series, nmos_parallel)
     for device in hand.ROLES["pmos_mirror"]:
-        sizes[device] = size(*PMOS_UNIT, pmos_series, pmos_parallel)
+        sizes[device] = unit_size(units["pmos_mirror"], pmos_series, pmos_parallel)
     for device in ("MB2", "MB4"):
-        sizes[device] = size(bias_width, BIAS_LENGTH, 1, 1)
+        sizes[device] = hand.Size(bias_width, units["pmos_mirror"][1], 1, 1)
     for device in hand.ROLES["pmos_cascode"]:
-        sizes[device] = size(*PCASC_UNIT, 1, 1)
+        sizes[device] = unit_size(units["pmos_cascode"], 1, 1)
     for device in hand.ROLES["nmos_cascode"]:
-        sizes[device] = size(*NCASC_UNIT, 1, 1)
+        sizes[device] = unit_size(units["nmos_cascode"], 1, 1)
     return sizes
 
 
@@ -184,7 +221,7 @@ def choose_bias_width(laws, sizes, ib, peak_room):
     """Widest MB2 (least drop, most output swing) that keeps M5 saturated at 2.5 Ia."""
     for width in reversed(BIAS_WIDTHS):
         trial = dict(sizes)
-        trial["MB2"] = trial["MB4"] = hand.Size(width, BIAS_LENGTH, 1, 1)
+        trial["MB2"] = trial["MB4"] = hand.Size(width, sizes["MB2"].length, 1, 1)
         if all(bias_drop(laws, trial, ib, corner, temp) >= need + VSD_ROOM_V
                for (corner, temp), need in peak_room.items()):
             return trial
@@ -254,20 +291,21 @@ def quick_offset(laws, sizes, mismatch, ib, quads):
                for corner, temp in hand.CONDITIONS)
 
 
-def size_block(laws, mismatch, limits, vdd, peak):
+def size_block(units, laws, mismatch, limits, vdd, peak):
     """The candidate of least offset that meets every other target.
 
     Offset is the row with the least room in this block and area has the
     most, so candidates are tried in order of their offset estimate.
     """
     gm_min, gm_max = limits["gm"]["min"] * 1e-6, limits["gm"]["max"] * 1e-6
-    first_ib = centre_ib(laws, candidate(1, 1, 1, 1), FIRST_VCM, gm_min, gm_max)
-    quads = {(corner, temp): hand.quad_of(laws, candidate(1, 1, 1, 1), corner, temp, first_ib, FIRST_VCM)
+    first = candidate(units, 1, 1, 1, 1)
+    first_ib = centre_ib(laws, first, FIRST_VCM, gm_min, gm_max)
+    quads = {(corner, temp): hand.quad_of(laws, first, corner, temp, first_ib, FIRST_VCM)
              for corner, temp in hand.CONDITIONS}
     reasons = {}
     ranked = []
     for choice in itertools.product(NMOS_SERIES, NMOS_PARALLEL, PMOS_SERIES, PMOS_PARALLEL):
-        sizes = candidate(*choice)
+        sizes = candidate(units, *choice)
         if AREA_FACTOR * footprint(sizes) > AREA_TARGET_UM2:
             reasons["expected block area"] = reasons.get("expected block area", 0) + 1
             continue
@@ -282,7 +320,7 @@ def size_block(laws, mismatch, limits, vdd, peak):
         ranked.append((estimate, footprint(sizes), choice))
 
     for _, _, choice in sorted(ranked):
-        sizes = candidate(*choice)
+        sizes = candidate(units, *choice)
         try:
             sizes = choose_bias_width(laws, sizes, first_ib, mirror_room(laws, sizes, first_ib, FIRST_VCM))
             edges = [output_edges(laws, sizes, first_ib, vdd, FIRST_VCM, corner, temp)
@@ -445,10 +483,11 @@ def main(argv=None):
 
     limits = read_limits()
     vdd, peak = read_nominal()
-    laws = hand.read_laws(args.table)
-    mismatch = hand.read_mismatch()
     try:
-        _, sizes, ib, modes, rows, gm_low, gm_high = size_block(laws, mismatch, limits, vdd, peak)
+        units = read_units(args.table)
+        laws = hand.read_laws(args.table)
+        mismatch = hand.read_mismatch()
+        _, sizes, ib, modes, rows, gm_low, gm_high = size_block(units, laws, mismatch, limits, vdd, peak)
     except SizingError as error:
         sys.exit(f"sizing failed: {error}")
     Path(args.output).write_text(sizes_text(sizes, ib, modes))
