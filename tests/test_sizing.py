@@ -260,14 +260,12 @@ def test_limits_without_a_row_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_fault_is_caught_by_the_hand_figures(committed):
-    # A margin that is not positive is a listed miss of the sizes, never a
-    # reason to resize for the fault's sake.
+    # A margin that is not positive goes in as a listed miss of the sizes,
+    # never as a reason to resize for the fault's sake.
     _, _, _, rows = committed
     gm_margin, thd_margin = sizing.fault_margins(rows, sizing.read_limits())
-    misses = [f"{name} margin {value:+.2f}" for name, value in
-              (("gm", gm_margin), ("thd", thd_margin)) if value <= 0]
-    if misses:
-        pytest.xfail("listed miss: the doubled M3 width escapes in the hand analysis, " + ", ".join(misses))
+    assert gm_margin > 0
+    assert thd_margin > 0
     assert gm_margin == pytest.approx(0.97, abs=0.05)
     assert thd_margin == pytest.approx(1.9, abs=0.1)
 
