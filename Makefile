@@ -82,7 +82,8 @@ PRIMITIVES = nmos_row pmos_row
 
 primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
 
-build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(wildcard harlin/*.py)
+build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
+                                                $(wildcard harlin/*.py)
 	$(PYTHON) cells/primitives/layouts.py build/primitives $*
 
 # ----------------------------------------------------------------------------

@@ -279,7 +279,7 @@ def test_high_edge_agrees_with_the_operating_point(tmp_path, schematic_netlist):
     assert high == pytest.approx(expected["high_v"], abs=0.1)
 
 
-@pytest.mark.xfail(strict=False, reason=(
+@pytest.mark.xfail(strict=True, reason=(
     "listed miss: since the resize M12 is four 10 um units in series, and it "
     "alone holds the output resistance above 500 MOhm with MC12 in triode, so "
     "the low edge lay 0.104 V below V(N12) + Vdsat(MC12) at tt 27 C"))

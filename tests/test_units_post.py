@@ -218,12 +218,21 @@ def test_garbled_device_line_fails(tmp_path):
         units_post.read_units(path)
 
 
-def test_rows_agree_with_the_fitted_units():
-    with open(TABLE, "rb") as handle:
-        fits = tomllib.load(handle)["fit"]
-    for row, role in (("nmos_row", "nmos_mirror"), ("pmos_row", "pmos_mirror")):
-        cell, = [cell for cell in layouts.CELLS if cell.name == row]
-        width, length, fingers, series = cell.units[0]
-        fit = next(fit for fit in fits if fit["role"] == role)
-        assert (width, length, fingers, series) == (fit["width_um"], fit["length_um"], 1, fit["series"])
-        assert math.isclose(fit["vsb_v"], 0)
+def test_rows_take_unit_1_from_the_fit_table():
+    assert layouts.NMOS_ROW[0] == layouts.fitted_unit("nmos_mirror") == (8.0, 10.0, 1, 1)
+    assert layouts.PMOS_ROW[0] == layouts.fitted_unit("pmos_mirror") == (10.0, 10.0, 1, 1)
+
+
+@pytest.mark.parametrize("change", ["role", "length"])
+def test_fit_table_without_one_unit_fails(tmp_path, change):
+    text = TABLE.read_text()
+    if change == "role":
+        text = text.replace('role       = "nmos_mirror"', 'role       = "other"')
+    else:
+        text = text.replace('role       = "nmos_mirror"\nmodel      = "sg13_hv_nmos"\nwidth_um   = 8.0\n'
+                            'length_um  = 10.0', 'role       = "nmos_mirror"\nmodel      = "sg13_hv_nmos"\n'
+                            'width_um   = 8.0\nlength_um  = 5.0', 1)
+    table = tmp_path / "beta_vt.toml"
+    table.write_text(text)
+    with pytest.raises(layouts.GeneratorError, match="nmos_mirror"):
+        layouts.fitted_unit("nmos_mirror", table)

@@ -5,6 +5,7 @@
 
 import argparse
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,21 +23,38 @@ from harlin.unit_mos import unit_mos      # noqa: E402
 # Cells
 # ----------------------------------------------------------------------------
 
+class GeneratorError(ValueError):
+    pass
+
+
 RING_OF   = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap"}
 BULK_OF   = {"ptap": "VSS", "ntap": "VDD"}
 PIN_NAMES = ("D", "G", "S")
 
-# Unit 1 of each row is the fitted mirror unit of beta_vt.toml, so that the
-# units bench has a hand value for it. Units 2 and 5 of the NMOS row, and 4
-# and 5 of the PMOS row, are equal pairs.
+# Unit 1 of each row is the fitted mirror unit of beta_vt.toml, read from
+# there, so that the units bench has a hand value for it. Units 2 and 5 of
+# the NMOS row, and 4 and 5 of the PMOS row, are equal pairs.
+
+TABLE = ROOT / "cells" / "transconductor" / "beta_vt.toml"
+
+
+def fitted_unit(role, table=TABLE):
+    """Width, length, fingers and series of a fitted role's unit."""
+    with open(table, "rb") as handle:
+        fits = [fit for fit in tomllib.load(handle).get("fit", []) if fit.get("role") == role]
+    units = {(fit["width_um"], fit["length_um"], 1, fit["series"]) for fit in fits}
+    if len(units) != 1:
+        raise GeneratorError(f"{table.name}: {len(units)} units for role {role}, expected one")
+    return units.pop()
+
 
 #            w     l      ng  series
-NMOS_ROW = [(8.0,  10.0,  1,  1),
+NMOS_ROW = [fitted_unit("nmos_mirror"),
             (2.0,  1.0,   3,  1),
             (0.3,  0.45,  1,  1),
             (1.0,  0.5,   2,  3),
             (2.0,  1.0,   3,  1)]
-PMOS_ROW = [(10.0, 10.0,  1,  1),
+PMOS_ROW = [fitted_unit("pmos_mirror"),
             (10.0, 0.5,   3,  1),
             (0.3,  0.4,   2,  2),
             (2.0,  0.4,   1,  1),
@@ -55,10 +73,6 @@ CELLS = [
     Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
     Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
 ]
-
-
-class GeneratorError(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------
