@@ -59,8 +59,11 @@ def write(folder, table):
     (folder / cm_post.TABLE).write_text("\n".join(lines) + "\n")
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{VDD:g}")
+def run_post(folder, vdd=f"{VDD:g}"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
     return subprocess.run([sys.executable, str(BENCHES / "cm_post.py")], cwd=ROOT,
                           env=env, capture_output=True, text=True, timeout=60)
 
@@ -144,6 +147,26 @@ def test_whole_run_prints_the_span(tmp_path):
     assert float(printed["gm_mid_uav"]) == pytest.approx(10.0)
 
 
+@pytest.mark.parametrize("vdd, message", [
+    (None, "SIGNOFF_VDD is not set"),
+    ("", "not a number"),
+    ("3.3V", "not a number"),
+    ("nan", "not a positive supply"),
+    ("-3.3", "not a positive supply"),
+])
+def test_missing_or_garbled_supply_fails(tmp_path, vdd, message):
+    write(tmp_path, rows(curve([(1.6, VDD, GM)])))
+    result = run_post(tmp_path, vdd)
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr
+
+
+def test_sweep_end_follows_the_run_supply(tmp_path):
+    write(tmp_path, rows(curve([(1.6, VDD, GM)])))
+    result = run_post(tmp_path, "3.0")
+    assert result.returncode != 0 and "not at the supply 3 V" in result.stderr, result.stderr
+
+
 def test_missing_table_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0 and "missing" in result.stderr
@@ -157,6 +180,8 @@ def test_missing_table_fails(tmp_path):
     (lambda lines: [lines[0]] + lines[3:], "do not split"),
     (lambda lines: [lines[0]] + lines[2:4] + [lines[1]] + lines[4:], "not -d, 0 and \\+d"),
     (lambda lines: lines[:-3], "not at the supply"),
+    (lambda lines: lines[1:], "not the header"),
+    (lambda lines: [" v-sweep         i(vout)          v(cm)"] + lines[1:], "not the header"),
 ])
 def test_damaged_table_fails(tmp_path, damage, message):
     write(tmp_path, rows(curve([(1.6, VDD, GM)])))

@@ -180,6 +180,16 @@ def test_garbled_line_fails(tmp_path):
     assert result.returncode != 0 and "garbled" in result.stderr
 
 
+def test_headerless_sweep_with_a_garbled_first_row_fails(tmp_path):
+    for name in out_post.SWEEPS:
+        write(tmp_path, name, sweep())
+    path = tmp_path / out_post.SWEEPS[0]
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["nan 0.0e+00"] + lines[2:]) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "line 1 is not the header" in result.stderr, result.stderr
+
+
 def test_short_sweep_fails():
     with pytest.raises(out_post.PostError):
         out_post.least_resistance(GRID[100:200], [0.0] * 100, 1.2, 2.7)
@@ -188,6 +198,56 @@ def test_short_sweep_fails():
 def test_unset_folder_fails():
     with pytest.raises(out_post.PostError):
         out_post.main({})
+
+
+# ----------------------------------------------------------------------------
+# Header and rows
+# ----------------------------------------------------------------------------
+
+def wrdata(tmp_path, *lines):
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_rows_after_the_header(tmp_path):
+    path = wrdata(tmp_path, " v-sweep         i(vout)", "", "0.0 1e-6", "0.1 2e-6", "0.2 3e-6")
+    expected = [(0.0, 1e-6), (0.1, 2e-6), (0.2, 3e-6)]
+    assert out_post.read_rows(path, 2) == expected
+    assert out_post.read_rows(path, 2, out_post.HEADER) == expected
+
+
+@pytest.mark.parametrize("first", ["nan 1e-6", "0.0 1e-6", "inf i(vout)", "-0.1 nan"])
+def test_first_row_is_never_a_header(tmp_path, first):
+    path = wrdata(tmp_path, first, "0.1 2e-6", "0.2 3e-6", "0.3 4e-6")
+    with pytest.raises(out_post.PostError, match="line 1 is not the header"):
+        out_post.read_rows(path, 2)
+
+
+@pytest.mark.parametrize("header", [" v-sweep", " v-sweep i(vout) v(cm)", " time vout#branch",
+                                    " i(vout) v-sweep"])
+def test_header_of_other_names_fails(tmp_path, header):
+    path = wrdata(tmp_path, header, "0.1 2e-6", "0.2 3e-6", "0.3 4e-6")
+    with pytest.raises(out_post.PostError, match="is not the header v-sweep i\\(vout\\)"):
+        out_post.read_rows(path, 2, out_post.HEADER)
+
+
+def test_header_counts_its_names_without_a_list(tmp_path):
+    path = wrdata(tmp_path, " v-sweep", "0.1 2e-6", "0.2 3e-6")
+    with pytest.raises(out_post.PostError, match="not the header of 2 vector names"):
+        out_post.read_rows(path, 2)
+
+
+def test_garbled_row_names_its_line(tmp_path):
+    path = wrdata(tmp_path, " v-sweep i(vout)", "", "0.1 2e-6", "0.2 nan", "0.3 4e-6")
+    with pytest.raises(out_post.PostError, match="garbled line 4: 0.2 nan"):
+        out_post.read_rows(path, 2)
+
+
+def test_empty_file_fails(tmp_path):
+    path = wrdata(tmp_path, "")
+    with pytest.raises(out_post.PostError, match="empty"):
+        out_post.read_rows(path, 2)
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ from pathlib import Path
 from out_post import PostError, entry, nominal, read_rows, report, signoff_folder
 
 TABLE = "cm.txt"
+HEADER = ("v-sweep", "v(cm)", "i(vout)")
 GRID_TOLERANCE = 1e-6
 
 
@@ -17,7 +18,7 @@ GRID_TOLERANCE = 1e-6
 
 def read_table(path):
     """Rows of V, common mode and output current from the nested sweep."""
-    rows = read_rows(path, 3)
+    rows = read_rows(path, 3, HEADER)
     if not rows:
         raise PostError(f"{Path(path).name}: empty")
     return rows
@@ -92,12 +93,25 @@ def figures(common, gm, band, vdd):
 # Entry
 # ----------------------------------------------------------------------------
 
+def supply(environ):
+    """The run's VDD, which sets the sweep's last point."""
+    text = environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise PostError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise PostError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
+    return vdd
+
+
 def main(environ=os.environ):
     folder = signoff_folder(environ)
-    conditions = nominal()
-    vdd = float(environ.get("SIGNOFF_VDD", conditions["bias"]["vdd_v"]))
+    vdd = supply(environ)
     common, gm = gm_curve(read_table(folder / TABLE))
-    report(figures(common, gm, conditions["cm"]["band"], vdd))
+    report(figures(common, gm, nominal()["cm"]["band"], vdd))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 
 NOMINAL = Path(__file__).resolve().parents[3] / "tests" / "cases" / "nominal.toml"
 SWEEPS = ("out_zero.txt", "out_plus.txt", "out_minus.txt")
+HEADER = ("v-sweep", "i(vout)")
 
 
 class PostError(RuntimeError):
@@ -19,19 +20,33 @@ class PostError(RuntimeError):
 # Input
 # ----------------------------------------------------------------------------
 
-def read_rows(path, columns):
+def read_rows(path, columns, names=None):
     """Rows of a wrdata file with the given number of columns, as float tuples.
 
-    A header line of vector names is skipped.
+    The first line must be the header that wr_vecnames writes, one vector
+    name a column, and the given names where there are any. A first line
+    that parses as numbers (nan among them) is never taken for a header, so
+    that a garbled first row cannot drop out and leave the sweep short.
     """
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path.name}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if lines and not _is_number(lines[0].split()[0]):
-        lines = lines[1:]
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise PostError(f"{path.name}: empty")
+
+    # header
+    number, line = lines[0]
+    header = line.split()
+    wanted = " ".join(names) if names else f"of {columns} vector names"
+    if (len(header) != columns or any(_parses(field) for field in header)
+            or (names and header != list(names))):
+        raise PostError(f"{path.name}: line {number} is not the header {wanted}: {line.strip()}")
+
+    # rows
     rows = []
-    for number, line in enumerate(lines, start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         if len(fields) != columns or not all(_is_number(field) for field in fields):
             raise PostError(f"{path.name}: garbled line {number}: {line.strip()}")
@@ -39,9 +54,9 @@ def read_rows(path, columns):
     return rows
 
 
-def read_sweep(path):
+def read_sweep(path, names=None):
     """Read a two-column wrdata file into (sweep, value) lists."""
-    rows = read_rows(path, 2)
+    rows = read_rows(path, 2, names)
     sweep = [row[0] for row in rows]
     value = [row[1] for row in rows]
     if len(sweep) < 3:
@@ -51,11 +66,16 @@ def read_sweep(path):
     return sweep, value
 
 
-def _is_number(text):
+def _parses(text):
     try:
-        return math.isfinite(float(text))
+        float(text)
     except ValueError:
         return False
+    return True
+
+
+def _is_number(text):
+    return _parses(text) and math.isfinite(float(text))
 
 
 def nominal():
@@ -167,7 +187,7 @@ def figures(sweeps, low, high, centre, least):
 def main(environ=os.environ):
     folder = signoff_folder(environ)
     settings = nominal()
-    sweeps = [read_sweep(folder / name) for name in SWEEPS]
+    sweeps = [read_sweep(folder / name, HEADER) for name in SWEEPS]
     low, high = settings["out"]["range_v"]
     report(figures(sweeps, low, high, settings["out"]["centre_v"],
                    settings["out"]["rout_min_mohm"] * 1e6))
