@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # conftest.py    fixtures and deck helpers shared by the tests
 # ----------------------------------------------------------------------------
+import functools
 import importlib.util
 import re
 import shutil
@@ -91,6 +92,25 @@ def units_of(device):
         if name == device:
             return group
     raise KeyError(f"no device {device} in the schematic")
+
+
+# ----------------------------------------------------------------------------
+# Hand figures
+# ----------------------------------------------------------------------------
+
+@functools.cache
+def budget_rows():
+    """Rows of the sizing script's budget table for the committed sizes, by
+    (corner, temp), each a hand.Figures."""
+    spec = importlib.util.spec_from_file_location("sizing", CELL / "sizing.py")
+    sizing = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sizing)
+    hand = sizing.hand
+    values, block = hand.read_sizes()
+    vdd, peak = sizing.read_nominal()
+    modes = {name: (values[name],) for name in ("vcm", "vcm_quarter", "vcm_half", "vcm_full")}
+    return sizing.evaluate(hand.read_laws(), block, hand.read_mismatch(), values["ib"], vdd, peak,
+                           modes)
 
 
 # ----------------------------------------------------------------------------

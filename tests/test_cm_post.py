@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, sizes
+from conftest import bench_deck, budget_rows, sizes
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -227,12 +227,15 @@ def test_deck_follows_nominal():
 # Hand analysis
 # ----------------------------------------------------------------------------
 
-def test_lower_edge_against_the_hand_window(tmp_path, schematic_netlist):
-    """The lower end of the span at tt 27 C against the hand common-mode window.
+def test_span_against_the_hand_window(tmp_path, schematic_netlist):
+    """The span at tt 27 C against the hand common-mode window of the budget
+    table.
 
     The hand edge is where a sink of the quad leaves saturation at V = 0. Gm
     falls by 5% a little below it, so the bench edge may lie up to 0.1 V
-    lower and 0.05 V higher. Halving or doubling Vgs3 moves it by more.
+    lower and 0.05 V higher. Halving or doubling Vgs3 moves it by more. The
+    span is held to 10% of the hand span, so a factor of sqrt(2) either way
+    lies outside.
     """
     import hand
     import sizing
@@ -250,7 +253,10 @@ def test_lower_edge_against_the_hand_window(tmp_path, schematic_netlist):
     low, high = hand.common_mode(laws, block, ib, VDD, "tt", 27, 0.0)
     assert low - 0.1 <= figures["low_v"] <= low + 0.05
     assert figures["high_v"] == pytest.approx(min(high, VDD))
-    assert figures["span_v"] > 0.8
+
+    row = budget_rows()["tt", 27]
+    assert (row.cm_low, row.cm_high) == pytest.approx((low, high))
+    assert figures["span_v"] == pytest.approx(row.cm_span, rel=0.1)
 
     # Gm at the dc bench's common mode against the dc bench's own figure
     dc = ngspice.run(head + bench_deck("dc").split("\n", 1)[1], tmp_path / "dc", ["gm_uav"], 300,

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck
+from conftest import bench_deck, budget_rows, schematic_deck
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,4 +220,20 @@ def test_post_agrees_with_ngspice_fourier(tmp_path, schematic_netlist):
     assert figures["hd2_db"] == pytest.approx(20 * math.log10(norm[2]), abs=0.1)
     assert figures["hd3_db"] == pytest.approx(20 * math.log10(norm[3]), abs=0.1)
     assert figures["fund_ua"] == pytest.approx(magnitude[1] * 1e6, rel=0.005)
-    assert -80 < figures["thd_db"] < -40
+
+
+# ----------------------------------------------------------------------------
+# Hand analysis
+# ----------------------------------------------------------------------------
+
+def test_thd_against_the_hand_value(tmp_path, schematic_netlist):
+    """thd_db on the schematic at tt 27 C against the budget table's THD.
+
+    The hand THD takes ideal mirrors and the quad's law at one source-bulk
+    voltage, so it is held to 4.5 dB either way. A factor of 2 in distortion
+    amplitude is 6 dB and lies outside.
+    """
+    folder = tmp_path / "thd"
+    ngspice.run(schematic_deck("thd", schematic_netlist, 27), folder, [], 300, name="thd")
+    figures = thd_post.figures(*thd_post.read_sweep(folder / thd_post.WAVE), FREQ)
+    assert figures["thd_db"] == pytest.approx(budget_rows()["tt", 27].thd_db, abs=4.5)
