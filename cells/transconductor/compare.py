@@ -90,7 +90,7 @@ def simulate(corner, temp, netlist, folder):
                      name="op")
     dc = ngspice.run(dc_deck(corner, temp, netlist), folder / "dc",
                      ["gm_quarter_uav", "gm_half_uav", "gm_uav"], GUARD_S, name="dc")
-    sweep, current = dc_post.read_sweep(folder / "dc" / "dc_full.txt")
+    sweep, current = dc_post.read_sweep(folder / "dc" / dc_post.SWEEP, dc_post.HEADER)
     window = dc_post.window(sweep, current, hand.BAND)
     return {"vgs3": op["vgs3"], "vgs4": op["vgs4"],
             "gm_quarter": dc["gm_quarter_uav"] * 1e-6, "gm_half": dc["gm_half_uav"] * 1e-6,

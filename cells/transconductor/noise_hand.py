@@ -159,7 +159,7 @@ def device_deck(device, current, source_v, drain_v, vdd, corner, temp, grid):
 
 
 def read_device_spectrum(path):
-    rows = noise_post.read_rows(path, 2)
+    rows = noise_post.read_rows(path, 2, ("frequency", "onoise_spectrum"))
     if len(rows) < 3:
         raise NoiseHandError(f"{Path(path).name}: fewer than three frequencies")
     freq = [row[0] for row in rows]

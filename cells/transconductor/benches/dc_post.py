@@ -14,7 +14,8 @@ if str(ROOT) not in sys.path:
 from harlin import params  # noqa: E402
 
 SIZES = ROOT / "cells" / "transconductor" / "sizes.spice"
-SWEEP = "dc_full.txt"
+SWEEP  = "dc_full.txt"
+HEADER = ("v-sweep", "i(vout)")
 
 
 # ----------------------------------------------------------------------------
@@ -85,7 +86,7 @@ def main(environ=os.environ, sizes=SIZES):
     if ib <= 0:
         raise PostError(f"{sizes}: ib = {ib} A is not positive")
     band = nominal()["dc"]["band"]
-    sweep, current = read_sweep(folder / SWEEP)
+    sweep, current = read_sweep(folder / SWEEP, HEADER)
     report(figures(sweep, current, ib, band))
 
 

@@ -22,7 +22,7 @@ def read_spectrum(path):
     source reads exactly zero, and so does a negative one, which ngspice
     never writes.
     """
-    rows = read_rows(path, 3)
+    rows = read_rows(path, 3, ("frequency", "inoise_spectrum", "onoise_spectrum"))
     if len(rows) < 3:
         raise PostError(f"{Path(path).name}: fewer than three frequencies")
     freq = [row[0] for row in rows]

@@ -7,7 +7,8 @@ import os
 
 from out_post import PostError, entry, nominal, read_sweep, report, signoff_folder
 
-WAVE = "thd.txt"
+WAVE   = "thd.txt"
+HEADER = ("time", "vout#branch")
 HARMONICS = range(2, 10)
 GRID_TOLERANCE = 1e-6
 SETTLED = 1e-4
@@ -92,7 +93,7 @@ def figures(time, current, freq):
 def main(environ=os.environ):
     folder = signoff_folder(environ)
     freq = nominal()["stimulus"]["freq_hz"]
-    time, current = read_sweep(folder / WAVE)
+    time, current = read_sweep(folder / WAVE, HEADER)
     report(figures(time, current, freq))
 
 
