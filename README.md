@@ -95,5 +95,5 @@ The repository is arranged as in the table below.
 | cells/primitives/     | generator of the primitive test layouts and their netlists |
 | signoff/              | sign-off configurations, locked limits, pending list       |
 | tests/                | pytest suites, and cases/ for inputs written here          |
-| doc/                  | design review table, figures of the first build, hand analysis and sizing, benches and sign-off figures |
+| doc/                  | design review table, figures of the first build, hand analysis and sizing, benches and sign-off figures, primitive test layouts and their bench |
 | build/                | everything `make` builds (not committed)                   |
