@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import SIZES, bench_deck, sizes, with_root
+from conftest import SIZES, bench_deck, schematic_deck, sizes, with_root
 from harlin import ngspice, params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -137,7 +137,7 @@ def test_dc_sweeps_follow_nominal():
     assert [select(own["cm"], step) for step in steps] == list(COMMON_MODES)
 
     # each step probes Gm beside V = 0, then sweeps 90 steps either side to 1.7 Vx
-    assert re.search(r"^\.csparam bias = \{ib\}$", text, re.MULTILINE)
+    assert re.search(r"^\.csparam bias = \{ib \* ib_factor\}$", text, re.MULTILINE)
     probes = re.findall(r"^dc vd -0\.001 0\.001 0\.001$", text, re.MULTILINE)
     ends = re.findall(r"^let end = 1\.7 \* 4 \* bias \* (\S+) / \(\(probe\[2\] - probe\[0\]\) / 0\.002\)$",
                       text, re.MULTILINE)
@@ -198,6 +198,54 @@ def test_dc_steps_apply_their_bias(tmp_path, schematic_netlist):
         vx = 4 * scale * ib / applied[f"applied_gm_{index}"]
         assert 0.3 < vx < 0.8
         assert applied[f"applied_end_{index}"] == pytest.approx(1.7 * vx, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# dc off nominal I_B
+# ----------------------------------------------------------------------------
+
+def test_dc_ib_factor_defaults_to_one():
+    text = deck("dc")
+    assert re.findall(r"^\.param ib_factor\b.*$", text, re.MULTILINE) == [".param ib_factor = 1"]
+    assert re.search(r"^ibias\s+VDD\s+IBIAS\s+\{ib \* ibscale \* ib_factor\}$", text, re.MULTILINE)
+    assert re.search(r"^\.csparam bias = \{ib \* ib_factor\}$", text, re.MULTILINE)
+
+
+def factor_run(folder, netlist, factor):
+    """gm_uav, the applied I_B and the end of the last sweep at tt 27 C.
+
+    The factor is set after the deck, where signoff writes it too, because a
+    .param ahead of the deck is overridden by the deck's own default.
+    """
+    body = bench_deck("dc").split("\n", 1)[1]
+    probes = ("let applied_ib = @ibias[current]\nprint applied_ib\n"
+              f"let applied_end = v(vd)[{NOMINAL['dc']['points'] - 1}]\nprint applied_end\n")
+    assert body.count("print gm_uav\n.endc") == 1
+    body = body.replace("print gm_uav\n.endc", "print gm_uav\n" + probes + ".endc")
+    if factor is not None:
+        body, count = re.subn(r"^\.end\s*\Z", f".param ib_factor={factor:g}\n.end\n", body,
+                              flags=re.MULTILINE)
+        assert count == 1
+    return ngspice.run(schematic_deck("dc", netlist, 27, body=body), folder,
+                       ["gm_uav", "applied_ib", "applied_end"], 60, name="dc")
+
+
+def test_dc_gm_follows_ib_factor(tmp_path, schematic_netlist):
+    """The square law gives Gm and the sweep end as the square root of I_B.
+
+    The schematic at tt 27 C gives exponents of about 0.55 for Gm and 0.45
+    for the end. 2% about the square root catches a factor that is applied
+    the wrong way round, twice or not at all, or left out of the sweep end.
+    """
+    ib = sizes("ib")[0]
+    nominal = factor_run(tmp_path / "default", schematic_netlist, None)
+    assert nominal["applied_ib"] == pytest.approx(ib, rel=1e-9)
+
+    for factor in (0.9, 1.1):
+        scaled = factor_run(tmp_path / f"{factor:g}", schematic_netlist, factor)
+        assert scaled["applied_ib"] == pytest.approx(factor * ib, rel=1e-9)
+        assert scaled["gm_uav"] / nominal["gm_uav"] == pytest.approx(factor ** 0.5, rel=0.02)
+        assert scaled["applied_end"] / nominal["applied_end"] == pytest.approx(factor ** 0.5, rel=0.02)
 
 
 # ----------------------------------------------------------------------------

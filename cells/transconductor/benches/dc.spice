@@ -12,15 +12,18 @@ transconductor dc transfer
 .param ibscale = {step == 0 ? 0.25 : (step == 1 ? 0.5 : 1)}
 .param cm      = {step == 0 ? vcm_quarter : (step == 1 ? vcm_half : vcm_full)}
 
+* I_B off nominal for the gm_bias row
+.param ib_factor = 1
+
 * I_B for the control section
-.csparam bias = {ib}
+.csparam bias = {ib * ib_factor}
 
 Xdut VDD VSS INP INN OUT IBIAS transconductor
 
 * supplies and bias
 vdd   VDD   0     {vdd}
 vss   VSS   0     0
-ibias VDD   IBIAS {ib * ibscale}
+ibias VDD   IBIAS {ib * ibscale * ib_factor}
 
 * symmetric input, V across vd
 vcm   CM    0     {cm}
