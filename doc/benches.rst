@@ -31,7 +31,7 @@ benches are listed in the table below.
    * - dc
      - V swept to ±1.7·Vx at I_B/4, I_B/2 and I_B (2.50, 2.60 and 2.71 V)
      - gm_uav, gm_half_uav, gm_quarter_uav, window_v, vx_v
-     - gm
+     - gm, gm_bias (stretch)
    * - out
      - OUT swept from 0.2 V to 3.3 V at V = 0 and ±0.3 V
      - rout_mohm, vlow_v, vhigh_v
@@ -724,3 +724,93 @@ for the transconductor and in SIGNOFF OPEN for the primitive test layouts,
 as before. The least and greatest figure of each binding row equal those of
 section 3 to the digits printed there. The hand columns come from ``make
 noise`` and from the hand analysis on the same sources.
+
+7.1 Bias tolerance
+~~~~~~~~~~~~~~~~~~
+
+The gm row holds Gm at nominal I_B only. The gm_bias row of
+signoff/transconductor.toml runs the dc bench with I_B 10% low and 10% high
+at the nine conditions and prints gm_uav. It is a stretch row without
+limits, so it gates nothing. The bench multiplies the I_B of sizes.spice by
+its parameter ib_factor (1 unless a row sets it), and each sweep still ends
+at 1.7 Vx of the I_B it runs. `signoff` writes an 'at' parameter both ahead
+of the deck and after it, and the copy after the deck overrides the
+default. In these runs dc_post.py takes vx_v from the nominal I_B, so that
+figure is not the Vx of the run.
+
+The table below gives Gm at the three currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - 0.9·I_B (µA/V)
+     - I_B (µA/V)
+     - 1.1·I_B (µA/V)
+   * - tt −40 °C
+     - 10.476
+     - 11.133
+     - 11.760
+   * - tt 27 °C
+     - 9.181
+     - 9.730
+     - 10.251
+   * - tt 85 °C
+     - 8.139
+     - 8.610
+     - 9.056
+   * - ss −40 °C
+     - 10.126
+     - 10.757
+     - 11.358
+   * - ss 27 °C
+     - 8.867
+     - 9.392
+     - 9.890
+   * - ss 85 °C
+     - 7.857
+     - 8.307
+     - 8.733
+   * - ff −40 °C
+     - 10.860
+     - 11.547
+     - 12.204
+   * - ff 27 °C
+     - 9.532
+     - 10.108
+     - 10.655
+   * - ff 85 °C
+     - 8.458
+     - 8.953
+     - 9.422
+
+Gm follows I_B to the power 0.53 (85 °C) to 0.58 (−40 °C), above the
+square law's 0.5, as over the wider range of the tuning row. Gm leaves the
+8 to 12 µA/V of the gm row at two of the eighteen points, 7.857 µA/V at
+ss 85 °C with I_B 10% low and 12.204 µA/V at ff −40 °C with I_B 10% high.
+Runs at those two conditions in steps of 0.2% of I_B place the edges
+between 6.8% and 7.0% on each side. Gm was 8.004 µA/V at 0.932·I_B and
+7.994 µA/V at 0.930·I_B (ss 85 °C), and 11.997 µA/V at 1.068·I_B and
+12.010 µA/V at 1.070·I_B (ff −40 °C). I_B must therefore be held within
+±6.8% of its nominal value for Gm to meet the gm row at every condition.
+Under the square law the same 3.8% of Gm to spare would allow 7.3% low
+and 8.0% high. Only the dc bench was run off nominal I_B.
+
+tests/test_benches_nominal.py runs the dc bench on the schematic netlist at
+tt 27 °C with ib_factor left at 1 and set to 0.9 and 1.1. It checks the
+applied I_B and holds the ratios of Gm and of the sweep end to the square
+root of the factor within 2%. Read from the same test code on the sources
+of commit c98f027, the Gm ratios were 0.9434 and 1.0537 against 0.9487 and
+1.0488.
+
+The figures of the table come from ``signoff sim
+signoff/transconductor.toml dc --corner tt,ss,ff`` on the extracted
+netlist of commit c98f027, on one core. It made the 9 runs of the gm row
+and the 18 of the gm_bias row in 2 min 18 s, so the row adds about 90 s of
+one core to the spec check. The edges come from the same command at
+``--corner ss --at temp=85 --at ib_factor=0.930,0.932`` and ``--corner ff
+--at temp=-40 --at ib_factor=1.068,1.070``. The nominal figures at ss 85 °C
+and ff −40 °C equal the worst gm figures of section 3. A whole ``signoff
+run signoff/transconductor.toml`` of the same commit, on one core, ended in
+SIGNOFF PASS after 17 min 1 s, of which the spec check took 870 s, and
+printed the same gm_bias figures.
