@@ -735,8 +735,8 @@ limits, so it gates nothing. The bench multiplies the I_B of sizes.spice by
 its parameter ib_factor (1 unless a row sets it), and each sweep still ends
 at 1.7 Vx of the I_B it runs. `signoff` writes an 'at' parameter both ahead
 of the deck and after it, and the copy after the deck overrides the
-default. In these runs dc_post.py takes vx_v from the nominal I_B, so that
-figure is not the Vx of the run.
+default. The deck writes the I_B it applied to dc_bias.txt, from which
+dc_post.py takes vx_v, so vx_v is the Vx of the run.
 
 The table below gives Gm at the three currents.
 

@@ -2,6 +2,7 @@
 # test_benches_nominal.py    benches against the nominal conditions
 # ----------------------------------------------------------------------------
 import re
+import sys
 import tomllib
 from pathlib import Path
 
@@ -9,6 +10,10 @@ import pytest
 
 from conftest import SIZES, bench_deck, schematic_deck, sizes, with_root
 from harlin import ngspice, params
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cells" / "transconductor" / "benches"))
+
+import dc_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
@@ -218,16 +223,16 @@ def factor_run(folder, netlist, factor):
     .param ahead of the deck is overridden by the deck's own default.
     """
     body = bench_deck("dc").split("\n", 1)[1]
-    probes = ("let applied_ib = @ibias[current]\nprint applied_ib\n"
+    probes = ("let source_ib = @ibias[current]\nprint source_ib\n"
               f"let applied_end = v(vd)[{NOMINAL['dc']['points'] - 1}]\nprint applied_end\n")
-    assert body.count("print gm_uav\n.endc") == 1
-    body = body.replace("print gm_uav\n.endc", "print gm_uav\n" + probes + ".endc")
+    assert body.count("print gm_uav\n") == 1
+    body = body.replace("print gm_uav\n", "print gm_uav\n" + probes)
     if factor is not None:
         body, count = re.subn(r"^\.end\s*\Z", f".param ib_factor={factor:g}\n.end\n", body,
                               flags=re.MULTILINE)
         assert count == 1
     return ngspice.run(schematic_deck("dc", netlist, 27, body=body), folder,
-                       ["gm_uav", "applied_ib", "applied_end"], 60, name="dc")
+                       ["gm_uav", "source_ib", "applied_end"], 60, name="dc")
 
 
 def test_dc_gm_follows_ib_factor(tmp_path, schematic_netlist):
@@ -239,11 +244,14 @@ def test_dc_gm_follows_ib_factor(tmp_path, schematic_netlist):
     """
     ib = sizes("ib")[0]
     nominal = factor_run(tmp_path / "default", schematic_netlist, None)
-    assert nominal["applied_ib"] == pytest.approx(ib, rel=1e-9)
+    assert nominal["source_ib"] == pytest.approx(ib, rel=1e-9)
+    assert dc_post.read_bias(tmp_path / "default" / dc_post.BIAS) == pytest.approx(ib, rel=1e-6)
 
     for factor in (0.9, 1.1):
-        scaled = factor_run(tmp_path / f"{factor:g}", schematic_netlist, factor)
-        assert scaled["applied_ib"] == pytest.approx(factor * ib, rel=1e-9)
+        folder = tmp_path / f"{factor:g}"
+        scaled = factor_run(folder, schematic_netlist, factor)
+        assert scaled["source_ib"] == pytest.approx(factor * ib, rel=1e-9)
+        assert dc_post.read_bias(folder / dc_post.BIAS) == pytest.approx(factor * ib, rel=1e-6)
         assert scaled["gm_uav"] / nominal["gm_uav"] == pytest.approx(factor ** 0.5, rel=0.02)
         assert scaled["applied_end"] / nominal["applied_end"] == pytest.approx(factor ** 0.5, rel=0.02)
 

@@ -39,8 +39,8 @@ def write(folder, pair):
     (folder / dc_post.SWEEP).write_text("\n".join(lines) + "\n")
 
 
-def sizes_file(folder, text):
-    path = folder / "sizes.spice"
+def bias_file(folder, text):
+    path = folder / dc_post.BIAS
     path.write_text(text)
     return path
 
@@ -100,6 +100,7 @@ def test_edge_on_the_last_inner_point_closes():
 
 def test_whole_run_prints_two_figures(tmp_path):
     write(tmp_path, cubic())
+    bias_file(tmp_path, f"applied_ib = {IB:e}\n")
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     names = [line.split("=")[0].strip() for line in result.stdout.splitlines()]
@@ -107,12 +108,14 @@ def test_whole_run_prints_two_figures(tmp_path):
 
 
 def test_missing_sweep_fails(tmp_path):
+    bias_file(tmp_path, f"applied_ib = {IB:e}\n")
     result = run_post(tmp_path)
     assert result.returncode != 0 and "missing" in result.stderr
 
 
 def test_garbled_line_fails(tmp_path):
     write(tmp_path, cubic())
+    bias_file(tmp_path, f"applied_ib = {IB:e}\n")
     path = tmp_path / dc_post.SWEEP
     lines = path.read_text().splitlines()
     lines[10] = "-8.1e-01"
@@ -121,12 +124,12 @@ def test_garbled_line_fails(tmp_path):
     assert result.returncode != 0 and "garbled" in result.stderr
 
 
-def test_vx_takes_ib_from_the_sizes_file(tmp_path, capsys):
+def test_vx_takes_ib_from_the_applied_bias(tmp_path, capsys):
     write(tmp_path, cubic())
     printed = []
     for ib in (IB, 2 * IB):
-        path = sizes_file(tmp_path, f".param ib = {ib}\n.param vcm = 2\n")
-        dc_post.main({"SIGNOFF_DIR": str(tmp_path)}, sizes=path)
+        bias_file(tmp_path, f"applied_ib = {ib:e}\n")
+        dc_post.main({"SIGNOFF_DIR": str(tmp_path)})
         lines = capsys.readouterr().out.splitlines()
         printed.append(dict(line.split(" = ") for line in lines))
     gm = dc_post.gm_at_zero(*cubic())
@@ -136,17 +139,20 @@ def test_vx_takes_ib_from_the_sizes_file(tmp_path, capsys):
 
 @pytest.mark.parametrize("text, error", [
     (None, "missing"),
-    (".param vcm = 2\n", "missing parameter"),
-    (".param ib = 1.4u\n", "plain number"),
-    ("ib = 1.4e-6\n", "not a .param line"),
-    (".param ib = 0\n", "not positive"),
-    (".param ib = -1e-6\n", "not positive"),
+    ("", "expected one line"),
+    ("ib = 1.4e-06\n", "expected one line"),
+    ("applied_ib = 1.4e-06\napplied_ib = 1.4e-06\n", "expected one line"),
+    ("applied_ib = 1.4u\n", "not a number"),
+    ("applied_ib = nan\n", "not positive"),
+    ("applied_ib = 0\n", "not positive"),
+    ("applied_ib = -1e-6\n", "not positive"),
 ])
-def test_bad_sizes_file_fails(tmp_path, text, error):
+def test_bad_bias_file_fails(tmp_path, text, error):
     write(tmp_path, cubic())
-    path = tmp_path / "absent.spice" if text is None else sizes_file(tmp_path, text)
-    with pytest.raises((dc_post.PostError, params.ParamError), match=error):
-        dc_post.main({"SIGNOFF_DIR": str(tmp_path)}, sizes=path)
+    if text is not None:
+        bias_file(tmp_path, text)
+    with pytest.raises(dc_post.PostError, match=error):
+        dc_post.main({"SIGNOFF_DIR": str(tmp_path)})
 
 
 def test_sweep_without_zero_fails():
@@ -189,7 +195,8 @@ def test_vx_agrees_with_the_overdrive_of_m3(tmp_path, schematic_netlist):
     bench = bench_deck("dc").split("\n", 1)[1]
     sweep_folder = tmp_path / "dc"
     ngspice.run(head + bench, sweep_folder, ["gm_uav"], 60, name="dc")
-    sweep, current = dc_post.read_sweep(sweep_folder / dc_post.SWEEP)
+    sweep, current = dc_post.read_sweep(sweep_folder / dc_post.SWEEP, dc_post.HEADER)
+    assert dc_post.read_bias(sweep_folder / dc_post.BIAS) == pytest.approx(ib, rel=1e-6)
     vx = dc_post.figures(sweep, current, ib, nominal["dc"]["band"])["vx_v"]
 
     # the operating point at the common mode of the full I_B sweep

@@ -43,7 +43,7 @@ vout  OUT   0     {vout}
 * gm is the central difference over one step either side of V = 0, which is
 * point 90 of the 181.
 *
-* dc_post.py reads dc_full.txt. window_v is the span of V around 0 over which
+* dc_post.py reads dc_full.txt and dc_bias.txt. window_v is the span of V around 0 over which
 * the incremental Gm stays within 5% of its value at V = 0. vx_v is 4 I_B/Gm,
 * the Vx that satisfies Gm = 2 beta Vx and Vx^2 = 2 I_B/beta with beta1 = beta3.
 
@@ -99,6 +99,10 @@ let current = i(vout)
 let input   = v(vd)
 let gm_uav = (current[91] - current[89]) / (input[91] - input[89]) * 1e6
 print gm_uav
+
+* I_B as applied, for vx_v in dc_post.py
+let applied_ib = bias
+print applied_ib > dc_bias.txt
 .endc
 
 .end

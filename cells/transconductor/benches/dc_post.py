@@ -1,21 +1,15 @@
 # ----------------------------------------------------------------------------
 # dc_post.py    linear window and Vx from the dc sweep
 # ----------------------------------------------------------------------------
+import math
 import os
-import sys
 from pathlib import Path
 
 from out_post import PostError, entry, nominal, read_sweep, report, signoff_folder
 
-ROOT = Path(__file__).resolve().parents[3]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from harlin import params  # noqa: E402
-
-SIZES = ROOT / "cells" / "transconductor" / "sizes.spice"
 SWEEP  = "dc_full.txt"
 HEADER = ("v-sweep", "i(vout)")
+BIAS   = "dc_bias.txt"
 
 
 # ----------------------------------------------------------------------------
@@ -80,11 +74,26 @@ def figures(sweep, current, ib, band):
 # Entry
 # ----------------------------------------------------------------------------
 
-def main(environ=os.environ, sizes=SIZES):
+def read_bias(path):
+    """I_B as the deck applied it, from its one line applied_ib = value."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 3 or lines[0][:2] != ["applied_ib", "="]:
+        raise PostError(f"{path.name}: expected one line applied_ib = value")
+    try:
+        ib = float(lines[0][2])
+    except ValueError:
+        raise PostError(f"{path.name}: applied_ib is not a number: {lines[0][2]}") from None
+    if not math.isfinite(ib) or ib <= 0:
+        raise PostError(f"{path.name}: applied_ib = {ib} A is not positive")
+    return ib
+
+
+def main(environ=os.environ):
     folder = signoff_folder(environ)
-    ib, = params.require(params.read(sizes), ["ib"], where=str(sizes))
-    if ib <= 0:
-        raise PostError(f"{sizes}: ib = {ib} A is not positive")
+    ib = read_bias(folder / BIAS)
     band = nominal()["dc"]["band"]
     sweep, current = read_sweep(folder / SWEEP, HEADER)
     report(figures(sweep, current, ib, band))
