@@ -278,3 +278,103 @@ each repair has a test that fails on the case named.
      - The first names the ngspice error, the second requires one match
        for each sweep.
      - The two tests themselves.
+
+4. Repairs after the sign-off
+-----------------------------
+
+A second reading of the code after the transconductor's first SIGNOFF PASS,
+with runs outside the project, found the faults below. Each repair has the
+test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Repair
+     - Test or run
+   * - C1
+     - The primitive test layouts had no bench, and a pending row blamed
+       `signoff` for the missing spec check.
+     - The units bench runs both rows on their RC-extracted netlists at tt,
+       ss and ff from −40 to 85 °C. Unit 1 of each row is the fitted mirror
+       unit, read from beta_vt.toml, and is held within 5% of its
+       square-law hand value. The equal units of each row are held within
+       1% of each other. The 'tool:' row is gone.
+     - `signoff run signoff/primitives.toml` (SIGNOFF PASS, figures in
+       "Primitive test layouts", section 3) and tests/test_units_post.py.
+   * - C2
+     - test_fault_is_caught_by_the_hand_figures turned a margin of zero or
+       less into an xfail at run time, so it could not fail. The listed miss
+       of the output edge was not strict, so a repair would go unseen.
+     - Both margins are asserted positive. The listed miss is marked
+       strict.
+     - The two tests themselves.
+   * - C3
+     - test_cm_post and test_thd_post held the span and THD against the
+       specification's limits, which is the sign-off's judgement.
+     - The span at tt 27 °C is held within 10% of the hand span (1.660
+       against 1.586 V), and THD within 4.5 dB of the hand THD (−59.31
+       against −62.75 dB).
+     - test_span_against_the_hand_window and
+       test_thd_against_the_hand_value. The THD test catches a doubling of
+       the distortion but not a halving, because the bench lies 3.45 dB
+       above the hand value.
+   * - C4
+     - Each unit size was written in fit.py, in sizing.py and in
+       sizes.spice, so a unit changed in the fit alone was sized with a
+       law fitted at another length.
+     - The sizing script reads each role's width, length and series from
+       beta_vt.toml, and stops when a role is missing or its rows disagree.
+       The test rows of the primitives read their fitted unit the same way.
+     - test_units_follow_the_fit_table, test_one_row_with_another_unit_fails,
+       test_table_file_with_one_length_changed_fails,
+       test_table_without_a_role_fails and
+       test_fit_table_without_one_unit_fails.
+   * - C5
+     - The supply current had no cross-check, so an I_B counted twice
+       would pass.
+     - op.idd_ua at tt 27 °C on the schematic is held within 5% of the hand
+       Idd (14.461 against 14.450 µA). One I_B more or less is 10%.
+     - test_supply_current_against_the_hand_value.
+   * - C6
+     - cm_post.py took 3.3 V when SIGNOFF_VDD was missing. read_rows took
+       any first line that did not start with a number as a header, so a
+       first row of nan dropped out and the sweep passed short.
+     - cm_post.py fails on a missing or garbled supply. Every post reads
+       its sweep under a header of the exact vector names, and a first line
+       that parses as numbers is never a header.
+     - test_missing_or_garbled_supply_fails,
+       test_headerless_sweep_with_a_garbled_first_row_fails,
+       test_first_row_is_never_a_header, test_header_of_other_names_fails
+       and test_other_vector_fails.
+   * - C7
+     - offset_check.py ran its own 40-sample Monte Carlo of the offset
+       beside the one that `signoff` judges.
+     - ITEM7_REPAIR
+     - ITEM7_TEST
+   * - C8
+     - The simulator option rshunt=1e15 ties a floating node to ground
+       without a warning.
+     - ITEM8_REPAIR
+     - ITEM8_TEST
+   * - C9
+     - Every extracted operating point fell back to gmin stepping on a
+       piece of net P8.
+     - ITEM9_REPAIR
+     - ITEM9_TEST
+   * - C10
+     - Figures of the hand analysis and of the README named no run, or a
+       run that later changes did not repeat.
+     - ITEM10_REPAIR
+     - ITEM10_TEST
+   * - C11
+     - Gm leaves its row with I_B 6.9% off nominal, which the specification
+       does not ask for but a user must know.
+     - The stretch row gm_bias prints Gm at 0.9 and 1.1 I_B at the nine
+       conditions. The dc bench scales I_B by its parameter ib_factor and
+       writes the I_B it applied for vx_v.
+     - The sign-off run of "Transconductor benches and sign-off figures",
+       section 7.1 (I_B may lie 6.8% either side of nominal),
+       test_dc_gm_follows_ib_factor and test_vx_takes_ib_from_the_applied_bias.
