@@ -60,8 +60,7 @@ compare: netlist
 	$(PYTHON) $(CELL)/compare.py
 
 offset: netlist
-	$(PYTHON) $(CELL)/offset_check.py sensitivity
-	$(PYTHON) $(CELL)/offset_check.py mc --samples 40
+	$(PYTHON) $(CELL)/offset_check.py
 
 noise:
 	$(PYTHON) $(CELL)/noise_hand.py

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_offset_check.py    input offset sensitivity and Monte Carlo
+# test_offset_check.py    input offset sensitivity and sample null
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
@@ -98,25 +98,8 @@ def test_netlist_without_the_subcircuit_fails(text, message):
 
 
 # ----------------------------------------------------------------------------
-# Statistics and limits
+# Null check and command line
 # ----------------------------------------------------------------------------
-
-def test_mean_and_sigma_of_known_data_in_any_order():
-    values = [0.3e-3, -1.2e-3, 2.5e-3, 0.1e-3, -0.7e-3]
-    mean, sigma = offset_check.mean_and_sigma(values)
-    assert mean == pytest.approx(0.2e-3)
-    assert sigma == pytest.approx(math.sqrt(8.08e-6 / 4))
-    assert offset_check.mean_and_sigma(values[::-1]) == (mean, sigma)
-    assert offset_check.mean_and_sigma(sorted(values)) == (mean, sigma)
-
-
-def test_mean_and_sigma_need_two_finite_values():
-    assert offset_check.mean_and_sigma([1.0, 2.0])[1] == pytest.approx(math.sqrt(0.5))
-    with pytest.raises(OffsetError, match="at least two"):
-        offset_check.mean_and_sigma([1.0])
-    with pytest.raises(OffsetError, match="not finite"):
-        offset_check.mean_and_sigma([1.0, float("nan")])
-
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_null_confirmed_just_inside_the_limit_only(sign):
@@ -127,18 +110,19 @@ def test_null_confirmed_just_inside_the_limit_only(sign):
         offset_check.confirm_null(sign * 1.001 * limit, gm)
 
 
-def test_same_vos_in_every_sample_fails():
-    offset_check.check_spread([1e-3, 2e-3, 2e-3])
-    offset_check.check_spread([2e-3, 2e-3, 1e-3])
-    with pytest.raises(OffsetError, match="mismatch was not applied"):
-        offset_check.check_spread([1e-3, 1e-3, 1e-3])
+def test_command_line_has_no_monte_carlo():
+    # make mc runs the offset bench through signoff, so the script keeps no sampling of its own
+    with pytest.raises(SystemExit):
+        offset_check.command_line().parse_args(["mc", "--samples", "40"])
+    options = offset_check.command_line().parse_args(["--corner", "ss", "--temp", "85"])
+    assert (options.corner, options.temp) == ("ss", 85.0)
+    assert not hasattr(offset_check, "monte_carlo")
 
 
-def test_one_sample_is_too_few(tmp_path):
-    netlist = tmp_path / "small.spice"
-    netlist.write_text(SMALL)
-    with pytest.raises(OffsetError, match="at least two samples"):
-        offset_check.monte_carlo(netlist, 1, folder=tmp_path)
+def test_sample_at_a_missing_corner_fails(tmp_path):
+    with pytest.raises(OffsetError, match="no section mos_xx_mismatch"):
+        offset_check.run_sample(offset_check.subcircuit_text(SMALL), offset_check.read_bias(),
+                                "xx", 27, 1, tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -287,11 +271,12 @@ def test_gate_shift_acts_as_delvto_of_opposite_sign_on_nmos_only(schematic_netli
         assert figures[f"delvto_{name}"] / figures[f"gate_{name}"] == pytest.approx(sign, abs=0.05)
 
 
-def test_monte_carlo_of_three_samples(schematic_netlist, tmp_path):
-    result = offset_check.monte_carlo(schematic_netlist, 3, "tt", 27, tmp_path)
-    values = [sample["vos_v"] for sample in result["samples"]]
-    assert [sample["seed"] for sample in result["samples"]] == [1, 2, 3]
-    assert all(math.isfinite(value) and abs(value) < 0.02 for value in values)
-    assert len(set(values)) == 3
-    assert result["sigma_v"] > 0
-    assert len((tmp_path / "mc.csv").read_text().splitlines()) == 2 + 3 + 2
+def test_null_of_one_sample_follows_its_seed(schematic_netlist, tmp_path):
+    subcircuit = offset_check.subcircuit_text(schematic_netlist.read_text())
+    bias = offset_check.read_bias()
+    first, again, second = (offset_check.run_sample(subcircuit, bias, "tt", 27, seed,
+                                                    tmp_path / f"run_{index}")
+                            for index, seed in enumerate((1, 1, 2)))
+    assert all(math.isfinite(value) and 5e-5 < abs(value) < 0.02 for value in (first, second))
+    assert again == first
+    assert second != first

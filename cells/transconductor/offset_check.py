@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
-# offset_check.py    input offset by threshold sensitivity and Monte Carlo
+# offset_check.py    input offset sensitivity and the null of one sample
 # ----------------------------------------------------------------------------
 import argparse
 import math
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,7 +30,6 @@ MISMATCH = {
 
 STEP_V           = 1e-3
 CONFIRM_FRACTION = 1e-3
-PARALLEL         = 2
 SENSITIVITY_S    = 300
 SAMPLE_S         = 120
 
@@ -258,35 +256,6 @@ def bench(title, section, subcircuit, bias, temp, control, header=()):
 
 
 # ----------------------------------------------------------------------------
-# Statistics
-# ----------------------------------------------------------------------------
-
-def mean_and_sigma(values):
-    """Mean and sample standard deviation (n - 1)."""
-    values = [float(value) for value in values]
-    if len(values) < 2:
-        raise OffsetError(f"a standard deviation needs at least two values, got {len(values)}")
-    if not all(math.isfinite(value) for value in values):
-        raise OffsetError("a value is not finite")
-    mean = math.fsum(values) / len(values)
-    variance = math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1)
-    return mean, math.sqrt(variance)
-
-
-def confirm_null(current, gm):
-    """Fails unless the current at the estimated vos is near zero."""
-    limit = CONFIRM_FRACTION * gm * STEP_V
-    if not abs(current) < limit:
-        raise OffsetError(f"output current at the estimated vos is {current:.3g} A, "
-                          f"above {limit:.3g} A")
-
-
-def check_spread(values):
-    if len(set(values)) < 2:
-        raise OffsetError("every sample gives the same vos, so mismatch was not applied")
-
-
-# ----------------------------------------------------------------------------
 # Sensitivity
 # ----------------------------------------------------------------------------
 # The vout source's current is the current out of OUT. Plot op1 holds the
@@ -396,12 +365,21 @@ def sensitivity(netlist_path=NETLIST, corner="tt", temp=27.0, folder=None, bias=
 
 
 # ----------------------------------------------------------------------------
-# Monte Carlo
+# One mismatch sample
 # ----------------------------------------------------------------------------
 # The kit applies mismatch wherever mm_ok = 1, its default, and draws from
-# the seed of .option seed.
+# the seed of .option seed. The inputs are driven to the vos found from the
+# slope, and the output current there must vanish.
 
 SAMPLE_FIGURES = ["i0", "gm", "vos", "iconfirm"]
+
+
+def confirm_null(current, gm):
+    """Fails unless the current at the estimated vos is near zero."""
+    limit = CONFIRM_FRACTION * gm * STEP_V
+    if not abs(current) < limit:
+        raise OffsetError(f"output current at the estimated vos is {current:.3g} A, "
+                          f"above {limit:.3g} A")
 
 
 def sample_control(bias):
@@ -442,56 +420,16 @@ def run_sample(subcircuit, bias, corner, temp, seed, folder):
     return sample_vos(sample_figures(run_log(deck, folder, SAMPLE_S, "sample")))
 
 
-def monte_carlo(netlist_path=NETLIST, samples=40, corner="tt", temp=27.0, folder=None, bias=None):
-    """vos of samples with the kit's mismatch, seeds 1 to samples."""
-    if samples < 2:
-        raise OffsetError(f"at least two samples are needed, got {samples}")
-    folder = Path(folder) if folder is not None else ROOT / "build" / "offset" / "mc"
-    bias = bias or read_bias()
-    text = Path(netlist_path).read_text()
-    read_units(text)
-    subcircuit = subcircuit_text(text)
-    library_section(f"mos_{corner}_mismatch")
-
-    seeds = list(range(1, samples + 1))
-
-    def attempt(seed):
-        try:
-            return run_sample(subcircuit, bias, corner, temp, seed, folder / f"sample_{seed:03d}")
-        except (ngspice.SimulationError, OffsetError) as error:
-            return error
-
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        outcomes = list(pool.map(attempt, seeds))
-    failures = [f"seed {seed}: {outcome}" for seed, outcome in zip(seeds, outcomes)
-                if isinstance(outcome, Exception)]
-    if failures:
-        raise OffsetError(f"{len(failures)} of {samples} samples gave no vos:\n  "
-                          + "\n  ".join(failures))
-
-    check_spread(outcomes)
-    mean, sigma = mean_and_sigma(outcomes)
-    result = {
-        "corner":  corner,
-        "temp":    temp,
-        "samples": [{"seed": seed, "vos_v": vos} for seed, vos in zip(seeds, outcomes)],
-        "mean_v":  mean,
-        "sigma_v": sigma,
-    }
-    write_monte_carlo(result, folder)
-    return result
-
-
 # ----------------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------------
 
-def written_by(mode, result):
-    return f"# written by {SCRIPT} {mode}, corner {result['corner']}, {result['temp']:g} C"
+def written_by(result):
+    return f"# written by {SCRIPT}, corner {result['corner']}, {result['temp']:g} C"
 
 
 def write_sensitivity(result, folder):
-    lines = [written_by("sensitivity", result),
+    lines = [written_by(result),
              "device,model,units,sensitivity,sigma_mv,variance_mv2,share_percent"]
     for row in result["devices"]:
         lines.append(f"{row['device']},{row['model']},{row['units']},{row['sensitivity']:.6g},"
@@ -500,20 +438,13 @@ def write_sensitivity(result, folder):
                  f"{result['sigma_mv'] ** 2:.6g},100")
     (folder / "sensitivity_devices.csv").write_text("\n".join(lines) + "\n")
 
-    lines = [written_by("sensitivity", result),
+    lines = [written_by(result),
              "device,unit,model,w_um,l_um,sensitivity,sigma_mv,variance_mv2,share_percent"]
     for row in result["units"]:
         lines.append(f"{row['device']},{row['unit']},{row['model']},{row['w_um']:g},{row['l_um']:g},"
                      f"{row['sensitivity']:.6g},{row['sigma_mv']:.6g},{row['variance_mv2']:.6g},"
                      f"{row['share'] * 100:.4g}")
     (folder / "sensitivity_units.csv").write_text("\n".join(lines) + "\n")
-
-
-def write_monte_carlo(result, folder):
-    lines = [written_by("mc", result), "seed,vos_mv"]
-    lines += [f"{sample['seed']},{sample['vos_v'] * 1e3:.6g}" for sample in result["samples"]]
-    lines += [f"mean,{result['mean_v'] * 1e3:.6g}", f"sigma,{result['sigma_v'] * 1e3:.6g}"]
-    (folder / "mc.csv").write_text("\n".join(lines) + "\n")
 
 
 def print_sensitivity(result):
@@ -536,42 +467,24 @@ def print_sensitivity(result):
           f"{result['sigma_mv'] ** 2:>9.4f} {100:>8.2f}")
 
 
-def print_monte_carlo(result):
-    print(f"Monte Carlo at {result['corner']}, {result['temp']:g} C, "
-          f"{len(result['samples'])} samples")
-    print()
-    print(f"{'seed':>4} {'vos mV':>9}")
-    for sample in result["samples"]:
-        print(f"{sample['seed']:>4} {sample['vos_v'] * 1e3:>9.4f}")
-    print()
-    print(f"mean   {result['mean_v'] * 1e3:>9.4f} mV")
-    print(f"sigma  {result['sigma_v'] * 1e3:>9.4f} mV")
-
-
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description="input offset of the transconductor")
-    modes = parser.add_subparsers(dest="mode", required=True)
-    for mode, folder in (("sensitivity", "build/offset/sensitivity"), ("mc", "build/offset/mc")):
-        sub = modes.add_parser(mode)
-        sub.add_argument("--corner", default="tt")
-        sub.add_argument("--temp", type=float, default=27.0)
-        sub.add_argument("--folder", type=Path, default=ROOT / folder)
-        sub.add_argument("--netlist", type=Path, default=NETLIST)
-        if mode == "mc":
-            sub.add_argument("--samples", type=int, default=40)
-    options = parser.parse_args(arguments)
+def command_line():
+    parser = argparse.ArgumentParser(description="input offset sensitivity of the transconductor")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "offset" / "sensitivity")
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    return parser
 
+
+def main(arguments=None):
+    options = command_line().parse_args(arguments)
     if not options.netlist.is_file():
         raise OffsetError(f"netlist missing: {options.netlist} (make -s netlist writes it)")
-    if options.mode == "sensitivity":
-        print_sensitivity(sensitivity(options.netlist, options.corner, options.temp, options.folder))
-    else:
-        print_monte_carlo(monte_carlo(options.netlist, options.samples, options.corner,
-                                      options.temp, options.folder))
+    print_sensitivity(sensitivity(options.netlist, options.corner, options.temp, options.folder))
 
 
 if __name__ == "__main__":
