@@ -28,11 +28,11 @@ Four scripts in cells/transconductor/ do it, each with a make target.
      - the hand values against the op and dc benches on the schematic netlist
    * - ``make offset``
      - offset_check.py
-     - per-unit offset sensitivities and a 40-sample Monte Carlo run at tt 27 °C
+     - per-unit offset sensitivities on the schematic netlist at tt 27 °C
 
 sizes.spice is the only place where I_B, the bench common modes and the
 width, length, series and parallel counts of every device are given. The
-schematic generator, the three benches (through ``.include``) and the layout
+schematic generator, every bench (through ``.include``) and the layout
 script read it. tests/test_sizing.py requires the committed file to equal a
 fresh output of the sizing script, and tests/test_fit.py the same of the
 fitted table.
@@ -49,7 +49,8 @@ over the density range of its role. The square law is the straight line of
 sqrt(I·L/W) against Vgs, which gives β per square and VT. The refined law is
 a polynomial of degree four in the same coordinates. The table below gives
 the fits at three of the fifteen conditions (β in µA/V², VT in V, rms error
-of the current in %).
+of the current in %), as ``make fit`` wrote them to beta_vt.toml on the
+sources of commit 4030a57.
 
 .. list-table::
    :header-rows: 1
@@ -79,15 +80,37 @@ of the current in %).
      - 56.6 / 0.763 / 15.8 / 0.23
      - 95.3 / 0.768 / 14.9 / 0.21
 
-The local β of the quad rises with density over the whole range that the
-block uses. A sweep of one 4/10 unit at a source-bulk voltage of 1.0 V, made
-while the fit was written, gave a local β at ff −40 °C of about 96 µA/V² at
-3 µA per square and 144 µA/V² at 23 µA per square. The square law therefore cannot give the
-window, and Gm rises with \|V\| in the cold instead of staying flat. The
-refined law follows this to within 0.2%. The PMOS and the cascodes run in
-moderate inversion, where the square law is 11 to 22% off, so every
-saturation voltage of the hand analysis is taken as 2·I/gm from the refined
-law.
+The local β of the quad, gm²/(2·I) per square, rises with density over the
+whole range that the block uses. fit.py's sweep deck was run once outside
+the make targets at ff −40 °C on the sources of commit ba38eec, with one
+4/10 unit beside the stack of five, both at a source-bulk voltage of 1.0 V.
+The table below gives the local β it found (µA/V²).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Density (µA per square)
+     - One 4/10 unit
+     - Stack of five
+     - Gm of the stack over one unit
+   * - 3
+     - 97.8
+     - 102.6
+     - 1.025
+   * - 10
+     - 124.7
+     - 132.0
+     - 1.029
+   * - 23
+     - 144.7
+     - 152.9
+     - 1.028
+
+The square law therefore cannot give the window, and Gm rises with \|V\| in
+the cold instead of staying flat. The refined law follows this to within
+0.2%. The PMOS and the cascodes run in moderate inversion, where the square
+law is 11 to 22% off, so every saturation voltage of the hand analysis is
+taken as 2·I/gm from the refined law.
 
 3. Hand analysis
 ----------------
@@ -113,17 +136,20 @@ current, so they count twice in amplitude. M17 cancels. The threshold sigma
 of a device of independent units is A_VT/sqrt(W·L) times a stack factor,
 because along a saturated channel a local threshold error weighs as
 1/sqrt(1 − x/L) and the stage next to the drain carries the largest share.
-The sensitivity run gave 0.12, 0.13, 0.16, 0.20 and 0.40 for the quad's five
-stages against 0.11, 0.12, 0.14, 0.19 and 0.45 from that weighting.
+The sensitivity run of section 6 gave 0.12, 0.13, 0.16, 0.20 and 0.40 of
+M1's sensitivity for the quad's five stages, from source to drain, against
+0.11, 0.12, 0.14, 0.19 and 0.45 from that weighting.
 
 4. Hand against simulation
 --------------------------
 
 ``make compare`` ran the op bench and the dc bench on the schematic netlist
-at the nine conditions, with the final sizes (I_B 1.445 µA, commit given in
-section 7). The sim Vx is Vgs3 from the operating point less the fitted VT.
-Vgs4 agreed with its hand value as closely as Vgs3, within 0.6 mV at every
-condition. The table below gives the figures (V and µA/V).
+at the nine conditions on the sources of commit ba38eec, with the final
+sizes (I_B 1.445 µA). Every printed digit equals the table first written
+here, before the later changes to hand.py and compare.py. The sim Vx is
+Vgs3 from the operating point less the fitted VT. Vgs4 agreed with its hand
+value as closely as Vgs3, within 0.6 mV at every condition. The table below
+gives the figures (V and µA/V).
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +228,9 @@ condition. The table below gives the figures (V and µA/V).
 tests/test_hand.py runs the same comparison and holds each hand value within
 the tolerances of the table below. Each is inside a factor of sqrt(2), which
 a wrong Vx or a wrong β would give, and a test feeds the comparison such
-errors and requires each to be caught.
+errors and requires each to be caught. ``make compare`` prints only part of
+each row, so the worst cases were read from the rows that compare.py
+returned in a second run on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +246,7 @@ errors and requires each to be caught.
      - 2.6% (ff −40 °C)
    * - Gm, refined law, three currents
      - 3%
-     - 0.5% (ff 85 °C, I_B/4)
+     - 0.4% (ff 85 °C, I_B/4)
    * - Gm, equation 2, three currents
      - 20%
      - 15% (ff −40 °C, I_B/4)
@@ -227,11 +255,12 @@ errors and requires each to be caught.
      - 15% (ss 85 °C)
 
 The paper's equation 2 takes one square-law β over a range of density of
-100:1, so it reads 10 to 15% high at I_B/4 in the cold. The hand window
+100:1, so it reads 13 to 15% high at I_B/4 at −40 °C. The hand window
 leaves out the mirror chains, whose gain near the end of the window widens
-the negative side at ss 85 °C, where the sweep reaches −1.1 V before Gm
-leaves the band. The paper's own window, \|V\| ≤ Vx, is printed as 2·Vx for
-comparison only, and it is up to 1.7 times the 5% window in the cold.
+it at ss 85 °C, where Gm leaves the band at −0.94 V and +0.96 V against
+±0.81 V by hand. The paper's own window, \|V\| ≤ Vx, is printed as 2·Vx for
+comparison only, and it is up to 1.8 times the simulated 5% window in the
+cold (ff −40 °C).
 
 5. Sizes
 --------
@@ -240,9 +269,10 @@ The sizing script keeps the fitted units and searches the series and
 parallel counts of the NMOS mirrors and sinks and of the PMOS mirrors. The
 input quad keeps its fitted stack. For each candidate it sets I_B for equal
 Gm margins to 8 and 12 µA/V (with the block at 0.993 of the hand Gm, the
-ratio of the extracted Gm to the hand Gm at I_B 1.427 µA in the first RC
-run of these sizes), chooses the widest MB2 and MB4 that keep M5 to M9
-saturated at 2.5·Ia with 30 mV to spare, and checks every target. Of the
+ratio that an RC-extracted run of these sizes at I_B 1.427 µA gave before
+they were committed, and which section 7 checks), chooses the widest MB2
+and MB4 that keep M5 to M9 saturated at 2.5·Ia with 30 mV to spare, and
+checks every target. Of the
 candidates that meet all targets it takes the one with the least offset
 estimate, because offset has the least room and area the most. The targets
 are in the table below.
@@ -301,7 +331,8 @@ stages times parallel units. I_B is 1.445 µA.
      - 2.4 V; 2.33, 2.41, 2.53 V
      - 2.70 V; 2.50, 2.60, 2.71 V
 
-The budget table that ``make sizing`` printed for these sizes is below.
+``make sizing`` printed the budget table below on the sources of commit
+ba38eec, and the sizes.spice it wrote was unchanged.
 
 .. code-block:: text
 
@@ -343,19 +374,22 @@ The budget table that ``make sizing`` printed for these sizes is below.
    Gate area 10232 um2, unit footprint 18411 um2, expected block 33139 um2 against 40000 um2, 131 units
 
 At nominal I_B the hand analysis finds no common mode that keeps every
-device saturated for \|V\| up to Vx at all nine conditions (the shared window
-is about 20 mV short), so the dc bench runs at the middle of the two bounds.
+device saturated for \|V\| up to Vx at all nine conditions. In the same run
+the shared window was 37 mV short (a lower bound of 2.732 V against an upper
+bound of 2.695 V), so the dc bench runs at the middle of the two bounds.
 At the 0.3 V peak of the thd row every condition shares the window from
 2.25 V to 3.15 V.
 
 6. Offset
 ---------
 
-The hand estimate was checked against a per-unit sensitivity run (each
-unit's gate shifted by 1 mV in turn, kit thresholds sigma per unit) and a
-40-sample Monte Carlo run (kit mismatch section, seeds 1 to 40, one ngspice
-process per sample), both on the schematic netlist at tt 27 °C with
-``make offset``. The table below gives the sigma of the input offset.
+The hand estimate is checked against two runs at tt 27 °C on the sources
+of commit ba38eec. ``make offset`` shifts the gate of each unit of the
+schematic netlist by 1 mV in turn and takes the root sum of squares, over
+units, of each sensitivity times the kit's threshold sigma of the unit.
+``make mc TEMP=27`` runs the offset bench on the extracted netlist with
+200 mismatch samples through ``signoff``. The table below gives the sigma
+of the input offset.
 
 .. list-table::
    :header-rows: 1
@@ -363,21 +397,31 @@ process per sample), both on the schematic netlist at tt 27 °C with
    * - Sizes
      - Hand estimate
      - Sensitivity run
-     - 40 samples
+     - Mismatch samples
    * - first build, I_B 1.42 µA
-     - 2.19 mV (before the stack factor)
+     - 2.32 mV (2.19 mV without the stack factor)
      - 2.27 mV
-     - 2.24 mV
+     - 2.24 mV (40, schematic)
    * - resized, I_B 1.445 µA
-     - 1.42 mV
+     - 1.42 mV (1.24 mV without the stack factor)
      - 1.35 mV
-     - 1.44 mV (mean 0.02 mV)
+     - 1.405 mV (200, extracted)
 
-The 40-sample sigma at the new sizes is 1.4% above the hand estimate, so the
-two agree well inside 25%. Without the stack factor the hand estimate at the
-new sizes was 1.24 mV, 14% below the samples, which is how the factor was
-found. The hand estimate is 1.40 to 1.44 mV over the nine conditions. The
-largest shares are M13 (23%) and M5, M6 and M8 (7% each).
+The first build has no sizes file in the tree, so its row was run outside
+the make targets, on the schematic of commit ad5b9a4 at I_B 1.42 µA and a
+common mode of 2.4 V. Its sensitivity run and its 40 samples (seeds 1 to
+40) used offset_check.py of commit b644cab, the last with its own Monte
+Carlo mode. Both hand estimates come from hand.py of commit ba38eec, the
+first build's on a sizes file written from the first-build column of
+section 5, and the figures without the stack factor with that factor set
+to 1.
+
+The 200-sample sigma at the new sizes is 1.1% below the hand estimate.
+Without the stack factor the hand estimate at the new sizes is 12% below
+the samples, which is how the factor was found. The hand estimate is 1.40
+to 1.44 mV over the nine conditions (budget table of section 5). The
+largest shares of the sensitivity run are M13 (23%) and M5, M6 and M8
+(7.5% each).
 
 7. Sign-off after extraction
 ----------------------------
@@ -417,9 +461,18 @@ below.
 The dc bench's window ran from 0.568 V (ff −40 °C) to 1.901 V (ss 85 °C),
 and its Vx = 4·I_B/Gm from 0.501 V to 0.696 V. The first build's figures are
 in "Transconductor first build figures". The thd, cm_span and offset rows
-were measured later on the same sizes, and every row was met. Their figures,
-set beside the hand values, are in "Transconductor benches and sign-off
-figures".
+were measured later on the same sizes. Their figures, set beside the hand
+values, are in "Transconductor benches and sign-off figures".
+
+The same command ran again on the sources of commit ba38eec, after the post
+scripts had been refactored, on one core in 15 min 51 s. It ended in
+SIGNOFF PASS, with every row of the specification met at the nine
+conditions and both fault entries caught. The lock check was not
+applicable, because that working copy had no shared lock beside it. The
+worst figures of the table above, the dc window and Vx came out the same to
+every printed digit. The extracted Gm was 0.9924 to 0.9940 of the hand Gm
+at the dc bench's common mode, against the 0.993 that the sizing script
+assumes.
 
 8. Findings
 -----------
@@ -428,22 +481,29 @@ figures".
   window is set by that rise in the cold, not by equation 2.
 - A saturated stack of units weighs its threshold errors toward the drain,
   which raises the offset of stacked devices by 8 to 18% over the same gate
-  area in one channel.
-- The extracted block carries 0.993 of the hand Gm at every condition, so
-  the sizing script centres on that ratio, measured on the first run.
-- At ss 85 °C the window closes on its negative side only near −1.1 V, so
-  the dc bench now finds its own Vx first and sweeps to 1.7·Vx. A sweep
-  that starts at −1.05 V at tt −40 °C needed source stepping.
-- The hand edges of OUT are 0.05 to 0.09 V inside the simulated ones. With
-  M12 four units long, it holds 500 MΩ alone with MC12 in triode, so the
-  low edge lies 0.10 V below V(N12) + Vdsat(MC12) at tt 27 °C. This is a
-  listed miss in tests/test_out_post.py.
+  area in one channel (hand.py's stack factor, 1.08 for two stages to 1.18
+  for five).
+- The extracted block carries 0.992 to 0.994 of the hand Gm at every
+  condition (section 7), so the sizing script centres on 0.993.
+- At ss 85 °C the window closes only near ±0.95 V, about 1.35·Vx
+  (section 4), so the dc bench finds its own Vx first and sweeps to
+  1.7·Vx. A sweep that started at −1.05 V at tt −40 °C on the schematic
+  netlist failed gmin and source stepping at its first point, in a run
+  outside the tests on the sources of commit ba38eec.
+- In the sign-off run of commit ba38eec the hand low edge of OUT lay 0.07
+  to 0.11 V above the extracted one, and the hand high edge from 0.09 V
+  below to 0.01 V above it. With M12 four units long, M12 alone holds
+  500 MΩ with MC12 in triode, so on the schematic at tt 27 °C the low edge
+  lies 0.104 V below V(N12) + Vdsat(MC12). This is a listed miss in
+  tests/test_out_post.py.
 - The hand analysis, with ideal mirrors, puts the doubled-M3-width fault
   0.97 µA/V past the gm row at 85 °C and 1.9 dB past the thd row at −40 °C
-  (ff). The fault entries caught it after extraction by 1.02 µA/V (ss
-  85 °C) and 2.56 dB (ff −40 °C).
-- The hand THD follows the bench within 0.7 to 3.3 dB wherever the third
-  harmonic sets it, except at ss 27 °C, where the hand value dips 8.7 dB
-  below the bench's. In the warm a second harmonic of −64 to −71 dB sets it
-  after extraction (−72 to −75 dB on the schematic), which the symmetric
-  hand model cannot give.
+  (ff). The fault entries of the sign-off run of commit ba38eec caught it
+  after extraction by 1.02 µA/V (ss 85 °C) and 2.56 dB (ff −40 °C).
+- In the same run the hand THD followed the bench within 0.7 to 3.3 dB
+  wherever the third harmonic set it, except at ss 27 °C, where the hand
+  value dips 8.7 dB below the bench's. At tt and ff 85 °C a second harmonic
+  of −70.6 and −70.2 dB sets it after extraction, which the symmetric hand
+  model cannot give. On the schematic that harmonic was −72 to −75 dB, in
+  the run named in "Transconductor benches and sign-off figures",
+  section 3.
