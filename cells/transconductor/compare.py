@@ -39,9 +39,9 @@ SCALES = [("quarter", 0.25, "vcm_quarter"), ("half", 0.5, "vcm_half"), ("full", 
 # Each is well inside a factor of sqrt(2), which a wrong Vx or a wrong beta
 # would give. Vgs3 is held in volts, because a sqrt(2) error in Vx moves it
 # by about 0.25 V. The paper's Gm takes one square-law beta over a 100:1
-# range of density, which is 10 to 16% high at I_B/4 in the cold. The hand
+# range of density, which is up to 15% high at I_B/4 in the cold. The hand
 # window leaves out the mirror chains, whose gain near the end of the
-# window widens the negative side at ss 85 C by about 17%.
+# window widens both sides at ss 85 C, by up to 15%.
 
 TOLERANCE = {
     "vgs3":         ("abs", 0.03),

@@ -36,10 +36,11 @@ vout  OUT   0     {vout}
 
 * Each I_B runs at its own common mode from sizes.spice. Each sweep first
 * finds its own Vx = 4 I_B/Gm from two points beside V = 0 and then ends at
-* 1.7 Vx, because at ss 85 C the window closes on the negative side only
-* past 1.6 Vx, and a sweep that starts much further out needs source
-* stepping at -40 C. The sweep is asked to stop half a step past its end, so
-* that rounding never drops the last of its 181 points.
+* 1.7 Vx, because at ss 85 C the window closes only near 1.35 Vx (past
+* 1.6 Vx on the negative side in the first build), and a sweep that starts
+* much further out needs source stepping at -40 C. The sweep is asked to
+* stop half a step past its end, so that rounding never drops the last of
+* its 181 points.
 * gm is the central difference over one step either side of V = 0, which is
 * point 90 of the 181.
 *

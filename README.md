@@ -32,7 +32,7 @@ the tests require them to be up to date.
 | `make fit`     | fits the square law and a refined law of the hv units, writes cells/transconductor/beta_vt.toml |
 | `make sizing`  | chooses I_B and every size, writes cells/transconductor/sizes.spice and prints the budget table |
 | `make compare` | runs the op and dc benches on the schematic netlist and prints them beside the hand values |
-| `make offset`  | offset sensitivity of every unit and 40 Monte Carlo samples at tt 27 °C, outside CI |
+| `make offset`  | offset sensitivity of every unit on the schematic netlist at tt 27 °C, outside CI |
 | `make noise`   | the hand noise of every condition from each device's own noise, outside CI |
 | `make mc`      | a bench on the extracted netlist with mismatch samples (BENCH=offset, SAMPLES=200, CORNER=tt, TEMP for one temperature), outside CI |
 
