@@ -352,8 +352,14 @@ test or run named beside it.
    * - C7
      - offset_check.py ran its own 40-sample Monte Carlo of the offset
        beside the one that `signoff` judges.
-     - ITEM7_REPAIR
-     - ITEM7_TEST
+     - The Monte Carlo mode is removed, and `make mc` runs the offset bench
+       through `signoff`. offset_check.py keeps the sensitivity of every
+       unit and the null check of one sample. `make mc TEMP=27` gave a sigma
+       of 1.405 mV from 200 samples at tt 27 °C on the extracted netlist
+       (commit ba38eec).
+     - test_command_line_has_no_monte_carlo,
+       test_sample_at_a_missing_corner_fails and
+       test_null_of_one_sample_follows_its_seed.
    * - C8
      - The simulator option rshunt=1e15 ties a floating node to ground
        without a warning.
@@ -367,8 +373,15 @@ test or run named beside it.
    * - C10
      - Figures of the hand analysis and of the README named no run, or a
        run that later changes did not repeat.
-     - ITEM10_REPAIR
-     - ITEM10_TEST
+     - Every figure of "Transconductor hand analysis and sizing" names the
+       command and commit that made it, and figures whose code changed were
+       run again. Five were wrong and are replaced, among them the window
+       edges at ss 85 °C (−0.94 and +0.96 V) and the single-unit β (97.8 and
+       144.7 µA/V²). The README names the CI run behind its claim that every
+       row is met.
+     - The runs listed in "Transconductor hand analysis and sizing",
+       sections 2 to 7, and the CI run of section 6 of "Transconductor
+       benches and sign-off figures".
    * - C11
      - Gm leaves its row with I_B 6.9% off nominal, which the specification
        does not ask for but a user must know.
