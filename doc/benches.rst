@@ -124,11 +124,11 @@ over the first.
 The coupling capacitors of the RC extraction (5,105 of them) give the
 SPARSE solver a fill-in of 118,838 entries on 1,707 equations, so one
 operating point took 29 s, of which 26 s were factorisation. KLU solves the
-same operating point in 0.7 s. Without help it reports the matrix singular
-while the mirrors are still off, and the dc sweeps then fell back to gmin
-and source stepping at many points, which made them slower than SPARSE.
-signoff/transconductor.toml therefore sets `klu rshunt=1e15` for every
-simulation, so that each node sees 1e-15 S to ground, a thousandth of gmin.
+same operating point in 0.7 s. Without help it reports the matrix
+singular, and the dc sweeps then fell back to gmin and source stepping at
+many points, which made them slower than SPARSE. signoff/transconductor.toml
+therefore sets `klu rshunt=1e15` for every simulation, so that each node
+sees 1e-15 S to ground, a thousandth of gmin.
 
 The op, dc and out benches were run both ways at all nine conditions. The
 SPARSE figures come from the CI run of commit d2732c4, and the KLU figures
@@ -162,6 +162,66 @@ relative difference over the nine conditions.
      -
 
 The spec benches took 58 s against 2,527 s on two cores.
+
+The thd, cm and offset benches were compared in the same two ways once, at
+tt 27 °C, with ``signoff sim CONFIG BENCH --corner tt --at temp=27`` on the
+sources of commit b644cab. CONFIG was signoff/transconductor.toml for KLU
+with the shunt, and for SPARSE without it a copy under another name with
+`options = "sparse"` and 120 minutes for each of the three benches. The
+figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SPARSE, no shunt
+     - KLU with shunt
+   * - thd_db, hd2_db, hd3_db
+     - −59.5016, −67.6183, −60.2329
+     - the same
+   * - fund_ua
+     - 2.92716
+     - the same
+   * - span_v, low_v, high_v
+     - 1.65, 1.65, 3.3
+     - the same
+   * - gm_mid_uav
+     - 9.74856
+     - the same
+   * - offset sigma (40 samples)
+     - 1.478213389 mV
+     - 1.478213443 mV
+   * - wall time, extraction included
+     - 431 s, 190 s and 522 s
+     - 14 s, 10 s and 23 s
+
+The two output currents of the thd bench differed by at most 0.24 pA in
+2.93 µA, those of the cm bench by at most 0.15 pA, and no offset sample by
+more than 15 nV. KLU without the shunt (`options = "klu"`) gave nothing to
+compare. It had not finished the thd bench after the 30 minutes that
+`signoff` allows, found no operating point for the cm bench ("Transient op
+failed, timestep too small"), and found none for five of the first six
+offset samples, after which the run was stopped.
+
+2.1 Floating nodes
+~~~~~~~~~~~~~~~~~~
+
+The shunt holds a node that has no DC path at 0 V, and nothing warns of it.
+In a run of the op bench outside the tests, on the schematic netlist of
+commit b644cab at tt 27 °C, the four gates of M12 were joined to D13 only
+through 1 fF. With the shunt the gates sat at exactly 0 V, M12 was off, the
+output current was +1.445 µA, and the log held no warning. KLU without the
+shunt reported "singular matrix: check node xdut.g12" six times, failed in
+gmin and source stepping, and left the gates at 10.8 mV. SPARSE without the
+shunt gave 0 V without a warning, as KLU with it did. A planted open is
+therefore judged against a gate held at ground, which turns its device hard
+off, and not against a floating gate. Running the bench once with
+`options = "klu"` named the open gate here.
+
+The extracted netlist also holds 262 nets (named net_*) that reach the
+circuit only through coupling capacitors. `signoff` ties each of them to
+ground through 1e15 Ω of its own, whatever the options, so they too sit at
+0 V in every DC solution.
 
 3. Sign-off figures
 -------------------
