@@ -223,6 +223,126 @@ circuit only through coupling capacitors. `signoff` ties each of them to
 ground through 1e15 Ω of its own, whatever the options, so they too sit at
 0 V in every DC solution.
 
+2.2 Operating point
+~~~~~~~~~~~~~~~~~~~
+
+Every operating point falls back to dynamic gmin stepping. The op deck at tt
+27 °C did so with the shunt and without it, on SPARSE as on KLU, and on the
+schematic netlist as on the extracted one. In the runs of every bench at tt
+27 °C named below, that is 57 operating points on the extracted netlist (40
+of them the offset samples). In 51 of them the log warns "singular matrix:
+check node xdut.p8__a_2400_48950n1", a piece of P8 between M8 and MC8,
+before the fallback. With the iteration limit raised from 100 to 10,000 on
+the op bench, the direct Newton iteration ran to the limit and still fell
+back.
+
+The cause is the start. Every node begins at 0 V, where every NMOS diode
+and the stacks that it biases are off and every PMOS with its source at VDD
+is fully on. The kit's PSP 103 Verilog-A source has no $limit, so ngspice
+limits no voltage step of the hv devices, and the first Newton step at an
+off diode is its current over its conductance. MB6 alone, with VBM held at
+0.970 V and 1.4 µA driven into VBNC, fell back to gmin stepping as well. At
+VBNC = 0 V it conducts 8e-13 S, so the first step is about 1.7 MV. In the
+block, with `set ngdebug`, ngspice reports the
+iterate as nan at the convergence test, on both netlists. When ngspice
+next reorders the matrix, KLU reports "KLU Matrix is SINGULAR, Numerical
+Rank: 672" and ngspice names the node of the column where the factorisation
+stopped. The piece of P8 is therefore no fault of P8. It has 8 to 80 Ω to
+the other pieces of P8, and no run that kept its iterate finite (the
+nodeset runs below) reported it.
+
+A nodeset was tried as the starting guess. Two searches on the extracted op
+bench, each dropping nets while the operating point still converged
+directly, ended with 53 and with 41 of the 68 named nets of the block, and
+with different nets. No small set was found, so the trial set every named
+net and IBIAS to its operating point on the schematic netlist at tt 27 °C,
+rounded to 0.1 V. It was included through the [spice] section of
+a renamed copy of signoff/transconductor.toml, and every bench was run with
+``signoff sim CONFIG BENCH --corner tt --at temp=27`` on the sources of
+commit b644cab, against the same command on signoff/transconductor.toml.
+The operating points that fell back are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Without nodeset
+     - With nodeset
+   * - op, thd, noise
+     - 1 each
+     - 0
+   * - dc
+     - 6 of 6
+     - 3 of 6 (each main sweep, which starts at −1.7·Vx)
+   * - out
+     - 3 of 3
+     - 0
+   * - cm
+     - 1
+     - 192 (89.6 s on one core against 10.5 s on two)
+   * - offset
+     - 40 of 40
+     - 0
+   * - cmrr, tune
+     - 2 each
+     - 0
+
+Run outside `signoff` with its sweep starting at 1.5, 2.0 and 2.7 V in
+place of 0.5 V, the cm deck fell back 92, 42 and 0 times. The nodeset is
+therefore applied again along the outer sweep of the common mode, far from
+the state that it describes. The extracted tt decks were also run
+outside `signoff` with the corner and temperature changed to ss and ff at
+−40 and 85 °C. There the op, cmrr and tune decks and one offset sample
+converged directly, while two or three of the six dc operating points fell
+back, and so did two of the three out sweeps, which start at OUT = 0.2 V,
+at ss −40 °C and ff 85 °C.
+
+Every figure of every bench stayed within 3e-8 of its value without the
+nodeset, except those in the table below, which gives them as `signoff`
+prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without nodeset
+     - With nodeset
+     - Relative difference
+   * - rout_mohm
+     - 4,016.06
+     - 4,015.58
+     - 1.2e-4
+   * - gm_low_uav
+     - 1.9254
+     - 1.9255
+     - 1.1e-5
+   * - gm_ratio
+     - 5.053745
+     - 5.053691
+     - 1.1e-5
+   * - gcm_nav
+     - 0.038633
+     - 0.038633
+     - 1.1e-5
+   * - cmrr_db
+     - 108.0233
+     - 108.0234
+     - 9.0e-7
+
+Each lies below the 2.5e-4 by which SPARSE and KLU differed for rout in the
+first table of this section.
+
+The benches carry no nodeset, for four reasons. It must restate nearly the
+whole operating point, which follows sizes.spice and would have to be
+derived again after every resize. It makes the cm bench slower and leaves
+the dc and out sweeps falling back. The R1 latch test builds its deck from
+the op bench and sets its own start on D13 to show that the block has one
+operating point, and a nodeset on every other net would narrow that check.
+And the fallback moves no figure further than that. It costs 0.2 to 0.4 s
+for each operating point. On one core the op deck took 0.77 and 0.81 s
+against 0.33 and 0.49 s with the nodeset, and one offset sample 0.60 and
+0.66 s against 0.44 and 0.45 s.
+
 3. Sign-off figures
 -------------------
 
