@@ -363,13 +363,27 @@ test or run named beside it.
    * - C8
      - The simulator option rshunt=1e15 ties a floating node to ground
        without a warning.
-     - ITEM8_REPAIR
-     - ITEM8_TEST
+     - The hazard is stated in the configuration's comment and in
+       "Transconductor benches and sign-off figures", section 2.1: a gate
+       joined to its diode only through 1 fF sat at 0 V with the shunt and
+       no warning, so a planted open is judged against a gate at ground.
+       thd, cm and offset were compared with and without the shunt at tt
+       27 °C and agreed to every printed digit (offset sigma 1.478213 mV
+       both ways).
+     - The runs of "Transconductor benches and sign-off figures", sections
+       2 and 2.1 (commit b644cab).
    * - C9
      - Every extracted operating point fell back to gmin stepping on a
        piece of net P8.
-     - ITEM9_REPAIR
-     - ITEM9_TEST
+     - Recorded why the benches keep the fallback. Every node starts at 0 V
+       and the kit's PSP source limits no voltage step, so the first Newton
+       step at an off diode runs away and the iterate goes to nan. The piece
+       of P8 is only the column where KLU stopped. A nodeset of nearly every
+       net made seven benches converge directly and moved no figure by more
+       than 1.2e-4, but it made the cm bench fall back 192 times, left the
+       dc sweeps falling back, and would have to follow every resize.
+     - The runs of "Transconductor benches and sign-off figures", section
+       2.2 (commit b644cab). No bench was changed.
    * - C10
      - Figures of the hand analysis and of the README named no run, or a
        run that later changes did not repeat.
