@@ -151,8 +151,8 @@ def test_whole_run_prints_the_span(tmp_path):
     (None, "SIGNOFF_VDD is not set"),
     ("", "not a number"),
     ("3.3V", "not a number"),
-    ("nan", "not a positive supply"),
-    ("-3.3", "not a positive supply"),
+    ("nan", "not positive"),
+    ("-3.3", "not positive"),
 ])
 def test_missing_or_garbled_supply_fails(tmp_path, vdd, message):
     write(tmp_path, rows(curve([(1.6, VDD, GM)])))

@@ -5,7 +5,7 @@ import math
 import os
 from pathlib import Path
 
-from out_post import PostError, entry, nominal, read_rows, report, signoff_folder
+from out_post import PostError, entry, nominal, positive, read_rows, report, signoff_folder
 
 TABLE = "cm.txt"
 HEADER = ("v-sweep", "v(cm)", "i(vout)")
@@ -98,13 +98,7 @@ def supply(environ):
     text = environ.get("SIGNOFF_VDD")
     if text is None:
         raise PostError("SIGNOFF_VDD is not set")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise PostError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise PostError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
-    return vdd
+    return positive(text, "SIGNOFF_VDD")
 
 
 def main(environ=os.environ):

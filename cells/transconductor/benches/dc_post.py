@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # dc_post.py    linear window and Vx from the dc sweep
 # ----------------------------------------------------------------------------
-import math
 import os
 from pathlib import Path
 
-from out_post import PostError, entry, nominal, read_sweep, report, signoff_folder
+from out_post import PostError, entry, nominal, positive, read_sweep, report, signoff_folder
 
 SWEEP  = "dc_full.txt"
 HEADER = ("v-sweep", "i(vout)")
@@ -82,13 +81,7 @@ def read_bias(path):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) != 1 or len(lines[0]) != 3 or lines[0][:2] != ["applied_ib", "="]:
         raise PostError(f"{path.name}: expected one line applied_ib = value")
-    try:
-        ib = float(lines[0][2])
-    except ValueError:
-        raise PostError(f"{path.name}: applied_ib is not a number: {lines[0][2]}") from None
-    if not math.isfinite(ib) or ib <= 0:
-        raise PostError(f"{path.name}: applied_ib = {ib} A is not positive")
-    return ib
+    return positive(lines[0][2], f"{path.name}: applied_ib")
 
 
 def main(environ=os.environ):

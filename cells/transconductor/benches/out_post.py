@@ -94,6 +94,17 @@ def signoff_folder(environ):
     return Path(folder)
 
 
+def positive(text, what):
+    """A finite number above zero, or a PostError naming what it is."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise PostError(f"{what} is not positive: {text!r}")
+    return value
+
+
 def report(figures):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
