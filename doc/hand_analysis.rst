@@ -262,9 +262,9 @@ The paper's equation 2 takes one square-law β over a range of density of
 100:1, so it reads 13 to 15% high at I_B/4 at −40 °C. The hand window
 leaves out the mirror chains, whose gain near the end of the window widens
 it at ss 85 °C, where Gm leaves the band at −0.94 V and +0.96 V against
-±0.81 V in the hand analysis. The paper's own window, \|V\| ≤ Vx, is printed as 2·Vx for
-comparison only, and it is up to 1.8 times the simulated 5% window in the
-cold (ff −40 °C).
+±0.81 V in the hand analysis. The paper's own window, \|V\| ≤ Vx, is
+printed as 2·Vx for comparison only, and it is up to 1.8 times the simulated
+5% window in the cold (ff −40 °C).
 
 5. Sizes
 --------
