@@ -651,6 +651,14 @@ commit accepts a colon there. A second run of ``bash .ci/run`` on a fresh
 clone of commit db3e7dc, which carries that repair, exited 0 after 7 min
 58 s and gave the same spec figures to every digit.
 
+The post scripts were refactored and the dc bench and the gm_bias row were
+added after those runs, so the sign-off was run again. ``bash .ci/run`` on a
+fresh clone of commit cfcc000, with an empty HOME, on two cores, took 11 min
+21 s and exited 0. pytest passed 566 tests with the one listed miss, the
+spec check took 435 s and the two fault entries 88 s. Both configurations
+ended in SIGNOFF PASS. The least and greatest figure of every row of section
+3 equal those given there to the digits printed.
+
 The offset row was run with 40 samples at each condition. More samples were
 run at tt only (section 4). The stretch rows were not part of that run, and
 section 7 gives their figures and runs.

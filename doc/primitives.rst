@@ -128,7 +128,9 @@ ratios are given in the table below.
 
 At 27 °C the ratios are 1.0004 (tt), 0.9864 (ss) and 1.0169 (ff) for the
 NMOS unit and 1.0019, 0.9948 and 1.0082 for the PMOS unit. Both pair ratios
-were 1 to the six printed digits at every condition.
+were 1 to the six printed digits at every condition. The CI run of commit
+cfcc000 (``bash .ci/run`` on a fresh clone, two cores) gave the same figures
+to every digit.
 
 `signoff sim signoff/primitives.toml units`, run at each corner and at the
 three temperatures on the extracted and on the schematic netlists (same

@@ -8,9 +8,10 @@ and the guard ring is not compared with them yet. The first block is the
 linear transconductor of Noceti Filho, Schneider and Robert ("New CMOS OTA for
 fully integrated continuous-time circuit applications", Electronics Letters,
 1989). Its benches run over process corners, temperature, mismatch and RC
-extraction, and every row of its specification is met. The stretch rows
-(CMRR, noise and tuning) are measured and printed at every condition, and
-gate nothing. The planned matched layout and views are not built, and
+extraction, and every row of its specification was met in the CI run of
+commit cfcc000 ("Transconductor benches and sign-off figures", section 6).
+The stretch rows (CMRR, noise, tuning, and Gm with I_B 10% off nominal) are
+measured and printed at every condition, and gate nothing. The planned matched layout and views are not built, and
 signoff/pending lists what remains. A chopped instrumentation amplifier
 built from two of these cells comes next.
 
