@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 import functools
 import importlib.util
+import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -92,6 +94,20 @@ def units_of(device):
         if name == device:
             return group
     raise KeyError(f"no device {device} in the schematic")
+
+
+def run_post_script(script, folder, vdd=None):
+    """A post script of the benches run as signoff runs it, on FOLDER.
+
+    SIGNOFF_VDD is set only where vdd is given, so that a test can leave it
+    out.
+    """
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT,
+                          env=env, capture_output=True, text=True, timeout=60)
 
 
 # ----------------------------------------------------------------------------

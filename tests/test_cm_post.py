@@ -1,16 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_cm_post.py    common-mode span of the cm bench
 # ----------------------------------------------------------------------------
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, budget_rows, sizes
+from conftest import bench_deck, budget_rows, run_post_script, sizes
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,12 +58,7 @@ def write(folder, table):
 
 
 def run_post(folder, vdd=f"{VDD:g}"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(BENCHES / "cm_post.py")], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_post_script("cm_post.py", folder, vdd)
 
 
 def span(gm):
@@ -238,7 +231,6 @@ def test_span_against_the_hand_window(tmp_path, schematic_netlist):
     lies outside.
     """
     import hand
-    import sizing
 
     head = (f"cm check\n.param vdd={VDD:g}\n.lib {ngspice.corner_library()} mos_tt\n"
             f".temp 27\n.include {schematic_netlist}\n")

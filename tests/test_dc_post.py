@@ -2,16 +2,14 @@
 # test_dc_post.py    linear window and Vx figures
 # ----------------------------------------------------------------------------
 import math
-import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, sizes, units_of
-from harlin import ngspice, params
+from conftest import bench_deck, run_post_script, sizes, units_of
+from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
@@ -46,9 +44,7 @@ def bias_file(folder, text):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCHES / "dc_post.py")], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_post_script("dc_post.py", folder)
 
 
 # ----------------------------------------------------------------------------

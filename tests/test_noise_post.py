@@ -2,13 +2,13 @@
 # test_noise_post.py    spectrum figures of the noise bench
 # ----------------------------------------------------------------------------
 import math
-import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import run_post_script
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cells" / "transconductor" / "benches"
@@ -54,9 +54,7 @@ def write(folder, columns):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCHES / "noise_post.py")], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_post_script("noise_post.py", folder)
 
 
 # ----------------------------------------------------------------------------

@@ -1,16 +1,14 @@
 # ----------------------------------------------------------------------------
 # test_out_post.py    output resistance and compliance figures
 # ----------------------------------------------------------------------------
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, units_of
+from conftest import bench_deck, run_post_script, units_of
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,9 +55,7 @@ def write(folder, name, sweep_pair):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCHES / "out_post.py")], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_post_script("out_post.py", folder)
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import bench_deck, budget_rows, schematic_deck
+from conftest import bench_deck, budget_rows, run_post_script, schematic_deck
 from harlin import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,9 +50,7 @@ def write(folder, pair):
 
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCHES / "thd_post.py")], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+    return run_post_script("thd_post.py", folder)
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # test_units_post.py    units bench of the primitive test layouts
 # ----------------------------------------------------------------------------
 import importlib.util
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -46,7 +45,7 @@ def data_file(folder, change=None, drop=()):
     return path
 
 
-def run_post(tmp_path, rows, process="tt", temp="27", **change):
+def post_environ(tmp_path, rows, process="tt", temp="27", **change):
     data_file(tmp_path, **change)
     environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": temp}
     return environ
@@ -66,7 +65,7 @@ def test_hand_value_agrees_with_a_hand_calculation(tmp_path, rows, capsys):
     # nmos_mirror at tt 27 C: beta 90.0136 uA/V2, VT 0.564976 V, W/L 8/10.
     # 0.8 * 90.0136 / 2 * (1.2 - 0.564976)^2 = 14.519 uA. PMOS at 1.3 V:
     # 1.0 * 23.9058 / 2 * (1.3 - 0.624316)^2 = 5.4571 uA.
-    figures = figures_of(capsys, run_post(tmp_path, rows), rows)
+    figures = figures_of(capsys, post_environ(tmp_path, rows), rows)
     assert figures["n_hand_ua"] == pytest.approx(14.519, rel=1e-3)
     assert figures["p_hand_ua"] == pytest.approx(5.4571, rel=1e-3)
     assert figures["n_unit_ratio"] == pytest.approx(14.536 / 14.519, rel=1e-3)
@@ -75,13 +74,13 @@ def test_hand_value_agrees_with_a_hand_calculation(tmp_path, rows, capsys):
 
 def test_hand_value_follows_the_condition(tmp_path, rows, capsys):
     # ss 85 C: beta 67.5548 uA/V2, VT 0.543526 V, so 0.8 * 33.7774 * 0.430958
-    hot = figures_of(capsys, run_post(tmp_path, rows, process="ss", temp="85"), rows)
+    hot = figures_of(capsys, post_environ(tmp_path, rows, process="ss", temp="85"), rows)
     assert hot["n_hand_ua"] == pytest.approx(11.645, rel=1e-3)
 
 
 def test_pair_ratio_is_first_over_second_in_both_orders(tmp_path, rows, capsys):
-    high = figures_of(capsys, run_post(tmp_path, rows, change={"i(vn2)": 102e-6, "i(vn5)": 100e-6}), rows)
-    low = figures_of(capsys, run_post(tmp_path, rows, change={"i(vn2)": 100e-6, "i(vn5)": 102e-6}), rows)
+    high = figures_of(capsys, post_environ(tmp_path, rows, change={"i(vn2)": 102e-6, "i(vn5)": 100e-6}), rows)
+    low = figures_of(capsys, post_environ(tmp_path, rows, change={"i(vn2)": 100e-6, "i(vn5)": 102e-6}), rows)
     assert high["n_pair_ratio"] == pytest.approx(1.02)
     assert low["n_pair_ratio"] == pytest.approx(1 / 1.02)
     assert high["p_pair_ratio"] == pytest.approx(1.0)
@@ -171,20 +170,20 @@ def test_missing_folder_fails(rows):
 
 
 def test_missing_column_fails(tmp_path, rows):
-    environ = run_post(tmp_path, rows, drop=("i(vp5)",))
+    environ = post_environ(tmp_path, rows, drop=("i(vp5)",))
     with pytest.raises(units_post.PostError, match=r"i\(vp5\)"):
         units_post.main(environ, rows=rows)
 
 
 @pytest.mark.parametrize("value", [0.0, -1e-6])
 def test_unit_without_current_fails(tmp_path, rows, value):
-    environ = run_post(tmp_path, rows, change={"i(vn3)": value})
+    environ = post_environ(tmp_path, rows, change={"i(vn3)": value})
     with pytest.raises(units_post.PostError, match="unit 3"):
         units_post.main(environ, rows=rows)
 
 
 def test_condition_without_a_fit_fails(tmp_path, rows):
-    environ = run_post(tmp_path, rows, temp="50")
+    environ = post_environ(tmp_path, rows, temp="50")
     with pytest.raises(units_post.PostError, match="0 fits"):
         units_post.main(environ, rows=rows)
 
@@ -196,7 +195,7 @@ def test_row_without_a_fitted_unit_fails(tmp_path, rows):
     changed.mkdir()
     (changed / "nmos_row.spice").write_text(text)
     (changed / "pmos_row.spice").write_text((rows / "pmos_row.spice").read_text())
-    environ = run_post(tmp_path, changed)
+    environ = post_environ(tmp_path, changed)
     with pytest.raises(units_post.PostError, match="no unit has a fit"):
         units_post.main(environ, rows=changed)
 
