@@ -77,12 +77,12 @@ mc: views
 # ----------------------------------------------------------------------------
 # Primitive test layouts
 # ----------------------------------------------------------------------------
-PRIMITIVES = nmos_row pmos_row
+PRIMITIVES = nmos_row pmos_row pmos_mirror
 
 primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
 
 build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
-                                                $(wildcard harlin/*.py)
+                                                build/netlist/transconductor.spice $(wildcard harlin/*.py)
 	$(PYTHON) cells/primitives/layouts.py build/primitives $*
 
 # ----------------------------------------------------------------------------

@@ -15,9 +15,10 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from harlin import tech                  # noqa: E402
-from harlin.guard_ring import guard_ring  # noqa: E402
-from harlin.unit_mos import unit_mos      # noqa: E402
+from harlin import netlist, tech                                       # noqa: E402
+from harlin.guard_ring import guard_ring                                # noqa: E402
+from harlin.matched_array import Array, Member, Unit, cascode_mirror, interleave  # noqa: E402
+from harlin.unit_mos import unit_mos                                    # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Cells
@@ -69,9 +70,33 @@ class Row:
     units: tuple
 
 
+@dataclass(frozen=True)
+class Mirror:
+    """A mirror group of the block, its devices read from the block netlist."""
+    name: str
+    mirror: tuple
+    cascode: tuple
+    rows: int
+
+
+NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
+
+# The block's PMOS mirror has 60 units of 10/10 um. One row would be 680 um
+# long, so it is drawn in four rows, stage 1 in the upper two and stage 2 in
+# the lower two, each row symmetric, so that every leg shares the centroid
+# of the reference stage by stage.
 CELLS = [
     Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
     Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
+    Mirror("pmos_mirror", ("M5", "M6", "M7", "M8", "M9"), ("MC5", "MC6", "MC7", "MC8", "MC9"), 4),
+]
+
+# Every mirror group of the block, as the block layout will draw them
+GROUPS = [
+    Mirror("pmos_mirror", ("M5", "M6", "M7", "M8", "M9"), ("MC5", "MC6", "MC7", "MC8", "MC9"), 4),
+    Mirror("bias_sinks", ("M17", "M15", "M16", "MB1"), (), 1),
+    Mirror("s1_copy", ("M10", "M11"), (), 1),
+    Mirror("s2_copy", ("M13", "M14", "M12"), ("MC12",), 1),
 ]
 
 
@@ -191,16 +216,75 @@ def draw_row(layout, cell):
     return top, ports, devices
 
 
-def build(cell):
+# ----------------------------------------------------------------------------
+# Mirror groups
+# ----------------------------------------------------------------------------
+
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+
+def mirror_arrays(subcircuit, cell):
+    """Mirror and cascode arrays of a group, its ports, instances and bulk."""
+    stacks, instances, ports = netlist.group(subcircuit, cell.mirror + cell.cascode)
+    by_name = {stack.name: stack for stack in stacks}
+    letters = iter(LETTERS)
+
+    def array(names, rows):
+        if not names:
+            return None
+        chosen = [by_name[name.upper()] for name in names]
+        shapes = {(stack.model, stack.l, stack.ng) for stack in chosen}
+        if len(shapes) != 1:
+            raise GeneratorError(f"{cell.name}: {', '.join(names)} differ in type, length or fingers")
+        model, length, fingers = shapes.pop()
+        members = tuple(Member(stack.name, next(letters), stack.w, stack.series, stack.parallel,
+                               stack.drain, stack.gate, stack.source) for stack in chosen)
+        patterns = interleave([(member.letter, member.series * member.parallel) for member in members], rows)
+        return Array(Unit(model, length, fingers), members, patterns)
+
+    bulks = {stack.bulk for stack in stacks}
+    if len(bulks) != 1:
+        raise GeneratorError(f"{cell.name}: devices on bulk nets {sorted(bulks)}")
+    drains = [stack.drain for stack in stacks]
+    shared = sorted({drain for drain in drains if drains.count(drain) > 1})
+    return array(cell.mirror, cell.rows), array(cell.cascode, 1), ports, instances, bulks.pop(), shared
+
+
+def draw_mirror(layout, cell, subcircuit):
+    mirror, cascode, ports, instances, bulk, shared = mirror_arrays(subcircuit, cell)
+    core = cascode_mirror(layout, mirror, cascode, bulk, name=f"{cell.name}_core", shared_drains=shared)
+    top = layout.create_cell(cell.name)
+    place(top, core, 0, 0)
+    for port in ports:
+        if port == bulk:
+            sides = [dbu_box(box) for metal, box in core.pins[port] if metal == "Metal1"]
+            label(layout, top, "Metal1", port, min(sides, key=lambda box: (box.left, -box.height())))
+            continue
+        tracks = [dbu_box(box) for metal, box in core.pins.get(port, []) if metal == "Metal2"]
+        if not tracks:
+            raise GeneratorError(f"{cell.name}: port {port} has no track")
+        track = min(tracks, key=lambda box: (box.bottom, box.left))
+        label(layout, top, "Metal2", port, kdb.Box(track.left, track.bottom, track.left + 2000, track.top))
+    return top, ports, instances
+
+
+def build(cell, subcircuit=None):
     """Layout and netlist text of one cell."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
-    if not isinstance(cell, Row):
+    if isinstance(cell, Row):
+        top, ports, devices = draw_row(layout, cell)
+        text = spice_text(cell.name, ports, devices)
+    elif isinstance(cell, Mirror):
+        if subcircuit is None:
+            subcircuit = netlist.read_subcircuit(NETLIST, "transconductor")
+        top, ports, instances = draw_mirror(layout, cell, subcircuit)
+        text = netlist.spice_text(cell.name, ports, instances, "the block netlist")
+    else:
         raise GeneratorError(f"cannot draw {cell!r}")
-    top, ports, devices = draw_row(layout, cell)
     if len(layout.top_cells()) != 1:
         raise GeneratorError(f"layout holds {len(layout.top_cells())} top cells")
-    return layout, spice_text(cell.name, ports, devices)
+    return layout, text
 
 
 def write_gds(layout, path):

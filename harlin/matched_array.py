@@ -1,0 +1,740 @@
+# ----------------------------------------------------------------------------
+# matched_array.py    interleaved unit rows and the cascode mirror
+# ----------------------------------------------------------------------------
+
+import json
+import numbers
+import re
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from harlin.guard_ring import CLEARANCE, guard_ring
+from harlin.primitive import Primitive, create_cell, existing
+from harlin.tech import BBOX_GRID, DEVICES, RULES, check_size, layer, to_dbu
+
+# ----------------------------------------------------------------------------
+# Geometry in database units (nm)
+# ----------------------------------------------------------------------------
+
+CONT        = to_dbu(RULES["Cnt_a"])
+CONT_SPACE  = to_dbu(RULES["Cnt_b"])
+CONT_ACTIV  = to_dbu(RULES["Cnt_c"])
+CONT_GATE   = to_dbu(RULES["Cnt_f"])
+POLY_CONT   = to_dbu(RULES["Cnt_d"])
+ENDCAP      = to_dbu(RULES["Gat_c"])
+VIA         = to_dbu(RULES["V1_a"])
+VIA_SPACE   = to_dbu(RULES["V1_b"])
+VIA_END     = to_dbu(RULES["V1_c1"])
+M1_END      = to_dbu(RULES["M1_c1"])
+
+RISER       = VIA + 2 * to_dbu(RULES["V1_c"])   # Metal1 column and riser width
+TRACK       = 2 * VIA + VIA_SPACE + 20          # Metal2 track, two stacked cuts
+TRACK_SPACE = 280                               # above Mn.e beside a wide line
+PITCH_Y     = TRACK + TRACK_SPACE
+JUMPER      = 300                               # Metal3 column between bands
+JUMPER_STEP = 600
+ACTIV_GAP   = 300                               # Activ to Activ of neighbour units
+BAND_GAP    = 400                               # track band to Activ or gate head
+HEAD_GAP    = 220                               # Activ to gate head poly
+HEAD        = 2 * CONT + CONT_SPACE + 2 * POLY_CONT
+EDGE        = 150                               # metal to cell edge, half a space
+WELL        = to_dbu(RULES["NW_c1"])            # Activ to cell edge
+BAR_LEFT    = 200                               # bulk bar, Metal1
+BAR         = RISER
+JUMPER_GAP  = 400                               # last Activ to first jumper
+TAP         = CONT + 2 * CONT_ACTIV             # tap column Activ width
+TAP_INSET   = 300                               # tap Activ to the array's edge, TGO.a
+IMPLANT     = to_dbu(RULES["pSD_c1"])           # pSD around a tap, or its hole
+TIE_REACH   = 19000                             # LU.a and LU.b reach, less a margin
+
+# The two cuts of every via are stacked along the riser, so that a track is
+# one wide line and a riser stays one via wide for any gate length.
+CUTS = (10, 10 + VIA + VIA_SPACE)
+
+LETTER = re.compile(r"[A-Z]\Z")
+DUMMY = "d"
+KINDS = {"sg13_hv_nmos": "ptap", "sg13_hv_pmos": "ntap"}
+MAX_UNITS = 400
+
+
+class ArrayError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Description
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Unit:
+    device: str
+    l: float
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class Member:
+    """A device of series stages of parallel units, placed by its letter.
+
+    stages, if given, holds the stage (1 to series) of each of the member's
+    units in reading order of the patterns. By default the first `parallel`
+    units are stage 1, the next stage 2, and so on.
+    """
+    name: str
+    letter: str
+    w: float
+    series: int
+    parallel: int
+    drain: str
+    gate: str
+    source: str
+    stages: str = ""
+
+    def stage_net(self, stage):
+        return f"{self.name}_{stage}"
+
+    def nets_of(self, stage):
+        """Source and drain net of a stage, counted from 1 at the source."""
+        low = self.source if stage == 1 else self.stage_net(stage - 1)
+        high = self.drain if stage == self.series else self.stage_net(stage)
+        return low, high
+
+
+@dataclass(frozen=True)
+class Array:
+    unit: Unit
+    members: tuple
+    patterns: tuple
+
+
+@dataclass
+class Placed:
+    """One drawn unit: its member (None for a dummy), stage and gate box."""
+    member: str
+    stage: int
+    row: int
+    column: int
+    source: str
+    drain: str
+    gate: str
+    gates: list = field(default_factory=list)
+
+
+@dataclass
+class ArrayPrimitive(Primitive):
+    units: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+def _count(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+        raise ArrayError(f"{name} must be an integer, got {value!r}")
+    if value < low or value > high:
+        raise ArrayError(f"{name} = {value} is outside {low} to {high}")
+    return int(value)
+
+
+def _net(name, value):
+    if not isinstance(value, str) or not value or any(c.isspace() for c in value):
+        raise ArrayError(f"{name} must be a net name without spaces, got {value!r}")
+    return value
+
+
+def _check_unit(unit):
+    if not isinstance(unit, Unit):
+        raise ArrayError(f"unit must be a Unit, got {unit!r}")
+    if unit.device not in DEVICES:
+        raise ArrayError(f"unit device must be one of {sorted(DEVICES)}, got {unit.device!r}")
+    limits = DEVICES[unit.device]
+    try:
+        length = check_size("l", unit.l, limits["min_l"], limits["max_l"])
+    except ValueError as error:
+        raise ArrayError(f"unit {error}") from None
+    fingers = _count("unit fingers", unit.fingers, 1, 20)
+    return length, fingers
+
+
+def _check_array(array, shared_drains=()):
+    """Members by letter and the placed units of each row, or a clear error."""
+    if not isinstance(array, Array):
+        raise ArrayError(f"expected an Array, got {array!r}")
+    length, fingers = _check_unit(array.unit)
+    limits = DEVICES[array.unit.device]
+    if not array.members:
+        raise ArrayError("an array needs at least one member")
+
+    members = {}
+    names = set()
+    for member in array.members:
+        if not isinstance(member, Member):
+            raise ArrayError(f"expected a Member, got {member!r}")
+        if not isinstance(member.letter, str) or not LETTER.match(member.letter):
+            raise ArrayError(f"{member.name}: letter must be one capital letter, got {member.letter!r}")
+        if member.letter in members:
+            raise ArrayError(f"letter {member.letter} is given to both {members[member.letter].name} "
+                             f"and {member.name}")
+        if not isinstance(member.name, str) or not member.name or member.name in names:
+            raise ArrayError(f"member name {member.name!r} is empty or given twice")
+        try:
+            check_size(f"{member.name} w", member.w, limits["min_w"], limits["max_w"])
+        except ValueError as error:
+            raise ArrayError(str(error)) from None
+        _count(f"{member.name} series", member.series, 1, 50)
+        _count(f"{member.name} parallel", member.parallel, 1, 50)
+        for pin in ("drain", "gate", "source"):
+            _net(f"{member.name} {pin}", getattr(member, pin))
+        names.add(member.name)
+        members[member.letter] = member
+
+    # stage nets belong to their member alone
+    outer = {net for member in members.values() for net in (member.drain, member.gate, member.source)}
+    for member in members.values():
+        for stage in range(1, member.series):
+            net = member.stage_net(stage)
+            if net in outer:
+                raise ArrayError(f"stage net {net} of {member.name} is also a terminal net")
+
+    # drains shared only where the schematic shares them
+    shared = set(shared_drains)
+    owners = {}
+    for member in members.values():
+        other = owners.get(member.drain)
+        if other is not None and member.drain not in shared:
+            raise ArrayError(f"{other} and {member.name} share the drain net {member.drain}, "
+                             f"which the schematic gives no two drains")
+        owners[member.drain] = member.name
+
+    # patterns
+    patterns = array.patterns
+    if isinstance(patterns, str) or not patterns:
+        raise ArrayError("patterns must be a list of row strings")
+    widths = set()
+    for row, pattern in enumerate(patterns):
+        if not isinstance(pattern, str) or len(pattern) < 3:
+            raise ArrayError(f"row {row + 1}: pattern {pattern!r} is too short")
+        unknown = sorted({letter for letter in pattern if letter != DUMMY and letter not in members})
+        if unknown:
+            raise ArrayError(f"row {row + 1}: unknown letter {', '.join(unknown)} in {pattern!r}")
+        if pattern[0] != DUMMY or pattern[-1] != DUMMY:
+            raise ArrayError(f"row {row + 1}: {pattern!r} needs a dummy unit d at both ends")
+        widths.add(len(pattern))
+    if len(widths) != 1:
+        raise ArrayError(f"rows of unequal width: {', '.join(str(len(p)) for p in patterns)} units")
+    if sum(len(p) for p in patterns) > MAX_UNITS:
+        raise ArrayError(f"more than {MAX_UNITS} units in one array")
+
+    # unit counts against the pattern
+    occurrences = {letter: [] for letter in members}
+    for row, pattern in enumerate(patterns):
+        for column, letter in enumerate(pattern):
+            if letter != DUMMY:
+                occurrences[letter].append((row, column))
+    for letter, member in members.items():
+        found = len(occurrences[letter])
+        wanted = member.series * member.parallel
+        if found != wanted:
+            raise ArrayError(f"{member.name} ({letter}) has {found} units in the pattern, "
+                             f"expected {member.series} x {member.parallel} = {wanted}")
+
+    placed = {}
+    for letter, member in members.items():
+        stages = _stages(member)
+        for (row, column), stage in zip(occurrences[letter], stages):
+            source, drain = member.nets_of(stage)
+            placed[row, column] = Placed(member.name, stage, row, column, source, drain, member.gate)
+    return members, placed, length, fingers
+
+
+def _stages(member):
+    count = member.series * member.parallel
+    if not member.stages:
+        return [index // member.parallel + 1 for index in range(count)]
+    if not isinstance(member.stages, str) or len(member.stages) != count \
+            or not all(c.isdigit() for c in member.stages):
+        raise ArrayError(f"{member.name}: stages {member.stages!r} must be {count} digits")
+    stages = [int(c) for c in member.stages]
+    for stage in range(1, member.series + 1):
+        if stages.count(stage) != member.parallel:
+            raise ArrayError(f"{member.name}: stage {stage} has {stages.count(stage)} units "
+                             f"in {member.stages!r}, expected {member.parallel}")
+    if any(stage < 1 or stage > member.series for stage in stages):
+        raise ArrayError(f"{member.name}: stages {member.stages!r} name a stage outside 1 to {member.series}")
+    return stages
+
+
+# ----------------------------------------------------------------------------
+# Pattern from unit counts
+# ----------------------------------------------------------------------------
+
+def interleave(counts, rows=1):
+    """Symmetric row patterns from (letter, units) pairs, dummies at the ends.
+
+    Each row takes an equal share of every member. Half of a member's share
+    goes left of the centre in turn with the others and the other half is
+    mirrored to the right, so each member's units have their centroid on the
+    row's centre line. An odd share puts one unit in the middle.
+    """
+    rows = _count("rows", rows, 1, 50)
+    counts = list(counts)
+    if not counts:
+        raise ArrayError("interleave needs at least one member")
+    letters = [letter for letter, _ in counts]
+    if len(set(letters)) != len(letters) or any(not LETTER.match(str(letter)) for letter in letters):
+        raise ArrayError(f"letters must be distinct capital letters, got {letters}")
+    shares = {}
+    for letter, units in counts:
+        units = _count(f"units of {letter}", units, 1, MAX_UNITS)
+        if units % rows:
+            raise ArrayError(f"{units} units of {letter} do not split into {rows} rows")
+        shares[letter] = units // rows
+
+    halves = {letter: share // 2 for letter, share in shares.items()}
+    left = []
+    while any(halves.values()):
+        for letter in letters:
+            if halves[letter]:
+                left.append(letter)
+                halves[letter] -= 1
+    middle = [letter for letter in letters if shares[letter] % 2]
+    row = DUMMY + "".join(left + middle + left[::-1]) + DUMMY
+    return tuple(row for _ in range(rows))
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+@dataclass
+class _Row:
+    array: int
+    index: int
+    pattern: str
+    gate_up: bool
+    zone: tuple = (0, 0)
+    sd_band: int = 0
+    gate_band: int = 0
+
+
+def _unit_width(length, fingers):
+    return 2 * CONT_ACTIV + CONT + fingers * (2 * CONT_GATE + length + CONT)
+
+
+def _order(members, bulk):
+    nets = []
+    for member in members.values():
+        for stage in range(1, member.series + 1):
+            for net in member.nets_of(stage):
+                if net not in nets:
+                    nets.append(net)
+        if member.gate not in nets:
+            nets.append(member.gate)
+    if bulk not in nets:
+        nets.append(bulk)
+    return nets
+
+
+def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
+    if not isinstance(layout, kdb.Layout) or abs(layout.dbu - 0.001) > 1e-12:
+        raise ArrayError("layout must be a klayout.db.Layout with a dbu of 0.001 um")
+    _net("bulk", bulk)
+    checked = [_check_array(array, shared_drains) for array in arrays]
+    devices = {array.unit.device for array in arrays}
+    if len(devices) != 1:
+        raise ArrayError(f"arrays of one well hold one device type, got {sorted(devices)}")
+    device = devices.pop()
+    names = [member.name for members, *_ in checked for member in members.values()]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise ArrayError(f"member {', '.join(twice)} appears in two arrays")
+
+    order = []
+    for members, *_ in checked:
+        for net in _order(members, bulk):
+            if net not in order:
+                order.append(net)
+
+    # rows from the bottom, arrays stacked in the order given from the top
+    rows = []
+    for number in reversed(range(len(arrays))):
+        patterns = arrays[number].patterns
+        for index in reversed(range(len(patterns))):
+            rows.append(_Row(number, index, patterns[index], gate_up=False))
+
+    # bands: the gate band of a row faces the gate band of its neighbour in
+    # the same array and the source/drain band likewise, so neighbours share
+    bands = []
+    previous = None
+    for row in rows:
+        first_in_array = previous is None or previous.array != row.array
+        if first_in_array:
+            row.gate_up = False
+            bands.append([])
+            below = len(bands) - 1
+        else:
+            row.gate_up = not previous.gate_up
+            below = len(bands) - 1
+        bands.append([])
+        above = len(bands) - 1
+        row.gate_band, row.sd_band = (above, below) if row.gate_up else (below, above)
+        previous = row
+
+    units_of_row = []
+    for row in rows:
+        members, placed, length, fingers = checked[row.array]
+        units = []
+        for column, letter in enumerate(row.pattern):
+            unit = placed.get((row.index, column))
+            if unit is None:
+                unit = Placed(None, 0, row.index, column, bulk, bulk, bulk)
+            units.append(unit)
+            for net in (unit.source, unit.drain):
+                if net not in bands[row.sd_band]:
+                    bands[row.sd_band].append(net)
+            if unit.gate not in bands[row.gate_band]:
+                bands[row.gate_band].append(unit.gate)
+        units_of_row.append(units)
+    bands = [sorted(band, key=order.index) for band in bands]
+
+    # heights
+    def band_height(band):
+        return len(band) * PITCH_Y - TRACK_SPACE if band else 0
+
+    widths = {}
+    for number, (members, placed, length, fingers) in enumerate(checked):
+        widths[number] = max(to_dbu(member.w) for member in members.values())
+    zone_height = {number: widths[number] + HEAD_GAP + HEAD for number in widths}
+
+    track_y = {}
+    y = EDGE
+    band_index = 0
+    for position, row in enumerate(rows):
+        first = position == 0 or row.array != rows[position - 1].array
+        last = position == len(rows) - 1 or rows[position + 1].array != row.array
+        if first:
+            track_y[band_index] = y
+            y += band_height(bands[band_index]) + BAND_GAP
+            band_index += 1
+        row.zone = (y, y + zone_height[row.array])
+        y = row.zone[1] + BAND_GAP
+        track_y[band_index] = y
+        y += band_height(bands[band_index])
+        band_index += 1
+        if not last:
+            y += BAND_GAP
+        elif position < len(rows) - 1:
+            y += 2 * EDGE
+    y += EDGE
+    height = y
+
+    tracks = {}
+    for index, band in enumerate(bands):
+        for number, net in enumerate(band):
+            bottom = track_y[index] + number * PITCH_Y
+            tracks[index, net] = bottom
+
+    # columns, with tie columns where a unit lies out of reach of the ring
+    first_activ = max(WELL, BAR_LEFT + BAR + 180 - (CONT_ACTIV + CONT // 2 - RISER // 2))
+    array_y = {}
+    for position, row in enumerate(rows):
+        bands_of_row = (track_y[row.sd_band], track_y[row.gate_band])
+        low, high = array_y.get(row.array, (height, 0))
+        array_y[row.array] = (min(low, min(bands_of_row) - EDGE),
+                              max(high, max(track_y[b] + band_height(bands[b]) for b in
+                                            (row.sd_band, row.gate_band)) + EDGE))
+    lefts, taps = {}, {}
+    units_end = 0
+    for number, (members, placed, length, fingers) in enumerate(checked):
+        unit_width = _unit_width(length, fingers)
+        count = len(arrays[number].patterns[0])
+        far = 0
+        for row in rows:
+            if row.array != number:
+                continue
+            low, high = row.zone
+            middle = height / 2
+            nearest = middle if low <= middle <= high else (high if high < middle else low)
+            far = max(far, min(nearest, height - nearest) + CLEARANCE)
+        if not ring:
+            far = height + TIE_REACH
+        boundaries = _tie_columns(count, unit_width + ACTIV_GAP) if far > TIE_REACH else []
+        x = first_activ
+        lefts[number], taps[number] = [], []
+        for column in range(count):
+            if column in boundaries:
+                taps[number].append(x)
+                x += TAP + ACTIV_GAP
+            lefts[number].append(x)
+            x += unit_width + ACTIV_GAP
+        units_end = max(units_end, x - ACTIV_GAP)
+
+    jumped = []
+    for net in order:
+        if net == bulk:
+            continue
+        if sum(1 for band in bands if net in band) > 1:
+            jumped.append(net)
+    jumper_x = {net: units_end + JUMPER_GAP + index * JUMPER_STEP for index, net in enumerate(jumped)}
+    track_right = max([units_end + JUMPER_GAP] + [x + JUMPER for x in jumper_x.values()]) + 200
+    width = max(track_right + EDGE, units_end + WELL)
+    grid = to_dbu(BBOX_GRID)
+    width = -(-width // grid) * grid
+    height = -(-height // grid) * grid
+
+    # pins
+    pins = {}
+    for (index, net), bottom in sorted(tracks.items(), key=lambda item: item[1]):
+        box = kdb.Box(EDGE, bottom, track_right, bottom + TRACK)
+        pins.setdefault(net, []).append(("Metal2", _dbox(box)))
+
+    ring_cell = None
+    if ring:
+        ring_cell = guard_ring(layout, KINDS[device], width / 1000, height / 1000)
+        for metal, box in ring_cell.pins["ring"]:
+            pins.setdefault(bulk, []).append((metal, box))
+        bbox = ring_cell.bbox
+    else:
+        bbox = kdb.DBox(0, 0, width / 1000, height / 1000)
+
+    description = json.dumps({
+        "arrays": [[vars(array.unit), [vars(m) for m in array.members], list(array.patterns)]
+                   for array in arrays],
+        "bulk": bulk, "ring": ring, "shared": sorted(shared_drains),
+    }, sort_keys=True)
+    parameters = dict(primitive=kind_name, description=description)
+    if name is None:
+        first = [member.name for member in arrays[0].members]
+        name = f"{kind_name}_{'_'.join(first)}"
+    drawn = existing(layout, name, pins, bbox, parameters)
+    if drawn is not None:
+        raise ArrayError(f"cell {name} is already drawn; give each array its own name")
+    cell = create_cell(layout, name, parameters)
+
+    def draw(layer_name, box):
+        cell.shapes(layer(layout, layer_name)).insert(box)
+
+    # wells and implants
+    outline = kdb.Box(0, 0, width, height)
+    draw("ThickGateOx", outline)
+    if device == "sg13_hv_pmos":
+        draw("NWell", outline)
+        implant = kdb.Region(outline)
+        for number, positions in taps.items():
+            low, high = array_y[number]
+            for left in positions:
+                implant -= kdb.Region(kdb.Box(left - IMPLANT, low, left + TAP + IMPLANT, high))
+        cell.shapes(layer(layout, "pSD")).insert(implant)
+
+    # tracks
+    for (index, net), bottom in tracks.items():
+        draw("Metal2", kdb.Box(EDGE, bottom, track_right, bottom + TRACK))
+
+    # units
+    placed_units = []
+    for row, units in zip(rows, units_of_row):
+        members, placed, length, fingers = checked[row.array]
+        for column, unit in enumerate(units):
+            member = None if unit.member is None else next(
+                m for m in members.values() if m.name == unit.member)
+            w = widths[row.array] if member is None else to_dbu(member.w)
+            left = lefts[row.array][column]
+            unit.gates = _draw_unit(draw, left, row, w, length, fingers, unit, tracks)
+            placed_units.append(unit)
+
+    # tie columns
+    for number, positions in taps.items():
+        low, high = array_y[number]
+        bulk_in_array = [bottom for (index, net), bottom in tracks.items()
+                         if net == bulk and low <= bottom <= high]
+        for left in positions:
+            _draw_tie(cell, layout, draw, device, left, low, high, bulk_in_array)
+
+    # bulk bar and the ring link
+    bulk_tracks = [bottom for (index, net), bottom in tracks.items() if net == bulk]
+    if bulk_tracks or ring:
+        low = min(bulk_tracks + [EDGE]) - (VIA_END - CUTS[0])
+        high = max(bulk_tracks + [height - EDGE - TRACK]) + CUTS[1] + VIA + VIA_END
+        draw("Metal1", kdb.Box(BAR_LEFT, low, BAR_LEFT + BAR, high))
+        for bottom in bulk_tracks:
+            _via_stack(draw, "Via1", BAR_LEFT + BAR // 2, bottom)
+        if ring:
+            draw("Metal1", kdb.Box(-CLEARANCE - 100, low, BAR_LEFT + BAR, high))
+
+    # jumpers between bands
+    for net, x in jumper_x.items():
+        rows_of_net = sorted(bottom for (index, other), bottom in tracks.items() if other == net)
+        draw("Metal3", kdb.Box(x, rows_of_net[0] + CUTS[0] - VIA_END,
+                               x + JUMPER, rows_of_net[-1] + CUTS[1] + VIA + VIA_END))
+        for bottom in rows_of_net:
+            _via_stack(draw, "Via2", x + JUMPER // 2, bottom)
+
+    if ring_cell is not None:
+        cell.insert(kdb.CellInstArray(ring_cell.cell.cell_index(), kdb.Trans()))
+
+    track_table = {}
+    for (index, net), bottom in tracks.items():
+        track_table.setdefault(net, []).append(_dbox(kdb.Box(EDGE, bottom, track_right, bottom + TRACK)))
+    return ArrayPrimitive(cell=cell, pins=pins, bbox=bbox, units=placed_units, tracks=track_table)
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+def _dbox(box):
+    return kdb.DBox(box.left * 0.001, box.bottom * 0.001, box.right * 0.001, box.top * 0.001)
+
+
+def _spread(start, stop):
+    """Contacts of one size centred in [start, stop], at least one."""
+    count = max(1, (stop - start + CONT_SPACE) // (CONT + CONT_SPACE))
+    span = count * CONT + (count - 1) * CONT_SPACE
+    first = start + (stop - start - span) // 2 // 5 * 5
+    return [first + index * (CONT + CONT_SPACE) for index in range(count)]
+
+
+def _tie_columns(count, pitch):
+    """Symmetric column boundaries that leave no stretch of units out of
+    reach of a tie, counting the ring as a tie at both ends."""
+    most = max(1, 2 * TIE_REACH // pitch)
+    ties = max(0, -(-count // most) - 1)
+    while True:
+        if count % 2 and ties % 2:
+            ties += 1
+        half = [int(j * count / (ties + 1) + 0.5) for j in range(1, ties // 2 + 1)]
+        boundaries = set(half) | {count - b for b in half}
+        if ties % 2:
+            boundaries.add(count // 2)
+        edges = [0] + sorted(boundaries) + [count]
+        if max(b - a for a, b in zip(edges, edges[1:])) <= most or ties > count:
+            return sorted(boundaries)
+        ties += 1
+
+
+def _draw_tie(cell, layout, draw, device, left, low, high, bulk_tracks):
+    """A tap column across the array, joined to every bulk track it crosses."""
+    bottom, top = low + TAP_INSET, high - TAP_INSET
+    draw("Activ", kdb.Box(left, bottom, left + TAP, top))
+    if device == "sg13_hv_nmos":
+        draw("pSD", kdb.Box(left - IMPLANT, bottom - IMPLANT, left + TAP + IMPLANT, top + IMPLANT))
+    contacts = _spread(bottom + CONT_ACTIV, top - CONT_ACTIV)
+    for y in contacts:
+        draw("Cont", kdb.Box(left + CONT_ACTIV, y, left + CONT_ACTIV + CONT, y + CONT))
+    centre = left + TAP // 2
+    metal_low = min([contacts[0] - M1_END] + [track + CUTS[0] - VIA_END for track in bulk_tracks])
+    metal_high = max([contacts[-1] + CONT + M1_END] + [track + CUTS[1] + VIA + VIA_END for track in bulk_tracks])
+    draw("Metal1", kdb.Box(centre - RISER // 2, metal_low, centre - RISER // 2 + RISER, metal_high))
+    for track in bulk_tracks:
+        _via_stack(draw, "Via1", centre, track)
+
+
+def _via_stack(draw, name, centre, track_bottom):
+    for offset in CUTS:
+        draw(name, kdb.Box(centre - VIA // 2, track_bottom + offset,
+                           centre - VIA // 2 + VIA, track_bottom + offset + VIA))
+
+
+def _riser(draw, centre, start, track_bottom):
+    """Metal1 from start to the track and the two cuts on it."""
+    if track_bottom < start:
+        low, high = track_bottom + CUTS[0] - VIA_END, start
+    else:
+        low, high = start, track_bottom + CUTS[1] + VIA + VIA_END
+    draw("Metal1", kdb.Box(centre - RISER // 2, low, centre - RISER // 2 + RISER, high))
+    _via_stack(draw, "Via1", centre, track_bottom)
+
+
+def _draw_unit(draw, left, row, w, length, fingers, unit, tracks):
+    """One unit with its risers, returning the gate boxes in um."""
+    zone_low, zone_high = row.zone
+    if row.gate_up:
+        activ = (zone_low, zone_low + w)
+        head = (activ[1] + HEAD_GAP, activ[1] + HEAD_GAP + HEAD)
+    else:
+        activ = (zone_high - w, zone_high)
+        head = (activ[0] - HEAD_GAP - HEAD, activ[0] - HEAD_GAP)
+
+    columns = [left + CONT_ACTIV + index * (2 * CONT_GATE + length + CONT) for index in range(fingers + 1)]
+    gates = [(column + CONT + CONT_GATE, column + CONT + CONT_GATE + length) for column in columns[:-1]]
+    right = columns[-1] + CONT + CONT_ACTIV
+    draw("Activ", kdb.Box(left, activ[0], right, activ[1]))
+
+    # gates and head
+    gate_boxes = []
+    for gate_left, gate_right in gates:
+        if row.gate_up:
+            draw("GatPoly", kdb.Box(gate_left, activ[0] - ENDCAP, gate_right, head[1]))
+        else:
+            draw("GatPoly", kdb.Box(gate_left, head[0], gate_right, activ[1] + ENDCAP))
+        gate_boxes.append(_dbox(kdb.Box(gate_left, activ[0], gate_right, activ[1])))
+    draw("GatPoly", kdb.Box(gates[0][0], head[0], gates[-1][1], head[1]))
+    xs = _spread(gates[0][0] + POLY_CONT, gates[-1][1] - POLY_CONT)
+    ys = [head[0] + POLY_CONT, head[0] + POLY_CONT + CONT + CONT_SPACE]
+    for x in xs:
+        for y in ys:
+            draw("Cont", kdb.Box(x, y, x + CONT, y + CONT))
+    metal_low, metal_high = ys[0], ys[1] + CONT
+    draw("Metal1", kdb.Box(xs[0] - M1_END, metal_low, xs[-1] + CONT + M1_END, metal_high))
+    centre = (gates[0][0] + gates[-1][1]) // 2 // 5 * 5
+    gate_track = tracks[row.gate_band, unit.gate]
+    _riser(draw, centre, metal_low if row.gate_up else metal_high, gate_track)
+
+    # source and drain columns
+    rows_y = _spread(activ[0] + CONT_ACTIV, activ[1] - CONT_ACTIV)
+    for index, column in enumerate(columns):
+        for y in rows_y:
+            draw("Cont", kdb.Box(column, y, column + CONT, y + CONT))
+        net = unit.source if index % 2 == 0 else unit.drain
+        track = tracks[row.sd_band, net]
+        far = rows_y[-1] + CONT + M1_END if row.gate_up else rows_y[0] - M1_END
+        _riser(draw, column + CONT // 2, far, track)
+    return gate_boxes
+
+
+# ----------------------------------------------------------------------------
+# Public cells
+# ----------------------------------------------------------------------------
+
+def matched_array(layout, array, bulk, name=None, ring=True, shared_drains=()):
+    """One array of interleaved units, in its own ring unless ring is False."""
+    return _compose(layout, name, [array], bulk, ring, "matched_array", shared_drains)
+
+
+def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=()):
+    """Mirror rows with each leg's cascode in a row below, in one well and ring.
+
+    Every cascode's source must be the drain of a mirror member, and the
+    cascodes must stand in the order in which their legs first appear in the
+    mirror's first row.
+    """
+    if cascode is None:
+        return _compose(layout, name, [mirror], bulk, True, "cascode_mirror", shared_drains)
+    if not isinstance(mirror, Array) or not isinstance(cascode, Array):
+        raise ArrayError("mirror and cascode must be Arrays")
+    legs = {member.drain: member for member in mirror.members}
+    for member in cascode.members:
+        if member.source not in legs:
+            raise ArrayError(f"cascode {member.name} has its source on {member.source}, "
+                             f"which is no drain of a mirror member")
+    letter_of = {member.letter: member for member in mirror.members}
+    leg_order = []
+    for letter in mirror.patterns[0] if mirror.patterns else "":
+        member = letter_of.get(letter)
+        if member is not None and member.name not in leg_order:
+            leg_order.append(member.name)
+    cascode_of = {member.letter: member for member in cascode.members}
+    found = []
+    for letter in cascode.patterns[0] if cascode.patterns else "":
+        member = cascode_of.get(letter)
+        if member is not None and member.name not in found:
+            found.append(member.name)
+    wanted = [member.name for name in leg_order for member in cascode.members
+              if legs[member.source].name == name]
+    if found != wanted:
+        raise ArrayError(f"cascodes stand as {', '.join(found)}, expected the order of their legs "
+                         f"{', '.join(wanted)}")
+    return _compose(layout, name, [mirror, cascode], bulk, True, "cascode_mirror", shared_drains)
