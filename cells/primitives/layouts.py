@@ -81,23 +81,22 @@ class Mirror:
 
 NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 
-# The block's PMOS mirror has 60 units of 10/10 um. One row would be 680 um
-# long, so it is drawn in four rows, stage 1 in the upper two and stage 2 in
-# the lower two, each row symmetric, so that every leg shares the centroid
-# of the reference stage by stage.
-CELLS = [
-    Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
-    Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
-    Mirror("pmos_mirror", ("M5", "M6", "M7", "M8", "M9"), ("MC5", "MC6", "MC7", "MC8", "MC9"), 4),
-]
-
-# Every mirror group of the block, as the block layout will draw them
+# Every mirror group of the block, as the block layout will draw them. The
+# PMOS mirror has 60 units of 10/10 um, and one row would be 680 um long, so
+# it is drawn in four rows, stage 1 in the upper two and stage 2 in the lower
+# two. Each row is symmetric, so every leg shares the centroid of its
+# reference stage by stage.
 GROUPS = [
     Mirror("pmos_mirror", ("M5", "M6", "M7", "M8", "M9"), ("MC5", "MC6", "MC7", "MC8", "MC9"), 4),
     Mirror("bias_sinks", ("M17", "M15", "M16", "MB1"), (), 1),
     Mirror("s1_copy", ("M10", "M11"), (), 1),
     Mirror("s2_copy", ("M13", "M14", "M12"), ("MC12",), 1),
 ]
+
+CELLS = [
+    Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
+    Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
+] + GROUPS
 
 
 # ----------------------------------------------------------------------------

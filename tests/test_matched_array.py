@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# test_matched_array.py    matched array, cascode mirror and block groups
+# ----------------------------------------------------------------------------
+
+import sys
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from harlin import netlist
+from harlin.matched_array import (CUTS, VIA, Array, ArrayError, Member, Unit, cascode_mirror,
+                                  interleave, matched_array)
+from harlin.tech import layer
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells" / "primitives"))
+
+import layouts  # noqa: E402
+
+PMOS = Unit("sg13_hv_pmos", 10.0)
+NMOS = Unit("sg13_hv_nmos", 10.0)
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def pair(series=2, parallel=3, drains=("PA", "PB")):
+    members = (Member("MA", "A", 10.0, series, parallel, drains[0], "G", "VDD"),
+               Member("MB", "B", 10.0, series, parallel, drains[1], "G", "VDD"))
+    units = series * parallel
+    return Array(PMOS, members, interleave([("A", units), ("B", units)]))
+
+
+def boxes(layout, cell, name):
+    region = kdb.Region(cell.begin_shapes_rec(layer(layout, name)))
+    return [polygon.bbox() for polygon in region.each()]
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+def test_unknown_letter_is_named():
+    array = pair()
+    bad = Array(PMOS, array.members, ("dABXABd",))
+    with pytest.raises(ArrayError, match="unknown letter X"):
+        matched_array(new_layout(), bad, "VDD")
+
+
+def test_count_that_does_not_match_the_pattern():
+    array = pair(series=1, parallel=2)
+    bad = Array(PMOS, array.members, ("dAABBAd",))
+    with pytest.raises(ArrayError, match=r"MA \(A\) has 3 units in the pattern, expected 1 x 2 = 2"):
+        matched_array(new_layout(), bad, "VDD")
+
+
+def test_rows_of_unequal_width():
+    array = pair(series=1, parallel=2)
+    bad = Array(PMOS, array.members, ("dABd", "dABd", "dABABd")[:2] + ("dd",))
+    with pytest.raises(ArrayError, match="too short"):
+        matched_array(new_layout(), bad, "VDD")
+    bad = Array(PMOS, array.members, ("dABd", "dBAdd"))
+    with pytest.raises(ArrayError, match="rows of unequal width: 4, 5"):
+        matched_array(new_layout(), bad, "VDD")
+
+
+def test_drain_shared_without_the_schematic_is_refused():
+    array = pair(drains=("OUT", "OUT"))
+    with pytest.raises(ArrayError, match="MA and MB share the drain net OUT"):
+        matched_array(new_layout(), array, "VDD")
+    drawn = matched_array(new_layout(), array, "VDD", shared_drains=("OUT",))
+    assert "OUT" in drawn.tracks
+
+
+def test_row_without_end_dummies():
+    array = pair(series=1, parallel=2)
+    bad = Array(PMOS, array.members, ("ABBA",))
+    with pytest.raises(ArrayError, match="needs a dummy unit d at both ends"):
+        matched_array(new_layout(), bad, "VDD")
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(letter="A"), "letter A is given to both MA and MB"),
+    (dict(letter="d"), "one capital letter"),
+    (dict(name="MA"), "given twice"),
+    (dict(w=12.0), "outside"),
+    (dict(drain="MB_1"), "stage net MB_1 of MB is also a terminal net"),
+    (dict(stages="111222"), None),
+    (dict(stages="11122"), "must be 6 digits"),
+    (dict(stages="111122"), "stage 1 has 4 units"),
+])
+def test_bad_member(change, message):
+    first = Member("MA", "A", 10.0, 2, 3, "PA", "G", "VDD")
+    second = Member(**{**vars(Member("MB", "B", 10.0, 2, 3, "PB", "G", "VDD")), **change})
+    patterns = interleave([("A", 6), (second.letter if second.letter != "d" else "B", 6)]) \
+        if second.letter not in ("A",) else ("dd",)
+    array = Array(PMOS, (first, second), patterns)
+    if message is None:
+        matched_array(new_layout(), array, "VDD")
+        return
+    with pytest.raises(ArrayError, match=message):
+        matched_array(new_layout(), array, "VDD")
+
+
+def test_mixed_device_types_in_one_well():
+    nmos = Array(NMOS, (Member("MN", "C", 8.0, 1, 2, "D", "G", "PA"),), ("dCCd",))
+    with pytest.raises(ArrayError, match="one device type"):
+        cascode_mirror(new_layout(), pair(), nmos, "VDD")
+
+
+def test_cascode_out_of_leg_order():
+    mirror = pair()
+    cascodes = (Member("MCA", "C", 10.0, 1, 1, "OA", "VB", "PA"),
+                Member("MCB", "E", 10.0, 1, 1, "OB", "VB", "PB"))
+    good = Array(Unit("sg13_hv_pmos", 1.0), cascodes, ("dCEd",))
+    cascode_mirror(new_layout(), mirror, good, "VDD")
+    bad = Array(Unit("sg13_hv_pmos", 1.0), cascodes, ("dECd",))
+    with pytest.raises(ArrayError, match="cascodes stand as MCB, MCA, expected the order of their legs MCA, MCB"):
+        cascode_mirror(new_layout(), mirror, bad, "VDD")
+
+
+def test_cascode_on_no_leg():
+    cascodes = (Member("MCA", "C", 10.0, 1, 1, "OA", "VB", "PX"),)
+    bad = Array(Unit("sg13_hv_pmos", 1.0), cascodes, ("dCd",))
+    with pytest.raises(ArrayError, match="MCA has its source on PX, which is no drain"):
+        cascode_mirror(new_layout(), pair(), bad, "VDD")
+
+
+# ----------------------------------------------------------------------------
+# Patterns from unit counts
+# ----------------------------------------------------------------------------
+
+def test_interleave_is_symmetric_and_counts_units():
+    rows = interleave([("A", 12), ("B", 12), ("C", 12)], rows=2)
+    assert len(rows) == 2
+    for row in rows:
+        assert row[0] == row[-1] == "d"
+        assert row == row[::-1]
+        assert Counter(row[1:-1]) == {"A": 6, "B": 6, "C": 6}
+
+
+def test_interleave_gives_a_partner_more_units():
+    # finding M1: the M3 fault doubles the parallel units of one member
+    row, = interleave([("A", 5), ("B", 10)])
+    assert Counter(row) == {"A": 5, "B": 10, "d": 2}
+    members = (Member("M1", "A", 4.0, 5, 1, "D1", "INP", "S1"),
+               Member("M3", "B", 4.0, 5, 2, "VDD", "INN", "S1"))
+    drawn = matched_array(new_layout(), Array(Unit("sg13_hv_nmos", 10.0), members, (row,)), "VSS")
+    assert Counter(unit.member for unit in drawn.units) == {"M1": 5, "M3": 10, None: 2}
+
+
+@pytest.mark.parametrize("counts, rows, message", [
+    ([("A", 3)], 2, "do not split into 2 rows"),
+    ([("A", 2), ("A", 2)], 1, "distinct"),
+    ([], 1, "at least one"),
+    ([("A", 0)], 1, "outside"),
+])
+def test_interleave_refuses(counts, rows, message):
+    with pytest.raises(ArrayError, match=message):
+        interleave(counts, rows)
+
+
+# ----------------------------------------------------------------------------
+# Drawn array
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn():
+    layout = new_layout()
+    return layout, matched_array(layout, pair(series=2, parallel=3), "VDD", name="pair")
+
+
+def test_each_stage_is_one_named_net(drawn):
+    # finding M2: every parallel unit of a stage lands on one track per band
+    layout, primitive = drawn
+    for member in ("MA", "MB"):
+        units = [unit for unit in primitive.units if unit.member == member]
+        first = {(unit.source, unit.drain) for unit in units if unit.stage == 1}
+        second = {(unit.source, unit.drain) for unit in units if unit.stage == 2}
+        assert first == {("VDD", f"{member}_1")}
+        assert second == {(f"{member}_1", "P" + member[-1])}
+        assert len(primitive.tracks[f"{member}_1"]) == 1
+
+
+def test_every_via_has_two_cuts(drawn):
+    layout, primitive = drawn
+    for name in ("Via1", "Via2"):
+        cuts = boxes(layout, primitive.cell, name)
+        places = Counter((box.left, box.bottom) for box in cuts)
+        step = CUTS[1] - CUTS[0]
+        for box in cuts:
+            partner = (box.left, box.bottom + step) in places or (box.left, box.bottom - step) in places
+            assert partner, f"{name} cut at {box} has no second cut"
+        assert all(box.width() == box.height() == VIA for box in cuts)
+
+
+def test_tracks_are_of_one_length_and_order(drawn):
+    layout, primitive = drawn
+    extents = {(box.left, box.right) for boxes_ in primitive.tracks.values() for box in boxes_}
+    assert len(extents) == 1
+    heights = {net: [box.bottom for box in found] for net, found in primitive.tracks.items()}
+    assert (heights["MA_1"][0] < heights["PA"][0]) == (heights["MB_1"][0] < heights["PB"][0])
+
+
+def test_one_gate_strap_for_each_member_and_row(drawn):
+    layout, primitive = drawn
+    rows = {unit.row for unit in primitive.units}
+    assert len(primitive.tracks["G"]) == len(rows)
+
+
+def test_dummies_sit_on_the_bulk_net(drawn):
+    layout, primitive = drawn
+    dummies = [unit for unit in primitive.units if unit.member is None]
+    assert len(dummies) == 2
+    assert all((unit.source, unit.drain, unit.gate) == ("VDD",) * 3 for unit in dummies)
+
+
+# ----------------------------------------------------------------------------
+# Block groups
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def block():
+    path = ROOT / "build" / "netlist" / "transconductor.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} missing, run make views")
+    return netlist.read_subcircuit(path, "transconductor")
+
+
+@pytest.mark.parametrize("group", layouts.GROUPS, ids=[group.name for group in layouts.GROUPS])
+def test_every_mirror_group_of_the_block_is_drawn(group, block):
+    layout, text = layouts.build(group, block)
+    top = layout.top_cells()
+    assert len(top) == 1 and top[0].name == group.name
+    stacks, instances, ports = netlist.group(block, group.mirror + group.cascode)
+    assert text.count("\nX") == len(instances)
+    labels = {shape.text_string for shape in top[0].shapes(layer(layout, "Metal2.text")).each()}
+    labels |= {shape.text_string for shape in top[0].shapes(layer(layout, "Metal1.text")).each()}
+    assert labels == set(ports)
+    gates = kdb.Region(top[0].begin_shapes_rec(layer(layout, "GatPoly")))
+    activ = kdb.Region(top[0].begin_shapes_rec(layer(layout, "Activ")))
+    channels = (gates & activ).count()
+    dummies = 2 * (group.rows + (1 if group.cascode else 0))
+    assert channels == len(instances) + dummies
