@@ -6,7 +6,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds primitives fit sizing compare offset noise mc test unit signoff clean
+.PHONY: all deps views netlist gds primitives bench-primitives fit sizing compare offset noise mc test unit signoff clean
 
 all: deps views
 
@@ -84,6 +84,10 @@ primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitiv
 build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
                                                 build/netlist/transconductor.spice $(wildcard harlin/*.py)
 	$(PYTHON) cells/primitives/layouts.py build/primitives $*
+
+# Drawing time of Harlin against the kit's PCells, outside CI
+bench-primitives: netlist
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r cells/primitives/generation.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

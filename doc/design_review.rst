@@ -405,3 +405,47 @@ test or run named beside it.
      - The sign-off run of "Transconductor benches and sign-off figures",
        section 7.1 (I_B may lie 6.8% either side of nominal),
        test_dc_gm_follows_ib_factor and test_vx_takes_ib_from_the_applied_bias.
+
+5. Findings on the primitive library
+------------------------------------
+
+The plan of the matched array, the cascode mirror, the common-centroid pairs,
+the guard ring, the own checks and the gradient study was read before they
+were drawn, with short ngspice and KLayout cases on the kit. The findings
+that bear on the parts built so far are listed below. The others come with
+the common-centroid pairs, the guard ring by nets and the own checks, each
+listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - serious
+     - An array of one unit size draws M3/M4 as one array. The M3 fault
+       doubles only the parallel units of M3, so the quad build would stop
+       or draw M3 at the wrong size, and the two M3 faults would end in a
+       crash or an LVS failure instead of the gm and thd rows.
+     - The array takes a W for each member at one column pitch, and
+       interleave() builds the patterns from the unit counts, so a member
+       may have more units than its partner.
+     - test_interleave_gives_a_partner_more_units draws M1 with five units
+       and M3 with ten in one row. That the m3_width faults are still caught
+       on the matched block is for the common-centroid pairs to show.
+   * - M2
+     - serious
+     - Joining series units in pattern order makes one chain per parallel
+       unit, so M5 to M9 (two stages of six units) would have six middle
+       nets where the schematic has one (M5_1). netgen merges parallel
+       devices but not series ones, so block LVS would fail, and a peer test
+       drawn alike on both sides would not notice.
+     - Each stage of a member is one named net, joined by one track in each
+       band, and every parallel unit of the stage lands on it.
+     - test_each_stage_is_one_named_net, and lvs of pmos_mirror in
+       `signoff run signoff/primitives.toml` against the instances copied
+       from the block netlist (65 devices and 7 ports match).

@@ -149,3 +149,120 @@ rows at tt 27 °C and compares unit 1's current with the refined law of its
 fit, within 0.5%. It also feeds the post missing, garbled and non-positive
 currents, a condition with no fit, a row whose unit 1 has no fit, and pairs
 of unequal current in both orders.
+
+5. Matched array
+----------------
+
+harlin/matched_array.py draws the units of several devices of one type and
+one gate length in interleaved rows. Its input is the unit (device type, L
+and fingers), the members and one pattern string per row. A member is a
+device of series stages of parallel units, with a W of its own, its drain,
+gate and source nets and a capital letter. In a pattern each letter places
+one unit of its member and d places a dummy unit. Every row starts and ends
+with a dummy and all rows hold the same number of units. interleave() builds
+symmetric patterns from the unit counts, so that a member may have more
+units than its partner (the M3 fault doubles the parallel units of M3).
+
+Every stage of a member is one named net (M5_1 between the first and second
+stage of M5), and every parallel unit of that stage joins it, as in the
+schematic. By default the first units of a member in reading order form
+stage 1, the next stage 2, and a member can give its own order of stages.
+The table below gives how a row is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Drawing
+   * - unit
+     - its own Activ, 0.34 µm of source and drain beyond the gate as in the
+       kit's PCell, with a gate head of two contact rows on one side
+   * - tracks
+     - one horizontal Metal2 track of 0.62 µm for each net in a band, at a
+       pitch of 0.9 µm, all of one length across the array
+   * - bands
+     - source and drain tracks on one side of a row, gate tracks on the
+       other; neighbouring rows face each other, so they share a band
+   * - risers
+     - vertical Metal1 of 0.21 µm from each contact column or gate head to
+       its track, with two stacked Via1 cuts on the track
+   * - gate strap
+     - the gate track of a row joins the gates of every member on that net
+   * - dummies
+     - gate, source and drain on the bulk net
+   * - tie columns
+     - a contacted tap column across the array wherever a unit would lie
+       more than 19 µm from the ring (LU.a and LU.b), placed symmetrically
+   * - bulk bar
+     - a Metal1 column at the left end joins every bulk track to the ring
+   * - jumpers
+     - a net with tracks in several bands is joined by a Metal3 column at
+       the right end, with two stacked Via2 cuts on each track
+
+Tracks in a band follow the order of the members and, within a member, the
+order source, stages, drain, so the tracks of matched members stand in the
+same order. A bad description raises an error that names its cause: an
+unknown letter, a unit count that differs from the pattern, rows of unequal
+width, a row without end dummies, a letter or name given twice, a W or L
+outside the kit's range, a stage net that is also a terminal net, and two
+members on one drain net where the schematic shares no drain.
+tests/test_matched_array.py covers each of them.
+
+6. Cascode mirror and the block's groups
+----------------------------------------
+
+cascode_mirror() stacks the mirror members in one array and the cascodes of
+the legs in a second array below it, in one well and one guard ring. Every
+cascode's source must be the drain of a mirror member, and the cascodes
+must stand in the order in which their legs first appear in the mirror's
+first row. cells/primitives/layouts.py reads the block's netlist, forms the
+stacks of series and parallel units of each device (harlin/netlist.py), and
+draws every mirror group of the block as a test cell of
+signoff/primitives.toml. The groups are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 22 14 14
+
+   * - Cell
+     - Devices
+     - Rows
+     - Size (µm)
+     - Area (µm²)
+   * - pmos_mirror
+     - M5 to M9, cascodes MC5 to MC9
+     - 4 of 17 units, 1 of 7
+     - 199.9 × 93.7
+     - 18,736
+   * - bias_sinks
+     - M17, M15, M16 and MB1
+     - 1 of 18 units
+     - 200.3 × 27.8
+     - 5,560
+   * - s1_copy
+     - M10 and M11
+     - 1 of 10 units
+     - 112.4 × 20.6
+     - 2,312
+   * - s2_copy
+     - M13, M14 and M12, cascode MC12
+     - 1 of 14 units, 1 of 3
+     - 159.4 × 40.1
+     - 6,384
+
+The PMOS mirror has 60 units of 10/10 µm, and a single row would be 680 µm
+long, so it is drawn in four rows. Stage 1 of every member fills the upper
+two rows and stage 2 the lower two, and each row is symmetric about its
+centre, so every leg shares the centroid of its reference stage by stage.
+Its middle rows lie more than 19 µm from the ring, so six tie columns are
+placed across it, and s2_copy has four. The four cells add 33,000 µm² of ring-enclosed area,
+against the 30,725 µm² of the whole first block layout. Most of it is track
+bands and the empty part of each cascode row, which the block layout will
+have to share with other devices.
+
+Each cell passed drc, lvs and pex in `signoff run
+signoff/primitives.toml`. LVS compares the layout with the group's
+instances copied from the block netlist, so pmos_mirror, with two stages
+of six parallel units per device, is the test layout with series and
+parallel both above one.

@@ -12,21 +12,15 @@ import klayout.db as kdb
 from harlin.guard_ring import CLEARANCE, guard_ring
 from harlin.primitive import Primitive, create_cell, existing
 from harlin.tech import BBOX_GRID, DEVICES, RULES, check_size, layer, to_dbu
+from harlin.unit_mos import (CONT, CONT_ACTIV, CONT_GATE, CONT_SPACE, ENDCAP, M1_CONT_END,
+                             M1_VIA_END, POLY_CONT, VIA, VIA_SPACE)
 
 # ----------------------------------------------------------------------------
 # Geometry in database units (nm)
 # ----------------------------------------------------------------------------
 
-CONT        = to_dbu(RULES["Cnt_a"])
-CONT_SPACE  = to_dbu(RULES["Cnt_b"])
-CONT_ACTIV  = to_dbu(RULES["Cnt_c"])
-CONT_GATE   = to_dbu(RULES["Cnt_f"])
-POLY_CONT   = to_dbu(RULES["Cnt_d"])
-ENDCAP      = to_dbu(RULES["Gat_c"])
-VIA         = to_dbu(RULES["V1_a"])
-VIA_SPACE   = to_dbu(RULES["V1_b"])
-VIA_END     = to_dbu(RULES["V1_c1"])
-M1_END      = to_dbu(RULES["M1_c1"])
+VIA_END     = M1_VIA_END
+M1_END      = M1_CONT_END
 
 RISER       = VIA + 2 * to_dbu(RULES["V1_c"])   # Metal1 column and riser width
 TRACK       = 2 * VIA + VIA_SPACE + 20          # Metal2 track, two stacked cuts
@@ -704,6 +698,17 @@ def matched_array(layout, array, bulk, name=None, ring=True, shared_drains=()):
     return _compose(layout, name, [array], bulk, ring, "matched_array", shared_drains)
 
 
+def _first_seen(array):
+    """Member names in the order of their first unit in the first row."""
+    letter_of = {member.letter: member.name for member in array.members}
+    names = []
+    for letter in array.patterns[0] if array.patterns else "":
+        name = letter_of.get(letter)
+        if name is not None and name not in names:
+            names.append(name)
+    return names
+
+
 def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=()):
     """Mirror rows with each leg's cascode in a row below, in one well and ring.
 
@@ -720,18 +725,8 @@ def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=()):
         if member.source not in legs:
             raise ArrayError(f"cascode {member.name} has its source on {member.source}, "
                              f"which is no drain of a mirror member")
-    letter_of = {member.letter: member for member in mirror.members}
-    leg_order = []
-    for letter in mirror.patterns[0] if mirror.patterns else "":
-        member = letter_of.get(letter)
-        if member is not None and member.name not in leg_order:
-            leg_order.append(member.name)
-    cascode_of = {member.letter: member for member in cascode.members}
-    found = []
-    for letter in cascode.patterns[0] if cascode.patterns else "":
-        member = cascode_of.get(letter)
-        if member is not None and member.name not in found:
-            found.append(member.name)
+    leg_order = _first_seen(mirror)
+    found = _first_seen(cascode)
     wanted = [member.name for name in leg_order for member in cascode.members
               if legs[member.source].name == name]
     if found != wanted:

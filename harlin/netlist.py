@@ -7,10 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from harlin import tech
-
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+from harlin.peer import parse_value
 
 # XM5A is unit A of device M5, XMC5 the only unit of MC5
 INSTANCE = re.compile(r"^X(M[A-Z]*\d+)([A-Z]?)$", re.IGNORECASE)
@@ -47,11 +44,10 @@ class Subcircuit:
 # ----------------------------------------------------------------------------
 
 def value(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise NetlistError(f"cannot read the number {text!r}")
-    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return parse_value(text)
+    except ValueError:
+        raise NetlistError(f"cannot read the number {text!r}") from None
 
 
 def _lines(text):

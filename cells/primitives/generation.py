@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+# generation.py    drawing time of Harlin against the kit PCells
+# ----------------------------------------------------------------------------
+
+# Run in klayout batch mode with KLAYOUT_PATH on the kit's klayout folder, so
+# that the SG13_dev library is registered (make bench-primitives).
+
+import sys
+import time
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells" / "primitives"))
+
+import klayout.db as kdb  # noqa: E402
+
+from harlin import netlist  # noqa: E402
+from harlin.matched_array import Array, Member, Unit, matched_array  # noqa: E402
+
+import layouts  # noqa: E402
+
+REPEATS = 3
+UNITS   = 100
+PCELLS  = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def fail(message):
+    print(f"generation.py: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+def fresh():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+# ----------------------------------------------------------------------------
+# Harlin
+# ----------------------------------------------------------------------------
+
+def harlin_units():
+    members = tuple(Member(f"M{index}", letter, 10.0, 1, UNITS // 4, f"D{index}", "G", "VDD")
+                    for index, letter in enumerate("ABCD"))
+    pattern = "d" + "ABCD" * (UNITS // 4) + "d"
+    layout = fresh()
+    matched_array(layout, Array(Unit("sg13_hv_pmos", 10.0), members, (pattern,)), "VDD")
+    return layout
+
+
+def harlin_mirror(block):
+    layout = fresh()
+    layouts.draw_mirror(layout, layouts.GROUPS[0], block)
+    return layout
+
+
+# ----------------------------------------------------------------------------
+# Kit PCells for the same devices, placed and not wired
+# ----------------------------------------------------------------------------
+
+def pcells(instances):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("TOP")
+    x = 0.0
+    for model, w, l, ng in instances:
+        cell = layout.create_cell(PCELLS[model], "SG13_dev",
+                                  {"w": f"{w * ng:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        if cell is None:
+            fail(f"PCell {PCELLS[model]} could not be drawn")
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
+        x += cell.dbbox().width() + 1.0
+    return layout
+
+
+def best(function, *arguments):
+    times = []
+    for _ in range(REPEATS):
+        start = time.perf_counter()
+        function(*arguments)
+        times.append(time.perf_counter() - start)
+    return min(times)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+if pya.Library.library_by_name("SG13_dev", "sg13g2") is None:
+    fail("PCell library SG13_dev is not available")
+path = ROOT / "build" / "netlist" / "transconductor.spice"
+block = netlist.read_subcircuit(path, "transconductor")
+stacks, instances, ports = netlist.group(block, layouts.GROUPS[0].mirror + layouts.GROUPS[0].cascode)
+mirror_devices = [(unit.model, unit.w, unit.l, unit.ng) for unit in instances]
+unit_devices = [("sg13_hv_pmos", 10.0, 10.0, 1)] * UNITS
+
+cases = [
+    (f"{UNITS} units of 10/10 um", best(harlin_units), best(pcells, unit_devices)),
+    (f"block PMOS mirror ({len(instances)} devices)", best(harlin_mirror, block), best(pcells, mirror_devices)),
+]
+print(f"{'case':<34} {'Harlin s':>9} {'PCells s':>9} {'PCells/Harlin':>14}")
+for name, own, kit in cases:
+    print(f"{name:<34} {own:9.3f} {kit:9.3f} {kit / own:14.2f}")
+print(f"best of {REPEATS} runs each; Harlin draws and wires, the PCells are only placed")
