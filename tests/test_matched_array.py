@@ -187,16 +187,20 @@ def test_each_stage_is_one_named_net(drawn):
         assert len(primitive.tracks[f"{member}_1"]) == 1
 
 
-def test_every_via_has_two_cuts(drawn):
-    layout, primitive = drawn
+def assert_two_cuts(layout, cell):
     for name in ("Via1", "Via2"):
-        cuts = boxes(layout, primitive.cell, name)
+        cuts = boxes(layout, cell, name)
         places = Counter((box.left, box.bottom) for box in cuts)
         step = CUTS[1] - CUTS[0]
         for box in cuts:
             partner = (box.left, box.bottom + step) in places or (box.left, box.bottom - step) in places
             assert partner, f"{name} cut at {box} has no second cut"
         assert all(box.width() == box.height() == VIA for box in cuts)
+
+
+def test_every_via_has_two_cuts(drawn):
+    layout, primitive = drawn
+    assert_two_cuts(layout, primitive.cell)
 
 
 def test_tracks_are_of_one_length_and_order(drawn):
@@ -247,3 +251,4 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     channels = (gates & activ).count()
     dummies = 2 * (group.rows + (1 if group.cascode else 0))
     assert channels == len(instances) + dummies
+    assert_two_cuts(layout, top[0])

@@ -3,8 +3,8 @@
 Harlin is a Python library of layout primitives for the thick-oxide devices of
 IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and rppd), together with the analog
 blocks drawn from them. Every primitive is drawn with klayout.db. The unit MOS
-is compared with the kit's own device cells through the kit's LVS extraction,
-and the guard ring is not compared with them yet. The first block is the
+and the cascode mirror are compared with the kit's own device cells through
+the kit's LVS extraction, and the guard ring is not compared with them yet. The first block is the
 linear transconductor of Noceti Filho, Schneider and Robert ("New CMOS OTA for
 fully integrated continuous-time circuit applications", Electronics Letters,
 1989). Its benches run over process corners, temperature, mismatch and RC
@@ -36,6 +36,7 @@ the tests require them to be up to date.
 | `make offset`  | offset sensitivity of every unit on the schematic netlist at tt 27 °C, outside CI |
 | `make noise`   | the hand noise of every condition from each device's own noise, outside CI |
 | `make mc`      | a bench on the extracted netlist with mismatch samples (BENCH=offset, SAMPLES=200, CORNER=tt, TEMP for one temperature), outside CI |
+| `make bench-primitives` | times the drawing of 100 units and of the block's PMOS mirror against the kit's PCells, outside CI |
 
 `bash .ci/run` is what CI runs. It calls `make test`, prints the pending list
 and passes with an empty HOME.
@@ -91,9 +92,9 @@ The repository is arranged as in the table below.
 
 | Path                  | Contents                                                   |
 |-----------------------|------------------------------------------------------------|
-| harlin/               | layer table, unit MOS, guard ring, peer extraction, ngspice runner |
+| harlin/               | layer table, unit MOS, guard ring, matched array and cascode mirror, netlist grouping, peer extraction, ngspice runner |
 | cells/transconductor/ | schematic and its generator, sizes and the sizing script, fit and hand analysis, layout script, benches |
-| cells/primitives/     | generator of the primitive test layouts and their netlists |
+| cells/primitives/     | generator of the primitive test layouts and their netlists, their benches, the generation benchmark |
 | signoff/              | sign-off configurations, locked limits, pending list       |
 | tests/                | pytest suites, and cases/ for inputs written here          |
 | doc/                  | design review table, figures of the first build, hand analysis and sizing, benches and sign-off figures, primitive test layouts and their bench |
