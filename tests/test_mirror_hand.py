@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_mirror_hand.py    mirror bench against Pelgrom and a second deck
+# test_mirror_hand.py    mirror bench against Pelgrom, a second deck and faults
 # ----------------------------------------------------------------------------
 import math
 import os
@@ -7,6 +7,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,6 +25,9 @@ sys.path.insert(0, str(BENCHES))
 
 import hand         # noqa: E402
 import mirror_post  # noqa: E402
+
+with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
+    ROWS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
 
 DEVICES = ["M5", "M6", "M7", "M8", "M9", "MC5", "MC6", "MC7", "MC8", "MC9"]
 PORTS   = ["VDD", "OUT", "D1", "D10", "D13", "D2", "VBPC"]
@@ -143,6 +147,19 @@ def pelgrom_ratio_sigma():
     return math.sqrt(2) * math.hypot(gm_over_id * sigma_vt, sigma_beta)
 
 
+def sample_sigmas(cell, folder):
+    """Sigma of each leg's ratio over 40 fixed-seed samples at tt 27 C."""
+    def one(seed):
+        figures, _ = run_bench(cell, folder / f"sample_{seed:03d}", "mos_tt_mismatch", seed)
+        return [figures[f"{leg}_error_pct"] / 100 for leg in LEGS]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        samples = list(pool.map(one, range(1, SAMPLES + 1)))
+    errors = list(zip(*samples))
+    assert all(len(set(leg)) == SAMPLES for leg in errors)
+    return [statistics.stdev(leg) for leg in errors]
+
+
 def test_ratio_sigma_against_pelgrom(tmp_path, schematic_netlist):
     """40 fixed-seed samples of the bench at tt 27 C against the Pelgrom value.
 
@@ -151,19 +168,8 @@ def test_ratio_sigma_against_pelgrom(tmp_path, schematic_netlist):
     about 8%, and are held within 25%. A factor of 2 either way falls
     outside both.
     """
-    cell = mirror_cell(schematic_netlist, tmp_path / "cell")
-
-    def one(seed):
-        figures, _ = run_bench(cell, tmp_path / f"sample_{seed:03d}", "mos_tt_mismatch", seed)
-        return [figures[f"{leg}_error_pct"] / 100 for leg in LEGS]
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        samples = list(pool.map(one, range(1, SAMPLES + 1)))
-    errors = list(zip(*samples))
-    assert all(len(set(leg)) == SAMPLES for leg in errors)
-
+    sigmas = sample_sigmas(mirror_cell(schematic_netlist, tmp_path / "cell"), tmp_path)
     expected = pelgrom_ratio_sigma()
-    sigmas = [statistics.stdev(leg) for leg in errors]
     pooled = math.sqrt(sum(sigma ** 2 for sigma in sigmas) / len(sigmas))
     assert pooled == pytest.approx(expected, rel=0.25), (sigmas, expected)
     for sigma in sigmas:
@@ -229,3 +235,42 @@ def test_systematic_error_against_a_second_deck(tmp_path, schematic_netlist):
             else:
                 assert second > 1e-4
                 assert bench == pytest.approx(second, rel=1e-3), (leg, bench, second)
+
+
+# ----------------------------------------------------------------------------
+# Faults that the rows must catch
+# ----------------------------------------------------------------------------
+
+def faulty_cell(schematic, folder, old, new, count):
+    cell = mirror_cell(schematic, folder)
+    text = cell.read_text()
+    assert text.count(old) == count, f"{old!r} appears {text.count(old)} times"
+    cell.write_text(text.replace(old, new))
+    return cell
+
+
+def test_unit_left_out_fails_the_error_row(tmp_path, schematic_netlist):
+    cell = faulty_cell(schematic_netlist, tmp_path / "cell",
+                       "XM9L P9 D1 M9_1 VDD sg13_hv_pmos w=10u l=10u ng=1 m=1\n", "", 1)
+    figures, _ = run_bench(cell, tmp_path / "run")
+    assert figures["m9_error_pct"] < ROWS["m9_error"]["min"]
+    assert abs(figures["m7_error_pct"]) < ROWS["m7_error"]["max"]
+
+
+def test_bypassed_cascode_fails_the_rout_and_error_rows(tmp_path, schematic_netlist):
+    """M9's drain stage wired to OUT, so that MC9 carries no current."""
+    cell = faulty_cell(schematic_netlist, tmp_path / "cell", " P9 D1 M9_1 ", " OUT D1 M9_1 ", 6)
+    figures, _ = run_bench(cell, tmp_path / "run")
+    assert figures["rout_mohm"] < ROWS["m9_rout"]["min"]
+    assert figures["m9_error_pct"] > ROWS["m9_error"]["max"]
+
+
+def test_quarter_area_fails_the_sigma_rows(tmp_path, schematic_netlist):
+    """Units of 5/5 instead of 10/10 keep every ratio and double its sigma.
+    At tt 27 C the hand sigma becomes 0.36%, above the rows' 0.34%."""
+    cell = faulty_cell(schematic_netlist, tmp_path / "cell", "w=10u l=10u", "w=5u l=5u", 60)
+    nominal, _ = run_bench(cell, tmp_path / "run")
+    assert all(abs(nominal[f"{leg}_error_pct"]) < 1e-6 for leg in LEGS)
+    sigmas = [sigma * 100 for sigma in sample_sigmas(cell, tmp_path)]
+    assert math.sqrt(sum(sigma ** 2 for sigma in sigmas) / 3) > ROWS["m9_sigma"]["max"]
+    assert max(sigmas) > max(ROWS[f"{leg}_sigma"]["max"] for leg in LEGS)
