@@ -42,7 +42,7 @@ SHIFT_V = -1.0
 # ----------------------------------------------------------------------------
 
 def mirror_cell(schematic, folder):
-    """pmos_mirror as the brief's grouping writes it, from the block's netlist."""
+    """pmos_mirror grouped from the block's schematic netlist by harlin.netlist."""
     block = netlist.read_subcircuit(schematic, "transconductor")
     _, instances, ports = netlist.group(block, DEVICES)
     assert ports == PORTS

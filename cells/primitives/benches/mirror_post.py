@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT / "cells" / "transconductor" / "benches"))
 from out_post import (PostError, entry, least_resistance, nominal, positive,  # noqa: E402
                       read_rows, read_sweep, report, signoff_folder)
 
-POINT  = "mirror_op.txt"
-SWEEP  = "mirror_out.txt"
-VECTORS = ("d1_v", "d2_v", "d10_v", "d13_v", "out_v", "ref1_a", "ref2_a", "m7_a", "m8_a", "m9_a")
+POINT        = "mirror_op.txt"
+SWEEP        = "mirror_out.txt"
+VECTORS      = ("d1_v", "d2_v", "d10_v", "d13_v", "out_v", "ref1_a", "ref2_a", "m7_a", "m8_a", "m9_a")
 SWEEP_HEADER = ("v-sweep", "i(vout)")
 
 # leg, its current and its reference's
