@@ -274,5 +274,5 @@ found and works out the error in ngspice. At equal drains both decks give
 under 1e-6%. With every leg's drain 1 V below its reference's they agree
 to 1e-3 of the error, 3.98e-4%, so a factor of 2 or a ratio taken the
 wrong way round fails. The three faults of section 5.3 are planted at tt
-27 °C, and each must fail its rows. The two test files ran in 20 s on
+27 °C, and each must fail its rows. The two test files ran in 16 to 20 s on
 three cores.
