@@ -76,7 +76,7 @@ SIGNOFF PASS or SIGNOFF OPEN.
 
 | Configuration              | What it judges                                                        |
 |----------------------------|-----------------------------------------------------------------------|
-| signoff/primitives.toml    | DRC, LVS and RC extraction of the primitive test layouts (`make primitives`), and their units bench at every corner and temperature |
+| signoff/primitives.toml    | DRC, LVS and RC extraction of the primitive test layouts (`make primitives`), and their units and mirror benches at every corner and temperature |
 | signoff/transconductor.toml| DRC, LVS and RC extraction of the block, and every bench on the extracted netlist at every corner and temperature, against the locked specification |
 
 The units bench of the primitive test layouts runs every unit of both rows
@@ -85,6 +85,16 @@ ss and ff from -40 to 85 °C. Unit 1 of each row is a fitted unit of
 beta_vt.toml, and its current is held within 5% of its square-law hand value.
 The two equal units of each row are held within 1% of each other. The rows'
 comment in signoff/primitives.toml gives the origin of both limits.
+
+The primitive test layouts also hold every mirror group of the block, drawn
+as matched arrays and cascode mirrors from the block's netlist. The mirror
+bench runs the block's PMOS mirror (M5 to M9 with their cascodes) on its
+extracted netlist. Each copy must match its reference within 0.025% at
+equal drain voltage, its sigma over 40 mismatch samples must stay at most
+0.34%, and the M9 leg must give at least 1000 MΩ. Each limit is derived
+from the block's offset or rout row in the comment above the rows. These
+rows were met in the `signoff run signoff/primitives.toml` of commit
+5f4625f ("Primitive test layouts", section 7.4).
 
 ## 4. Repository
 
