@@ -359,24 +359,6 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
         for index in reversed(range(len(patterns))):
             rows.append(_Row(number, index, patterns[index], gate_up=False))
 
-    # bands: the gate band of a row faces the gate band of its neighbour in
-    # the same array and the source/drain band likewise, so neighbours share
-    bands = []
-    previous = None
-    for row in rows:
-        first_in_array = previous is None or previous.array != row.array
-        if first_in_array:
-            row.gate_up = False
-            bands.append([])
-            below = len(bands) - 1
-        else:
-            row.gate_up = not previous.gate_up
-            below = len(bands) - 1
-        bands.append([])
-        above = len(bands) - 1
-        row.gate_band, row.sd_band = (above, below) if row.gate_up else (below, above)
-        previous = row
-
     units_of_row = []
     for row in rows:
         members, placed, length, fingers = checked[row.array]
@@ -386,12 +368,45 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
             if unit is None:
                 unit = Placed(None, 0, row.index, column, bulk, bulk, bulk)
             units.append(unit)
+        units_of_row.append(units)
+
+    # bands: neighbour rows of an array face each other with the same kind
+    # of band and share it where every column carries the same nets on that
+    # side, because their risers meet in the shared band
+    stack, bands = [], []
+    for position, row in enumerate(rows):
+        previous = rows[position - 1] if position else None
+        if previous is None or previous.array != row.array:
+            if previous is not None:
+                stack.append(("gap", 2 * EDGE))
+            row.gate_up = False
+            bands.append([])
+            stack.append(("band", len(bands) - 1))
+        else:
+            row.gate_up = not previous.gate_up
+            lower, upper = units_of_row[position - 1], units_of_row[position]
+            if previous.gate_up:
+                agree = all(a.gate == b.gate for a, b in zip(lower, upper))
+            else:
+                agree = all((a.source, a.drain) == (b.source, b.drain) for a, b in zip(lower, upper))
+            if not agree:
+                stack.append(("gap", 2 * EDGE))
+                bands.append([])
+                stack.append(("band", len(bands) - 1))
+        below = len(bands) - 1
+        stack.append(("row", row))
+        bands.append([])
+        stack.append(("band", len(bands) - 1))
+        above = len(bands) - 1
+        row.gate_band, row.sd_band = (above, below) if row.gate_up else (below, above)
+
+    for row, units in zip(rows, units_of_row):
+        for unit in units:
             for net in (unit.source, unit.drain):
                 if net not in bands[row.sd_band]:
                     bands[row.sd_band].append(net)
             if unit.gate not in bands[row.gate_band]:
                 bands[row.gate_band].append(unit.gate)
-        units_of_row.append(units)
     bands = [sorted(band, key=order.index) for band in bands]
 
     # heights
@@ -405,23 +420,15 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
 
     track_y = {}
     y = EDGE
-    band_index = 0
-    for position, row in enumerate(rows):
-        first = position == 0 or row.array != rows[position - 1].array
-        last = position == len(rows) - 1 or rows[position + 1].array != row.array
-        if first:
-            track_y[band_index] = y
-            y += band_height(bands[band_index]) + BAND_GAP
-            band_index += 1
-        row.zone = (y, y + zone_height[row.array])
-        y = row.zone[1] + BAND_GAP
-        track_y[band_index] = y
-        y += band_height(bands[band_index])
-        band_index += 1
-        if not last:
-            y += BAND_GAP
-        elif position < len(rows) - 1:
-            y += 2 * EDGE
+    for kind, item in stack:
+        if kind == "gap":
+            y += item
+        elif kind == "band":
+            track_y[item] = y
+            y += band_height(bands[item])
+        else:
+            item.zone = (y + BAND_GAP, y + BAND_GAP + zone_height[item.array])
+            y = item.zone[1] + BAND_GAP
     y += EDGE
     height = y
 

@@ -224,6 +224,50 @@ def test_dummies_sit_on_the_bulk_net(drawn):
     assert all((unit.source, unit.drain, unit.gate) == ("VDD",) * 3 for unit in dummies)
 
 
+def metal_nets(layout, cell, tracks):
+    """Metal1 to Metal3 connectivity: the cluster of every track, by net."""
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    levels = [extraction.make_layer(layer(layout, name), name)
+              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")]
+    for level in levels:
+        extraction.connect(level)
+    for lower, upper in zip(levels, levels[1:]):
+        extraction.connect(lower, upper)
+    extraction.extract_netlist()
+    clusters = {}
+    for net, found in tracks.items():
+        for box in found:
+            probed = extraction.probe_net(levels[2], box.center())
+            assert probed is not None, f"no metal under the track of {net}"
+            clusters.setdefault(net, set()).add(probed.cluster_id)
+    return clusters
+
+
+def assert_nets_apart(layout, cell, tracks):
+    clusters = metal_nets(layout, cell, tracks)
+    for net, found in clusters.items():
+        assert len(found) == 1, f"tracks of {net} are not joined"
+    owners = Counter(next(iter(found)) for found in clusters.values())
+    shorted = [net for net, found in clusters.items() if owners[next(iter(found))] > 1]
+    assert not shorted, f"nets {sorted(shorted)} share metal"
+
+
+def test_facing_rows_with_other_nets_keep_their_own_bands():
+    members = (Member("MA", "A", 10.0, 1, 4, "PA", "GA", "VDD"),
+               Member("MB", "B", 10.0, 1, 4, "PB", "GB", "VDD"))
+    layout = new_layout()
+    drawn = matched_array(layout, Array(PMOS, members, ("dABBAd", "dBAABd")), "VDD")
+    assert len(drawn.tracks["GA"]) == 2 and len(drawn.tracks["PA"]) == 2
+    assert_nets_apart(layout, drawn.cell, drawn.tracks)
+
+
+def test_facing_rows_with_equal_nets_share_a_band(drawn):
+    layout, primitive = drawn
+    shared = matched_array(new_layout(), Array(PMOS, pair(1, 4).members, ("dABBAd", "dABBAd")), "VDD")
+    assert len(shared.tracks["PA"]) == 1 and len(shared.tracks["G"]) == 2
+    assert_nets_apart(layout, primitive.cell, primitive.tracks)
+
+
 # ----------------------------------------------------------------------------
 # Block groups
 # ----------------------------------------------------------------------------
@@ -252,3 +296,7 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     dummies = 2 * (group.rows + (1 if group.cascode else 0))
     assert channels == len(instances) + dummies
     assert_two_cuts(layout, top[0])
+    mirror, cascode, ports, instances, bulk, shared = layouts.mirror_arrays(block, group)
+    fresh = new_layout()
+    primitive = cascode_mirror(fresh, mirror, cascode, bulk, shared_drains=shared)
+    assert_nets_apart(fresh, primitive.cell, primitive.tracks)
