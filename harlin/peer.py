@@ -18,6 +18,9 @@ SUFFIXES = {
     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
 }
 
+ESCAPE = re.compile(r"\\(.)")
+UNNAMED = "?"
+
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
 
@@ -97,16 +100,41 @@ def parse_value(text):
 @dataclass
 class _Placement:
     line: str
+    name: str
     child: str
-    nets: int
+    nets: list
     copies: int
 
 
 @dataclass
+class _Mos:
+    name: str
+    nets: tuple             # drain, gate, source, bulk
+    values: tuple           # model, W, L, AS, AD, PS, PD
+
+
+@dataclass
 class _Circuit:
-    pins: int
+    pins: list
     devices: list = field(default_factory=list)
     placements: list = field(default_factory=list)
+
+
+@dataclass(frozen=True)
+class Device:
+    """A MOS device of a flattened netlist, on named nets."""
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    area_source: float
+    area_drain: float
+    perimeter_source: float
+    perimeter_drain: float
 
 
 def parse_devices(text):
@@ -115,6 +143,23 @@ def parse_devices(text):
     The netlist is flattened from its top circuit, so a device counts once
     for every placement of the subcircuit that holds it.
     """
+    circuits, top = _read_netlist(text)
+    return list(_flatten(circuits, top, {}))
+
+
+def parse_netlist(text):
+    """MOS devices of an extracted netlist, flattened, as Device records.
+
+    A net takes its name in the circuit where it is made, which for a net
+    that reaches the top is the top circuit, and a net made inside a placed
+    circuit is prefixed with the placement's path. A net that is nameless
+    where it is made (KLayout writes $N) becomes ?PATH$N.
+    """
+    circuits, top = _read_netlist(text)
+    return _flatten_nets(circuits, top, {}, "")
+
+
+def _read_netlist(text):
     circuits = _read_circuits(_statements(text))
     _check_placements(circuits)
     _check_loops(circuits)
@@ -123,7 +168,7 @@ def parse_devices(text):
     if len(tops) != 1:
         raise ValueError(f"extracted netlist has {len(tops)} top circuits "
                          f"({', '.join(tops) or 'none'}), expected exactly one")
-    return list(_flatten(circuits, tops[0], {}))
+    return circuits, tops[0]
 
 
 def _statements(text):
@@ -158,7 +203,11 @@ def _read_circuits(lines):
                 raise ValueError(f"nested .SUBCKT {name} inside {current}: {line!r}")
             if name in circuits:
                 raise ValueError(f".SUBCKT {name} is defined twice")
-            circuits[name] = _Circuit(pins=len(tokens) - 2)
+            pins = [net_name(token) for token in tokens[2:]]
+            twice = sorted({pin for pin in pins if pins.count(pin) > 1})
+            if twice:
+                raise ValueError(f".SUBCKT {name} lists pin {', '.join(twice)} twice: {line!r}")
+            circuits[name] = _Circuit(pins=pins)
             current = name
         elif word == ".ENDS":
             if current is None:
@@ -174,7 +223,10 @@ def _read_circuits(lines):
         elif word.startswith("X"):
             circuits[current].placements.append(_parse_placement(line))
         elif word.startswith("M"):
-            circuits[current].devices.append(_parse_mos(line))
+            tokens = line.split()
+            values = _parse_mos(line)
+            nets = tuple(net_name(token) for token in tokens[1:5])
+            circuits[current].devices.append(_Mos(name=tokens[0], nets=nets, values=values))
         else:
             raise ValueError(f"unparsed netlist line: {line!r}")
     if current is not None:
@@ -212,7 +264,8 @@ def _parse_placement(line):
         if multiplier < 1 or multiplier != int(multiplier):
             raise ValueError(f"multiplier M={value} is not a whole number of copies: {line!r}")
         copies = int(multiplier)
-    return _Placement(line=line, child=tokens[-1], nets=len(tokens) - 2, copies=copies)
+    return _Placement(line=line, name=tokens[0], child=tokens[-1],
+                      nets=[net_name(token) for token in tokens[1:-1]], copies=copies)
 
 
 def _check_placements(circuits):
@@ -222,9 +275,9 @@ def _check_placements(circuits):
             if child is None:
                 raise ValueError(f"subcircuit {placement.child} placed in {name} is not defined: "
                                  f"{placement.line!r}")
-            if placement.nets != child.pins:
-                raise ValueError(f"call of {placement.child} in {name} connects {placement.nets} nets "
-                                 f"to {child.pins} pins: {placement.line!r}")
+            if len(placement.nets) != len(child.pins):
+                raise ValueError(f"call of {placement.child} in {name} connects {len(placement.nets)} "
+                                 f"nets to {len(child.pins)} pins: {placement.line!r}")
 
 
 def _check_loops(circuits):
@@ -247,11 +300,49 @@ def _check_loops(circuits):
 def _flatten(circuits, name, flat):
     if name not in flat:
         circuit = circuits[name]
-        devices = list(circuit.devices)
+        devices = [device.values for device in circuit.devices]
         for placement in circuit.placements:
             devices += _flatten(circuits, placement.child, flat) * placement.copies
         flat[name] = devices
     return flat[name]
+
+
+def _flatten_nets(circuits, name, mapping, path):
+    circuit = circuits[name]
+
+    # nets that are no pin of a placed circuit belong to that placement alone
+    def net(local):
+        if local not in mapping:
+            prefix = UNNAMED + path if _nameless(local) else path
+            mapping[local] = prefix + local
+        return mapping[local]
+
+    devices = []
+    for device in circuit.devices:
+        drain, gate, source, bulk = (net(local) for local in device.nets)
+        model, width, length, area_source, area_drain, perimeter_source, perimeter_drain = device.values
+        devices.append(Device(path + device.name, model, drain, gate, source, bulk, width, length,
+                              area_source, area_drain, perimeter_source, perimeter_drain))
+    for placement in circuit.placements:
+        child = circuits[placement.child]
+        for copy in range(placement.copies):
+            inner = {pin: net(local) for pin, local in zip(child.pins, placement.nets)}
+            suffix = f"#{copy + 1}" if placement.copies > 1 else ""
+            devices += _flatten_nets(circuits, placement.child, inner,
+                                     f"{path}{placement.name}{suffix}/")
+    return devices
+
+
+def net_name(token):
+    """A net token of KLayout's SPICE writer without its escapes."""
+    name = ESCAPE.sub(r"\1", token)
+    if not name:
+        raise ValueError(f"empty net name in {token!r}")
+    return name
+
+
+def _nameless(name):
+    return name.startswith("$")
 
 
 def _parse_mos(line):
@@ -308,3 +399,103 @@ def compare_devices(own, peer):
             problems.append(f"own {mine} != peer {theirs}")
     if problems:
         raise PeerError("devices differ:\n" + "\n".join(problems))
+
+
+# ----------------------------------------------------------------------------
+# Comparison on nets
+# ----------------------------------------------------------------------------
+
+REPORT_LINES = 20          # differences listed before the rest are counted
+SUMMED = (0, 2, 3, 4, 5)   # W and the areas and perimeters of merged devices
+
+
+def _oriented(device):
+    """Nets and values with drain and source put in order of net name.
+
+    A device with source and drain on one net has its two (area, perimeter)
+    pairs put in order instead, since nothing tells them apart.
+    """
+    first = (device.drain, device.area_drain, device.perimeter_drain)
+    second = (device.source, device.area_source, device.perimeter_source)
+    if (first[0], first[1:]) > (second[0], second[1:]):
+        first, second = second, first
+    nets = (device.model, device.gate, device.bulk, first[0], second[0])
+    return nets, [device.w, device.l, first[1], second[1], first[2], second[2]]
+
+
+def combine(devices):
+    """Parallel devices merged as the kit deck merges them in one circuit.
+
+    Devices of one model and L with the same gate and bulk and the same
+    pair of source and drain nets become one, with W, AS, AD, PS and PD
+    summed. The result is a list of (nets, values, count), nets being
+    (model, gate, bulk, net, net) and values [W, L, A, A, P, P] in the
+    order of the two nets.
+    """
+    merged = []
+    groups = {}
+    for device in devices:
+        nets, values = _oriented(device)
+        for entry in groups.setdefault(nets, []):
+            if _same(entry[1][1], values[1]):
+                for index in SUMMED:
+                    entry[1][index] += values[index]
+                entry[2] += 1
+                break
+        else:
+            entry = [nets, values, 1]
+            groups[nets].append(entry)
+            merged.append(entry)
+    return [(nets, tuple(values), count) for nets, values, count in merged]
+
+
+def _describe(nets, values):
+    model, gate, bulk, first, second = nets
+    width, length, area_first, area_second, perimeter_first, perimeter_second = values
+    return (f"{model} S/D {first} {second} G {gate} B {bulk} W={width * 1e6:.4g}u L={length * 1e6:.4g}u "
+            f"A={area_first * 1e12:.4g}p/{area_second * 1e12:.4g}p "
+            f"P={perimeter_first * 1e6:.4g}u/{perimeter_second * 1e6:.4g}u")
+
+
+def compare_nets(own, peer):
+    """Raise PeerError unless both sides hold identical devices on identical nets.
+
+    own and peer are Device lists (parse_netlist). Parallel devices are
+    merged on both sides first (combine), source and drain are
+    interchangeable, and a device on a nameless net fails, because every
+    net of a peer test is labelled. Returns the number of merged devices.
+    """
+    if not own or not peer:
+        raise PeerError(f"no devices to compare (own {len(own)}, peer {len(peer)})")
+
+    problems = []
+    own_merged, peer_merged = combine(own), combine(peer)
+    own_groups, peer_groups = {}, {}
+    for merged, groups in ((own_merged, own_groups), (peer_merged, peer_groups)):
+        for nets, values, _ in merged:
+            groups.setdefault(nets, []).append(values)
+    for nets in sorted(set(own_groups) | set(peer_groups)):
+        mine = sorted(own_groups.get(nets, []))
+        theirs = sorted(peer_groups.get(nets, []))
+        for values in mine[len(theirs):]:
+            problems.append(f"own only:  {_describe(nets, values)}")
+        for values in theirs[len(mine):]:
+            problems.append(f"peer only: {_describe(nets, values)}")
+        for values, other in zip(mine, theirs):
+            if not all(_same(a, b) for a, b in zip(values, other)):
+                problems.append(f"own  {_describe(nets, values)}\n"
+                                f"peer {_describe(nets, other)}")
+    for side, devices in (("own", own), ("peer", peer)):
+        for device in devices:
+            nameless = [net for net in (device.drain, device.gate, device.source, device.bulk)
+                        if net.startswith(UNNAMED)]
+            if nameless:
+                problems.append(f"{side} {device.name} is on nameless net {', '.join(nameless)}")
+
+    if problems:
+        shown = problems[:REPORT_LINES]
+        if len(problems) > REPORT_LINES:
+            shown.append(f"and {len(problems) - REPORT_LINES} more")
+        raise PeerError(f"devices on nets differ (own {len(own)} devices, {len(own_merged)} merged; "
+                        f"peer {len(peer)}, {len(peer_merged)} merged):\n" + "\n".join(shown))
+    return len(own_merged)
