@@ -2,13 +2,9 @@
 # peer_array_pcell.py    SG13_dev PCell units placed and wired from JSON
 # ----------------------------------------------------------------------------
 
-# Run as klayout -zz -rd spec=UNITS.json -rd out=PEER.gds -rd root=REPO -r
-# this script, with KLAYOUT_PATH on the kit's klayout folder. Every unit is
-# placed as a PCell in one row, every terminal is taken down on Metal1 to
-# its net's Metal2 track below the row, and a harlin guard ring on the bulk
-# net closes the well or substrate. The JSON holds a list "units" of
-# {model, w, l, ng, drain, gate, source, bulk} and may set "flatten": false
-# to keep every PCell a cell of its own.
+# Run with klayout -zz -rd spec=UNITS.json -rd out=PEER.gds -rd root=REPO
+# and KLAYOUT_PATH on the kit's klayout folder. UNITS.json holds a list
+# "units" of {model, w, l, ng, drain, gate, source, bulk}.
 
 import json
 import math
