@@ -431,6 +431,15 @@ GOOD_UNIT = dict(name="MA", model="sg13_hv_pmos", w=10.0, l=1.0, ng=1,
                  drain="P5", gate="D1", source="VDD", bulk="VDD")
 
 
+def test_missing_deck_raises(tmp_path, monkeypatch):
+    layout = kdb.Layout()
+    layout.create_cell("OWN")
+    layout.write(str(tmp_path / "OWN.gds"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PeerError, match="kit file missing"):
+        extract(tmp_path / "OWN.gds", "OWN", tmp_path / "run")
+
+
 def test_missing_pcell_library_raises(tmp_path):
     with pytest.raises(PeerError, match="not drawn"):
         draw_peer([GOOD_UNIT], tmp_path, klayout_path=tmp_path)
