@@ -77,13 +77,14 @@ def pcells(instances):
     return layout
 
 
-def best(function, *arguments):
+def timed(function, *arguments):
+    """First and best time of REPEATS runs."""
     times = []
     for _ in range(REPEATS):
         start = time.perf_counter()
         function(*arguments)
         times.append(time.perf_counter() - start)
-    return min(times)
+    return times[0], min(times)
 
 
 # ----------------------------------------------------------------------------
@@ -98,11 +99,16 @@ stacks, instances, ports = netlist.group(block, layouts.GROUPS[0].mirror + layou
 mirror_devices = [(unit.model, unit.w, unit.l, unit.ng) for unit in instances]
 unit_devices = [("sg13_hv_pmos", 10.0, 10.0, 1)] * UNITS
 
-cases = [
-    (f"{UNITS} units of 10/10 um", best(harlin_units), best(pcells, unit_devices)),
-    (f"block PMOS mirror ({len(instances)} devices)", best(harlin_mirror, block), best(pcells, mirror_devices)),
-]
-print(f"{'case':<34} {'Harlin s':>9} {'PCells s':>9} {'PCells/Harlin':>14}")
+# The PCell side is timed first, so that its first run includes loading the
+# library's code for that device.
+cases = []
+kit = timed(pcells, unit_devices)
+cases.append((f"{UNITS} units of 10/10 um", timed(harlin_units), kit))
+kit = timed(pcells, mirror_devices)
+cases.append((f"block PMOS mirror ({len(instances)} devices)", timed(harlin_mirror, block), kit))
+print(f"{'case':<34} {'run':>5} {'Harlin s':>9} {'PCells s':>9} {'PCells/Harlin':>14}")
 for name, own, kit in cases:
-    print(f"{name:<34} {own:9.3f} {kit:9.3f} {kit / own:14.2f}")
-print(f"best of {REPEATS} runs each; Harlin draws and wires, the PCells are only placed")
+    for label, index in (("first", 0), ("best", 1)):
+        print(f"{name:<34} {label:>5} {own[index]:9.3f} {kit[index]:9.3f} {kit[index] / own[index]:14.2f}")
+print(f"{REPEATS} runs each, each in a new layout; Harlin draws and wires every unit, "
+      f"the PCells are placed unwired and each distinct size is computed once")
