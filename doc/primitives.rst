@@ -782,3 +782,44 @@ of which 24 s were the eight extractions.
      - 2.6
    * - own pmos_mirror, facing units too
      - 2.9
+
+9. Generation benchmark
+-----------------------
+
+`make bench-primitives` times the drawing of a matched array of 100 PMOS
+units of 10/10 µm and of the block's PMOS mirror (65 devices) with Harlin,
+and the placement of SG13_dev PCells for the same devices, three times each
+in a new layout. It is not a test. On commit 73b7acb, on one core, it printed
+the figures of the table below (first and best of the three runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - Harlin (s)
+     - PCells (s)
+     - PCells over Harlin
+   * - 100 units, first run
+     - 0.168
+     - 0.006
+     - 0.03
+   * - 100 units, best run
+     - 0.117
+     - 0.004
+     - 0.03
+   * - PMOS mirror, first run
+     - 0.114
+     - 0.005
+     - 0.04
+   * - PMOS mirror, best run
+     - 0.114
+     - 0.003
+     - 0.03
+
+The two sides do different work. Harlin draws every unit flat with its
+risers, tracks, vias, tie columns and ring, while the PCells are placed
+unwired and KLayout computes each distinct size once per layout and
+repeats it as an instance. Placing PCells is therefore 25 to 40 times
+faster, and a tenth of a second for the block's largest group is no burden
+on the build.
