@@ -449,3 +449,19 @@ listed in signoff/pending.
      - test_each_stage_is_one_named_net, and lvs of pmos_mirror in
        `signoff run signoff/primitives.toml` against the instances copied
        from the block netlist (65 devices and 7 ports match).
+       test_every_mirror_group_of_the_block_is_drawn traces the metal of
+       every group and requires each net's tracks joined and no two nets
+       joined.
+
+Two more points were found while the matched array was built. Neighbouring
+rows of an array face each other, and where they share a band the risers of
+one column meet. Two rows with other nets in one column would therefore
+have been shorted, which the first mirror hid because its facing rows carry
+the same nets. The array now shares a band only where every column agrees,
+and test_facing_rows_with_other_nets_keep_their_own_bands traces the metal
+of two rows of ABBA and BAAB. The peer test showed that the kit's KLayout
+deck drops a device whose four terminals share one net only where that
+net is made in the device's own circuit. A PCell kept as a cell of its own
+and shorted in its parent stays a device. The plan says only that the deck
+drops shorted dummies, so the peer draws its dummies flat, as the array
+does ("Primitive test layouts", section 8.2).
