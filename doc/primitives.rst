@@ -264,7 +264,8 @@ bands and the empty part of each cascode row, which the block layout will
 have to share with other devices.
 
 Each cell passed drc, lvs and pex in `signoff run
-signoff/primitives.toml`. LVS compares the layout with the group's
+signoff/primitives.toml` on commit 5f4625f, which also gave the areas of
+the table. LVS compares the layout with the group's
 instances copied from the block netlist, so pmos_mirror, with two stages
 of six parallel units per device, is the test layout with series and
 parallel both above one.
