@@ -384,9 +384,10 @@ part alike. That shift is held to a tenth of the 2 mV limit, so that a
 part at the limit has an rms offset of at most 2.01 mV. With all three legs
 at the limit and adding, the shift is ``Vx·(|e7| + |e9| + 2·|e8|)/4 = Vx·e``,
 which allows e up to 0.2 mV / 0.691 V = 0.029%. The rows take 0.025%. At
-the largest gm/Id of the mirror by hand (10.9 V⁻¹ at ff −40 °C) that is a
-difference of 23 µV between the source-gate voltages of two legs, which
-the differences along the layout's source wiring must stay below.
+the largest gm/Id of the mirror in the hand analysis (10.9 V⁻¹ at
+ff −40 °C) that is a difference of 23 µV between the source-gate voltages
+of two legs, which the differences along the layout's source wiring must
+stay below.
 
 In the same budget table the block's offset sigma at ss 85 °C is 1.44 mV,
 and M5 to M9 give 24.9% of its variance (0.72 mV). The rest, 1.25 mV,
@@ -529,7 +530,7 @@ c23949b, gave the sigmas of the table below. The extracted netlist orders
 its devices differently, so the 40 samples draw other values for the same
 seeds and the sigma of each leg moves by up to 60%. Pooled over the three
 legs the sigma at tt 27 °C was 0.181% on the schematic and 0.175% after
-extraction, against 0.182% by hand.
+extraction, against the hand value of 0.182%.
 
 .. list-table::
    :header-rows: 1
