@@ -465,3 +465,13 @@ net is made in the device's own circuit. A PCell kept as a cell of its own
 and shorted in its parent stays a device. The plan says only that the deck
 drops shorted dummies, so the peer draws its dummies flat, as the array
 does ("Primitive test layouts", section 8.2).
+
+The four mirror groups drawn this way take 33,000 µm² inside their rings
+("Primitive test layouts", section 6), against 30,725 µm² for the whole
+first block layout and the 40,000 µm² of the area row. The quad, the bias
+devices and the routing still have to fit, so the matched block will not
+meet the area row with these groups as drawn. Most of the area is track
+bands (0.9 µm per net) and the empty length of each cascode row. Tracks of
+0.3 µm with the two cuts side by side, bands shared between the mirror and
+its cascode row, and cascodes placed beside their legs instead of in a row
+of their own are the changes to weigh when the block is laid out.

@@ -280,7 +280,11 @@ def block():
     return netlist.read_subcircuit(path, "transconductor")
 
 
-@pytest.mark.parametrize("group", layouts.GROUPS, ids=[group.name for group in layouts.GROUPS])
+ONE_ROW = layouts.Mirror("pmos_mirror_one_row", layouts.GROUPS[0].mirror, layouts.GROUPS[0].cascode, 1)
+
+
+@pytest.mark.parametrize("group", layouts.GROUPS + [ONE_ROW],
+                         ids=[group.name for group in layouts.GROUPS + [ONE_ROW]])
 def test_every_mirror_group_of_the_block_is_drawn(group, block):
     layout, text = layouts.build(group, block)
     top = layout.top_cells()
@@ -294,6 +298,8 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     activ = kdb.Region(top[0].begin_shapes_rec(layer(layout, "Activ")))
     channels = (gates & activ).count()
     dummies = 2 * (group.rows + (1 if group.cascode else 0))
+    if group.rows == 1 and len(group.mirror) == 5:
+        assert top[0].dbbox().width() > 600
     assert channels == len(instances) + dummies
     assert_two_cuts(layout, top[0])
     mirror, cascode, ports, instances, bulk, shared = layouts.mirror_arrays(block, group)
