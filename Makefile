@@ -77,7 +77,7 @@ mc: views
 # ----------------------------------------------------------------------------
 # Primitive test layouts
 # ----------------------------------------------------------------------------
-PRIMITIVES = nmos_row pmos_row pmos_mirror bias_sinks s1_copy s2_copy
+PRIMITIVES = nmos_row pmos_row pmos_mirror bias_sinks s1_copy s2_copy nmos_array pmos_array
 
 primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
 

@@ -265,7 +265,16 @@ have to share with other devices.
 
 Each cell passed drc, lvs and pex in `signoff run
 signoff/primitives.toml` on commit 5f4625f, which also gave the areas of
-the table. LVS compares the layout with the group's
+the table.
+
+Two made-up arrays cover shapes that the block does not use. nmos_array
+has two fingers per unit at the least NMOS length (0.45 µm), members of
+2 µm and 1 µm, and two rows (ABBA over BAAB) whose facing columns carry
+other nets, so each row keeps its own band. pmos_array has three fingers
+at the least PMOS length (0.4 µm) in three rows. Their netlists are written
+from the members alone, stage by stage, and not from the drawn plan. Both
+passed drc, lvs and pex in `signoff run signoff/primitives.toml --only
+drc,lvs,pex` before they were committed, with 16 and 18 devices matched. LVS compares the layout with the group's
 instances copied from the block netlist, so pmos_mirror, with two stages
 of six parallel units per device, is the test layout with series and
 parallel both above one.

@@ -306,3 +306,15 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     fresh = new_layout()
     primitive = cascode_mirror(fresh, mirror, cascode, bulk, shared_drains=shared)
     assert_nets_apart(fresh, primitive.cell, primitive.tracks)
+
+
+@pytest.mark.parametrize("cell", layouts.ARRAYS, ids=[cell.name for cell in layouts.ARRAYS])
+def test_made_up_arrays_are_drawn(cell):
+    layout, text = layouts.build(cell)
+    unit = cell.array.unit
+    units = sum(member.series * member.parallel for member in cell.array.members)
+    assert text.count("\nXM") == units * unit.fingers
+    fresh = new_layout()
+    primitive = matched_array(fresh, cell.array, cell.bulk)
+    assert_two_cuts(fresh, primitive.cell)
+    assert_nets_apart(fresh, primitive.cell, primitive.tracks)

@@ -17,7 +17,7 @@ if str(ROOT) not in sys.path:
 
 from harlin import netlist, tech                                       # noqa: E402
 from harlin.guard_ring import guard_ring                                # noqa: E402
-from harlin.matched_array import Array, Member, Unit, cascode_mirror, interleave  # noqa: E402
+from harlin.matched_array import Array, Member, Unit, cascode_mirror, interleave, matched_array  # noqa: E402
 from harlin.unit_mos import unit_mos                                    # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -93,10 +93,36 @@ GROUPS = [
     Mirror("s2_copy", ("M13", "M14", "M12"), ("MC12",), 1),
 ]
 
+@dataclass(frozen=True)
+class Arrayed:
+    """A matched array of made-up members, for shapes the block does not use."""
+    name: str
+    array: Array
+    bulk: str
+
+
+# Two fingers at the least NMOS length with members of unequal W, whose
+# facing rows carry other nets, and three fingers at the least PMOS length
+# in three rows.
+ARRAYS = [
+    Arrayed("nmos_array",
+            Array(Unit("sg13_hv_nmos", 0.45, 2),
+                  (Member("MA", "A", 2.0, 2, 2, "DA", "GA", "VSS"),
+                   Member("MB", "B", 1.0, 2, 2, "DB", "GB", "VSS")),
+                  ("dABBAd", "dBAABd")),
+            "VSS"),
+    Arrayed("pmos_array",
+            Array(Unit("sg13_hv_pmos", 0.4, 3),
+                  (Member("MA", "A", 0.5, 1, 3, "DA", "G", "VDD"),
+                   Member("MB", "B", 0.5, 1, 3, "DB", "G", "VDD")),
+                  ("dABd", "dBAd", "dABd")),
+            "VDD"),
+]
+
 CELLS = [
     Row("nmos_row", "sg13_hv_nmos", tuple(NMOS_ROW)),
     Row("pmos_row", "sg13_hv_pmos", tuple(PMOS_ROW)),
-] + GROUPS
+] + GROUPS + ARRAYS
 
 
 # ----------------------------------------------------------------------------
@@ -267,12 +293,46 @@ def draw_mirror(layout, cell, subcircuit):
     return top, ports, instances
 
 
+def array_devices(cell):
+    """Devices of an array's members, stage by stage and finger by finger,
+    from the description alone and not from the drawn plan."""
+    unit = cell.array.unit
+    devices = []
+    for member in cell.array.members:
+        for stage in range(1, member.series + 1):
+            source, drain = member.nets_of(stage)
+            for _ in range(member.parallel * unit.fingers):
+                devices.append(Device(drain, member.gate, source, cell.bulk, unit.device,
+                                      member.w, unit.l))
+    return devices
+
+
+def draw_arrayed(layout, cell):
+    core = matched_array(layout, cell.array, cell.bulk, name=f"{cell.name}_core")
+    top = layout.create_cell(cell.name)
+    place(top, core, 0, 0)
+    ports = []
+    for net, tracks in core.tracks.items():
+        if net == cell.bulk:
+            continue
+        track = dbu_box(tracks[0])
+        label(layout, top, "Metal2", net, kdb.Box(track.left, track.bottom, track.left + 2000, track.top))
+        ports.append(net)
+    sides = [dbu_box(box) for metal, box in core.pins[cell.bulk] if metal == "Metal1"]
+    label(layout, top, "Metal1", cell.bulk, min(sides, key=lambda box: (box.left, -box.height())))
+    ports.append(cell.bulk)
+    return top, ports, array_devices(cell)
+
+
 def build(cell, subcircuit=None):
     """Layout and netlist text of one cell."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     if isinstance(cell, Row):
         top, ports, devices = draw_row(layout, cell)
+        text = spice_text(cell.name, ports, devices)
+    elif isinstance(cell, Arrayed):
+        top, ports, devices = draw_arrayed(layout, cell)
         text = spice_text(cell.name, ports, devices)
     elif isinstance(cell, Mirror):
         if subcircuit is None:
