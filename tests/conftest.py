@@ -96,17 +96,17 @@ def units_of(device):
     raise KeyError(f"no device {device} in the schematic")
 
 
-def run_post_script(script, folder, vdd=None):
+def run_post_script(script, folder, vdd=None, benches=BENCHES):
     """A post script of the benches run as signoff runs it, on FOLDER.
 
     SIGNOFF_VDD is set only where vdd is given, so that a test can leave it
-    out.
+    out. benches is the folder of the script, the block's by default.
     """
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     env.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT,
+    return subprocess.run([sys.executable, str(benches / script)], cwd=ROOT,
                           env=env, capture_output=True, text=True, timeout=60)
 
 

@@ -2,10 +2,8 @@
 # test_mirror_hand.py    mirror bench against Pelgrom, a second deck and faults
 # ----------------------------------------------------------------------------
 import math
-import os
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import NOMINAL, sizes, with_root
+from conftest import NOMINAL, run_post_script, sizes, with_root
 from harlin import netlist, ngspice
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -74,9 +72,7 @@ def run_bench(cell, folder, section="mos_tt", seed=None, shift=None):
     """The bench and its post in one folder, as signoff runs them."""
     ngspice.run(header("mirror", cell, section, seed) + bench_body(shift), folder, [], 120,
                 name="mirror")
-    result = subprocess.run([sys.executable, str(BENCHES / "mirror_post.py")], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True, timeout=60)
+    result = run_post_script("mirror_post.py", folder, benches=BENCHES)
     assert result.returncode == 0, result.stderr
     figures = {name.strip(): float(value) for name, value in
                (line.split("=") for line in result.stdout.splitlines())}

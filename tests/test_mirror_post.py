@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_mirror_post.py    copy ratios and leg resistance of the mirror bench
 # ----------------------------------------------------------------------------
-import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +12,7 @@ BENCHES = ROOT / "cells" / "primitives" / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import mirror_post  # noqa: E402
+from conftest import run_post_script  # noqa: E402
 
 with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
     ROWS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
@@ -59,9 +58,7 @@ def write_sweep(folder, pair):
 
 
 def run_post(folder):
-    environ = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCHES / "mirror_post.py")], cwd=ROOT,
-                          env=environ, capture_output=True, text=True, timeout=60)
+    return run_post_script("mirror_post.py", folder, benches=BENCHES)
 
 
 def printed(result):
