@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # Makefile    build views, run tests and sign-off
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
+VENV     = build/venv
+PYTHON   = $(VENV)/bin/python
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,8 +14,24 @@ all: deps views
 # ----------------------------------------------------------------------------
 # Python dependencies
 # ----------------------------------------------------------------------------
-deps:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e '.[test]'
+# The project's Python is a venv in build/, so that a second clone on the
+# same machine never imports this one's harlin. harlin itself is not
+# installed: harlin.pth names the checkout relative to site-packages, which
+# stays right when signoff copies the project with its build folder for a
+# fault. The sign-off finds this Python first on PATH for the bench posts.
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+deps: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check \
+	    $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	                     print(*project["dependencies"], *project["optional-dependencies"]["test"])')
+	$(PYTHON) -c 'import os, sysconfig; site = sysconfig.get_paths()["purelib"]; \
+	              open(os.path.join(site, "harlin.pth"), "w").write(os.path.relpath(".", site) + "\n")'
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Views
@@ -25,7 +42,7 @@ netlist: build/netlist/transconductor.spice
 
 gds: build/gds/transconductor.gds
 
-$(CELL)/transconductor.sch: $(CELL)/schematic.py $(CELL)/sizes.spice
+$(CELL)/transconductor.sch: $(CELL)/schematic.py $(CELL)/sizes.spice | deps
 	$(PYTHON) $(CELL)/schematic.py $@
 
 # xschem refuses to start without its user folder
@@ -37,7 +54,7 @@ build/netlist/transconductor.spice: $(CELL)/transconductor.sch
 	grep -q '^\.subckt transconductor VDD VSS INP INN OUT IBIAS' $@
 
 build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlist/transconductor.spice \
-                              $(wildcard harlin/*.py)
+                              $(wildcard harlin/*.py) | deps
 	mkdir -p build/gds
 	$(PYTHON) $(CELL)/layout.py build/netlist/transconductor.spice $@
 
@@ -50,10 +67,10 @@ build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlis
 # mismatch draws at CORNER, at every temperature of its row or at TEMP alone
 # (make mc SAMPLES=500 CORNER=ss, make mc BENCH=cmrr SAMPLES=40 TEMP=27).
 
-fit:
+fit: deps
 	$(PYTHON) $(CELL)/fit.py
 
-sizing:
+sizing: deps
 	$(PYTHON) $(CELL)/sizing.py
 
 compare: netlist
@@ -62,7 +79,7 @@ compare: netlist
 offset: netlist
 	$(PYTHON) $(CELL)/offset_check.py
 
-noise:
+noise: deps
 	$(PYTHON) $(CELL)/noise_hand.py
 
 BENCH   ?= offset
@@ -82,7 +99,7 @@ PRIMITIVES = nmos_row pmos_row pmos_mirror bias_sinks s1_copy s2_copy nmos_array
 primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
 
 build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
-                                                build/netlist/transconductor.spice $(wildcard harlin/*.py)
+                                                build/netlist/transconductor.spice $(wildcard harlin/*.py) | deps
 	$(PYTHON) cells/primitives/layouts.py build/primitives $*
 
 # Drawing time of Harlin against the kit's PCells, outside CI
@@ -94,7 +111,7 @@ bench-primitives: netlist
 # ----------------------------------------------------------------------------
 test: all unit signoff
 
-unit:
+unit: deps
 	$(PYTHON) -m pytest -q
 
 # every configuration runs, and any failure fails the target
