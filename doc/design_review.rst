@@ -428,7 +428,7 @@ listed in signoff/pending.
    * - M1
      - serious
      - An array of one unit size draws M3/M4 as one array. The M3 fault
-       doubles only the parallel units of M3, so the quad build would stop
+       (m3_width.patch) doubles m3_w alone, so the quad build would stop
        or draw M3 at the wrong size, and the two M3 faults would end in a
        crash or an LVS failure instead of the gm and thd rows.
      - The array takes a W for each member at one column pitch, and

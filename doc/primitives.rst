@@ -161,7 +161,9 @@ gate and source nets and a capital letter. In a pattern each letter places
 one unit of its member and d places a dummy unit. Every row starts and ends
 with a dummy and all rows hold the same number of units. interleave() builds
 symmetric patterns from the unit counts, so that a member may have more
-units than its partner (the M3 fault doubles the parallel units of M3).
+units than its partner. Each member also has a W of its own, which is what
+the M3 fault changes: tests/faults/m3_width.patch doubles m3_w in the sizes
+file (8/10 µm units in place of 4/10 µm) and leaves m3_parallel at one.
 
 Every stage of a member is one named net (M5_1 between the first and second
 stage of M5), and every parallel unit of that stage joins it, as in the

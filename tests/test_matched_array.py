@@ -145,7 +145,7 @@ def test_interleave_is_symmetric_and_counts_units():
 
 
 def test_interleave_gives_a_partner_more_units():
-    # finding M1: the M3 fault doubles the parallel units of one member
+    # finding M1: a member may have more units than its partner
     row, = interleave([("A", 5), ("B", 10)])
     assert Counter(row) == {"A": 5, "B": 10, "d": 2}
     members = (Member("M1", "A", 4.0, 5, 1, "D1", "INP", "S1"),

@@ -21,7 +21,7 @@ Two commands do all the set-up from a clean clone.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make`      | installs the Python dependencies and builds every view (netlist, GDS)        |
+| `make`      | makes the project's Python in build/venv and builds every view (netlist, GDS) |
 | `make test` | runs the unit and peer tests, then the whole sign-off                        |
 
 The sizes and bias come from the hand analysis, which has its own targets in
@@ -38,6 +38,11 @@ the tests require them to be up to date.
 | `make mc`      | a bench on the extracted netlist with mismatch samples (BENCH=offset, SAMPLES=200, CORNER=tt, TEMP for one temperature), outside CI |
 | `make bench-primitives` | times the drawing of 100 units and of the block's PMOS mirror against the kit's PCells, outside CI |
 
+Every make target, test and bench post runs the Python in build/venv, which
+holds klayout and pytest at the versions of pyproject.toml. harlin is not
+installed into it. A path file in its site-packages names this checkout, so
+two clones side by side never import each other's harlin.
+
 `bash .ci/run` is what CI runs. It calls `make test`, prints the pending list
 and passes with an empty HOME.
 
@@ -51,7 +56,7 @@ DRC and LVS scripts.
 | Tool            | Version   | Used for                                        |
 |-----------------|-----------|-------------------------------------------------|
 | ihp-sg13g2 kit  | 0.3.0     | models, DRC and LVS decks, symbols              |
-| Python          | 3.11.7    | primitives, layout script, tests                |
+| Python          | 3.11.7    | primitives, layout script, tests (venv in build/) |
 | klayout (PyPI)  | 0.30.12   | klayout.db in the layout script and tests       |
 | KLayout         | 0.30.8    | the kit's DRC and LVS decks, peer PCells        |
 | xschem          | 3.4.7     | schematic and netlist                           |
