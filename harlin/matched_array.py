@@ -438,7 +438,9 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
             bottom = track_y[index] + number * PITCH_Y
             tracks[index, net] = bottom
 
-    # columns, with tie columns where a unit lies out of reach of the ring
+    # columns, with tie columns wherever a unit would lie out of reach of a tie
+    grid = to_dbu(BBOX_GRID)
+    height = -(-height // grid) * grid
     first_activ = max(WELL, BAR_LEFT + BAR + 180 - (CONT_ACTIV + CONT // 2 - RISER // 2))
     array_y = {}
     for position, row in enumerate(rows):
@@ -447,11 +449,27 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
         array_y[row.array] = (min(low, min(bands_of_row) - EDGE),
                               max(high, max(track_y[b] + band_height(bands[b]) for b in
                                             (row.sd_band, row.gate_band)) + EDGE))
-    lefts, taps = {}, {}
-    units_end = 0
+
+    jumped = []
+    for net in order:
+        if net == bulk:
+            continue
+        if sum(1 for band in bands if net in band) > 1:
+            jumped.append(net)
+
+    def strip_right(units_end):
+        return max([units_end + JUMPER_GAP] + [units_end + JUMPER_GAP + index * JUMPER_STEP + JUMPER
+                                               for index in range(len(jumped))]) + 200
+
+    def cell_width(units_end):
+        return -(-max(strip_right(units_end) + EDGE, units_end + WELL) // grid) * grid
+
+    # The ring's top and bottom sides reach a row only where it lies near
+    # them. Every other unit must find a tie along its row, and the right
+    # side of the ring lies beyond the jumper strip.
+    sizes, needs = {}, {}
     for number, (members, placed, length, fingers) in enumerate(checked):
-        unit_width = _unit_width(length, fingers)
-        count = len(arrays[number].patterns[0])
+        sizes[number] = (len(arrays[number].patterns[0]), _unit_width(length, fingers))
         far = 0
         for row in rows:
             if row.array != number:
@@ -460,31 +478,35 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
             middle = height / 2
             nearest = middle if low <= middle <= high else (high if high < middle else low)
             far = max(far, min(nearest, height - nearest) + CLEARANCE)
-        if not ring:
-            far = height + TIE_REACH
-        boundaries = _tie_columns(count, unit_width + ACTIV_GAP) if far > TIE_REACH else []
-        x = first_activ
-        lefts[number], taps[number] = [], []
-        for column in range(count):
-            if column in boundaries:
-                taps[number].append(x)
-                x += TAP + ACTIV_GAP
-            lefts[number].append(x)
-            x += unit_width + ACTIV_GAP
-        units_end = max(units_end, x - ACTIV_GAP)
+        needs[number] = not ring or far > TIE_REACH
 
-    jumped = []
-    for net in order:
-        if net == bulk:
-            continue
-        if sum(1 for band in bands if net in band) > 1:
-            jumped.append(net)
+    ties = {number: 0 for number in sizes}
+    while True:
+        lefts, taps = {}, {}
+        for number, (count, unit_width) in sizes.items():
+            boundaries = _tie_boundaries(count, ties[number], ends=not ring) if needs[number] else []
+            lefts[number], taps[number] = _place_columns(first_activ, count, unit_width, boundaries)
+        units_end = max(max([lefts[number][-1] + unit_width] + [x + TAP for x in taps[number]])
+                        for number, (count, unit_width) in sizes.items())
+        width = cell_width(units_end)
+        sides = (-CLEARANCE, width + CLEARANCE) if ring else (None, None)
+        short = {}
+        for number, (count, unit_width) in sizes.items():
+            if needs[number]:
+                reach = _row_reach(lefts[number], unit_width, taps[number], *sides)
+                if reach > TIE_REACH:
+                    short[number] = reach
+        if not short:
+            break
+        for number, reach in short.items():
+            count = sizes[number][0]
+            ties[number] += 2 if count % 2 else 1
+            if ties[number] > count + 1:
+                raise ArrayError(f"a unit {sizes[number][1] / 1000:g} um wide lies {reach / 1000:.2f} um "
+                                 f"from a tie with a tie column beside every unit")
+
     jumper_x = {net: units_end + JUMPER_GAP + index * JUMPER_STEP for index, net in enumerate(jumped)}
-    track_right = max([units_end + JUMPER_GAP] + [x + JUMPER for x in jumper_x.values()]) + 200
-    width = max(track_right + EDGE, units_end + WELL)
-    grid = to_dbu(BBOX_GRID)
-    width = -(-width // grid) * grid
-    height = -(-height // grid) * grid
+    track_right = strip_right(units_end)
 
     # pins
     pins = {}
@@ -598,22 +620,54 @@ def _spread(start, stop):
     return [first + index * (CONT + CONT_SPACE) for index in range(count)]
 
 
-def _tie_columns(count, pitch):
-    """Symmetric column boundaries that leave no stretch of units out of
-    reach of a tie, counting the ring as a tie at both ends."""
-    most = max(1, 2 * TIE_REACH // pitch)
-    ties = max(0, -(-count // most) - 1)
-    while True:
-        if count % 2 and ties % 2:
-            ties += 1
-        half = [int(j * count / (ties + 1) + 0.5) for j in range(1, ties // 2 + 1)]
-        boundaries = set(half) | {count - b for b in half}
-        if ties % 2:
-            boundaries.add(count // 2)
-        edges = [0] + sorted(boundaries) + [count]
-        if max(b - a for a, b in zip(edges, edges[1:])) <= most or ties > count:
-            return sorted(boundaries)
-        ties += 1
+def _tie_boundaries(count, ties, ends):
+    """Symmetric column boundaries of a number of tie columns between the
+    units, and at both ends of the row where no ring is drawn."""
+    half = [int(j * count / (ties + 1) + 0.5) for j in range(1, ties // 2 + 1)]
+    boundaries = set(half) | {count - b for b in half}
+    if ties % 2:
+        boundaries.add(count // 2)
+    if ends:
+        boundaries |= {0, count}
+    return sorted(boundaries)
+
+
+def _place_columns(start, count, unit_width, boundaries):
+    """Left edges of the units and of the tie columns of one row."""
+    lefts, taps = [], []
+    x = start
+    for column in range(count + 1):
+        if column in boundaries:
+            taps.append(x)
+            x += TAP + ACTIV_GAP
+        if column < count:
+            lefts.append(x)
+            x += unit_width + ACTIV_GAP
+    return lefts, taps
+
+
+def _row_reach(lefts, unit_width, taps, ring_left=None, ring_right=None):
+    """Largest distance along the row from any point of a unit's Activ to
+    the nearest tie column or inner edge of a ring side."""
+    edges = [(left, left + TAP) for left in taps]
+    edges += [(side, side) for side in (ring_left, ring_right) if side is not None]
+    worst = 0
+    for start in lefts:
+        stop = start + unit_width
+        before = max((high for low, high in edges if high <= start), default=None)
+        after = min((low for low, high in edges if low >= stop), default=None)
+        if before is None and after is None:
+            return float("inf")
+        if before is None:
+            distance = after - start
+        elif after is None:
+            distance = stop - before
+        else:
+            middle = (before + after) / 2
+            distance = (middle - before if start <= middle <= stop
+                        else stop - before if stop < middle else after - start)
+        worst = max(worst, distance)
+    return worst
 
 
 def _draw_tie(cell, layout, draw, device, left, low, high, bulk_tracks):
