@@ -2,6 +2,7 @@
 # test_matched_array.py    matched array, cascode mirror and block groups
 # ----------------------------------------------------------------------------
 
+import re
 import sys
 from collections import Counter
 from pathlib import Path
@@ -261,23 +262,56 @@ def test_facing_rows_with_other_nets_keep_their_own_bands():
     assert_nets_apart(layout, drawn.cell, drawn.tracks)
 
 
-def test_facing_rows_with_equal_nets_share_a_band(drawn):
-    layout, primitive = drawn
-    shared = matched_array(new_layout(), Array(PMOS, pair(1, 4).members, ("dABBAd", "dABBAd")), "VDD")
+def test_facing_rows_with_equal_nets_share_a_band():
+    layout = new_layout()
+    shared = matched_array(layout, Array(PMOS, pair(1, 4).members, ("dABBAd", "dABBAd")), "VDD")
     assert len(shared.tracks["PA"]) == 1 and len(shared.tracks["G"]) == 2
-    assert_nets_apart(layout, primitive.cell, primitive.tracks)
+    assert_nets_apart(layout, shared.cell, shared.tracks)
 
 
 # ----------------------------------------------------------------------------
 # Block groups
 # ----------------------------------------------------------------------------
 
+NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
+
+
 @pytest.fixture(scope="module")
 def block():
-    path = ROOT / "build" / "netlist" / "transconductor.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} missing, run make views")
-    return netlist.read_subcircuit(path, "transconductor")
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} missing, run make views")
+    return netlist.read_subcircuit(NETLIST, "transconductor")
+
+
+def units_and_ports(devices):
+    """Unit names and ports of a group, read from the block netlist.
+
+    The netlist is read here with a few lines of its own and not with
+    harlin.netlist, because the cell under test is made by group(), so a
+    fault of group() would otherwise show on both sides of the comparison.
+    """
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt transconductor "))
+    end = lines.index(".ends", start)
+    block_ports = lines[start].split()[2:]
+    instances = [line.split() for line in lines[start + 1:end] if line.startswith("X")]
+
+    # device of a unit, XM5A to M5 and XMC5 to MC5
+    def device_of(words):
+        return re.match(r"X(M[A-Z]*\d+)", words[0]).group(1)
+
+    inside = [words for words in instances if device_of(words) in devices]
+    outside = [words for words in instances if device_of(words) not in devices]
+    used = {net for words in inside for net in words[1:5]}
+    reached = {net for words in outside for net in words[1:5]}
+    ports = [net for net in block_ports if net in used]
+    ports += sorted((used & reached) - set(ports))
+    return sorted(words[0] for words in inside), ports
 
 
 ONE_ROW = layouts.Mirror("pmos_mirror_one_row", layouts.GROUPS[0].mirror, layouts.GROUPS[0].cascode, 1)
@@ -289,8 +323,11 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     layout, text = layouts.build(group, block)
     top = layout.top_cells()
     assert len(top) == 1 and top[0].name == group.name
-    stacks, instances, ports = netlist.group(block, group.mirror + group.cascode)
-    assert text.count("\nX") == len(instances)
+    units, ports = units_and_ports(group.mirror + group.cascode)
+    names = sorted(line.split()[0] for line in text.splitlines() if line.startswith("X"))
+    assert names == units, "units differ from the block netlist"
+    header = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt"))
+    assert header == ports, "ports differ from the block netlist"
     labels = {shape.text_string for shape in top[0].shapes(layer(layout, "Metal2.text")).each()}
     labels |= {shape.text_string for shape in top[0].shapes(layer(layout, "Metal1.text")).each()}
     assert labels == set(ports)
@@ -300,7 +337,7 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     dummies = 2 * (group.rows + (1 if group.cascode else 0))
     if group.rows == 1 and len(group.mirror) == 5:
         assert top[0].dbbox().width() > 600
-    assert channels == len(instances) + dummies
+    assert channels == len(units) + dummies
     assert_two_cuts(layout, top[0])
     mirror, cascode, ports, instances, bulk, shared = layouts.mirror_arrays(block, group)
     fresh = new_layout()

@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import sizes
 from harlin.netlist import group, read_subcircuit
 from harlin.peer import UNNAMED, Device, PeerError, compare_nets, extract, kit_path, parse_netlist
 
@@ -187,10 +188,22 @@ def test_group_matches_pcell_peer(name, peers, owns):
     _, _, own = owns(name)
     merged = compare_nets(own, peer)
 
-    # every stage of a device and every cascode is one merged device
+    # Stages and width come from sizes.spice and not from group(), which
+    # made both the own array and the peer's units.
     chosen = mirror_group(name)
-    stacks, _, _ = group(read_subcircuit(NETLIST, BLOCK), chosen.mirror + chosen.cascode)
-    assert merged == sum(stack.series for stack in stacks)
+    stages, width = 0, 0.0
+    for device in chosen.mirror + chosen.cascode:
+        prefix = device.lower()
+        w, series, parallel = sizes(f"{prefix}_w", f"{prefix}_series", f"{prefix}_parallel")
+        stages += int(series)
+        width += w * series * parallel
+
+    # every stage of a device and every cascode is one merged device
+    assert merged == stages, "merged devices differ from the stages of sizes.spice"
+    dummies = shorted(own)
+    drawn = [device for device in own if device not in dummies]
+    assert sum(device.w for device in drawn) == pytest.approx(width * 1e-6), \
+        "drawn width differs from sizes.spice"
 
 
 @pytest.mark.parametrize("name", NAMES)
