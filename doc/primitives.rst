@@ -624,6 +624,34 @@ reference. The resistance at 1.65 V came from the same deck run directly
 with ngspice at each condition on the same commit. The 40 samples gave the
 same sigmas, to every printed digit, as seeds 1 to 40 in the tests.
 
+The three legs must not be told apart by their 40-sample sigmas. A sigma
+from 40 samples scatters by about 11% at one sigma, and M7 and M9 share M5,
+so the differences between legs in both tables above are sampling scatter
+and say nothing about the layout. With 200 samples of the extracted cell
+the three legs come out equal, as the table below shows. The runs were
+`signoff sim signoff/primitives.toml mirror --samples 200` at tt 27 °C and
+ff −40 °C on commit c856a84, whose mirror cell is that of 5f4625f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Condition
+     - m7 sigma
+     - m9 sigma
+     - m8 sigma
+     - Pooled
+   * - tt 27 °C
+     - 0.182%
+     - 0.187%
+     - 0.177%
+     - 0.182%
+   * - ff −40 °C
+     - 0.218%
+     - 0.224%
+     - 0.212%
+     - 0.218%
+
 7.5 Checks of the bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
