@@ -475,3 +475,73 @@ bands (0.9 µm per net) and the empty length of each cascode row. Tracks of
 0.3 µm with the two cuts side by side, bands shared between the mirror and
 its cascode row, and cascodes placed beside their legs instead of in a row
 of their own are the changes to weigh when the block is laid out.
+
+6. Repairs from the review of the matched array
+-----------------------------------------------
+
+The matched array, its tests and the stretch benches were read again after
+the PMOS mirror was signed off. The faults found in the array and its tests
+are listed below, each with the test that now covers it. Every mended test
+fails on a planted bug, a patch in tests/faults/ that a test applies to a
+copy of harlin/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - A1
+     - serious
+     - The tie columns counted the ring as a tie one unit pitch past each
+       end of a row, but on the right the ring lies beyond the Metal3
+       jumper strip. An NMOS array of four rows at two fingers of 8.7 µm
+       with eight jumpers left the middle of its last stretch 21.5 µm from
+       any tie, past LU.b. Without a ring, dAd had no tie and dAAAAd left
+       its end units 33 µm from one.
+     - Tie columns are placed until the distance along each row to the
+       nearest tie column or ring side, taken from the real cell width with
+       the jumper strip, is at most 19 µm. A row without a ring gets a tie
+       column at each end. A unit too wide for any placement is refused.
+     - tests/test_tie_reach.py measures the drawn cell, not the plan: the
+       largest distance from unit Activ (Activ that a gate crosses) to tap
+       Activ is at most 20 µm for the three failing cases and every matched
+       primitive test layout. On tie_reach.patch, which restores the first
+       plan, the three cases give 21.5 µm, 32.9 µm and no tie at all.
+   * - A2
+     - moderate
+     - test_facing_rows_with_equal_nets_share_a_band drew the shared array
+       but traced the metal of the one-row fixture, so a short in the shared
+       band passed.
+     - The test traces the metal of the array it draws.
+     - The test fails on band_tracks_overlap.patch (tracks of a shared band
+       overlap and join VDD, PA and PB), which the old form passed.
+   * - A3
+     - moderate
+     - test_every_mirror_group_of_the_block_is_drawn took the unit count
+       and the ports from netlist.group(), the call that made the cell. A
+       group() that drops a port or four units of M5 to M9 passed.
+     - Unit names and ports are read from the block netlist by a few lines
+       of the test's own.
+     - The test fails on group_port_dropped.patch and
+       group_units_dropped.patch.
+   * - A4
+     - moderate
+     - test_group_matches_pcell_peer compared the merged device count with
+       stages from group(), which also made the own array and the peer, so
+       a group() that drops units passed.
+     - The stages and the drawn W are taken from sizes.spice.
+     - The test fails on group_units_dropped.patch.
+
+test_planted_tests.py runs each mended test on its patched copy and
+requires it to fail with its own message and to import the copy's harlin.
+
+`make deps` used to install harlin in editable form into the machine's
+Python, so that a second clone on the same machine imported the first one's
+code. The project's Python is now a venv in build/ that holds only klayout
+and pytest, and harlin.pth in its site-packages names the checkout relative
+to itself. tests/test_environment.py asserts that the harlin imported lies
+inside the checkout under test.
