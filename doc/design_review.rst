@@ -510,7 +510,8 @@ copy of harlin/.
        largest distance from unit Activ (Activ that a gate crosses) to tap
        Activ is at most 20 µm for the three failing cases and every matched
        primitive test layout. On tie_reach.patch, which restores the first
-       plan, the three cases give 21.5 µm, 32.9 µm and no tie at all.
+       plan, the jumper strip case gives 21.5 µm, dAAAAd 32.9 µm and dAd
+       no tie at all.
    * - A2
      - moderate
      - test_facing_rows_with_equal_nets_share_a_band drew the shared array
