@@ -96,9 +96,10 @@ mc: views
 # ----------------------------------------------------------------------------
 PRIMITIVES = nmos_row pmos_row pmos_mirror bias_sinks s1_copy s2_copy nmos_array pmos_array
 
-primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice)
+primitives: $(PRIMITIVES:%=build/primitives/%.gds) $(PRIMITIVES:%=build/primitives/%.spice) \
+            $(PRIMITIVES:%=build/primitives/%_reference.cir)
 
-build/primitives/%.gds build/primitives/%.spice: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
+build/primitives/%.gds build/primitives/%.spice build/primitives/%_reference.cir: cells/primitives/layouts.py $(CELL)/beta_vt.toml \
                                                 build/netlist/transconductor.spice $(wildcard harlin/*.py) | deps
 	$(PYTHON) cells/primitives/layouts.py build/primitives $*
 

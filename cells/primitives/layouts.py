@@ -346,6 +346,18 @@ def build(cell, subcircuit=None):
     return layout, text
 
 
+def reference_text(name, text):
+    """The cell's netlist as subcircuit NAME_reference, which a bench can
+    place beside the extracted cell, because sign-off replaces a deck's own
+    copy of a cell of the same name."""
+    lines = text.split("\n")
+    heads = [index for index, line in enumerate(lines) if line.startswith(f".subckt {name} ")]
+    if len(heads) != 1:
+        raise GeneratorError(f"{name}: {len(heads)} .subckt lines, expected one")
+    lines[heads[0]] = lines[heads[0]].replace(f".subckt {name} ", f".subckt {name}_reference ", 1)
+    return "\n".join([f"* {name}_reference: the schematic of {name} under its own name"] + lines)
+
+
 def write_gds(layout, path):
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
@@ -361,7 +373,7 @@ def main(argv=None, cells=None):
     cells = CELLS if cells is None else cells
     names = [cell.name for cell in cells]
     parser = argparse.ArgumentParser(description="Draw the primitive test layouts and write their netlists.")
-    parser.add_argument("folder", help="output folder for CELL.gds and CELL.spice")
+    parser.add_argument("folder", help="output folder for CELL.gds, CELL.spice and CELL_reference.cir")
     parser.add_argument("cells", nargs="*", metavar="cell", help=f"cells to write (default: all of {', '.join(names)})")
     args = parser.parse_args(argv)
 
@@ -386,6 +398,7 @@ def main(argv=None, cells=None):
         for name, (layout, netlist) in built.items():
             write_gds(layout, folder / f"{name}.gds")
             (folder / f"{name}.spice").write_text(netlist)
+            (folder / f"{name}_reference.cir").write_text(reference_text(name, netlist))
     except (OSError, RuntimeError) as error:
         print(f"layouts.py: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# nmos_post.py    copy ratios of the NMOS group benches
+# nmos_post.py    current ratios of the NMOS group and member benches
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -34,7 +34,8 @@ class Bench:
 
 # M17 is common to both sinks and cancels from the block's offset, so the
 # difference of M16 and M15 is taken as well. MB1 loads IBIAS as in the
-# block and its ratio is printed for reference.
+# block and its ratio is printed for reference. The members bench divides
+# each member of a made-up array by the same member of its schematic copy.
 BENCHES = {
     "sinks": Bench("sinks",
                    ("ibias_v", "s1_v", "s2_v", "vbpc_v", "ref_a", "m15_a", "m16_a", "mb1_a"),
@@ -50,6 +51,12 @@ BENCHES = {
                 (("m14", "m14_a", "ref_a"),
                  ("m12", "m12_a", "ref_a")),
                 swept=True),
+    "members": Bench("members",
+                     ("n_ma_a", "n_mb_a", "n_ref_ma", "n_ref_mb", "p_ma_a", "p_mb_a", "p_ref_ma", "p_ref_mb"),
+                     (("n_ma", "n_ma_a", "n_ref_ma"),
+                      ("n_mb", "n_mb_a", "n_ref_mb"),
+                      ("p_ma", "p_ma_a", "p_ref_ma"),
+                      ("p_mb", "p_mb_a", "p_ref_mb"))),
 }
 
 
