@@ -142,3 +142,22 @@ def test_unknown_cell_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "unknown cell nokit_row" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Schematic copies
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_reference_copy_holds_the_same_devices(folder, name):
+    ports, devices = read_netlist(folder / f"{name}.spice")
+    text = (folder / f"{name}_reference.cir").read_text()
+    assert f"\n.subckt {name}_reference {' '.join(ports)}\n" in text
+    assert read_netlist(folder / f"{name}_reference.cir") == (ports, devices)
+
+
+def test_reference_copy_needs_one_subcircuit():
+    with pytest.raises(layouts.GeneratorError, match="0 .subckt lines"):
+        layouts.reference_text("nmos_row", "* empty\n")
+    with pytest.raises(layouts.GeneratorError, match="2 .subckt lines"):
+        layouts.reference_text("a", ".subckt a X\n.ends\n.subckt a Y\n.ends\n")
