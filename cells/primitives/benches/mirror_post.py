@@ -26,19 +26,20 @@ LEGS = (("m7", "m7_a", "ref1_a"),
 # Input
 # ----------------------------------------------------------------------------
 
-def read_point(path):
+def read_point(path, vectors=VECTORS):
     """Vectors of the operating point by name.
 
     wrdata puts the plot's scale, a node that changes with the netlist, in
     front of the named vectors, so its column is checked for a name only.
     """
-    rows = read_rows(path, len(VECTORS) + 1)
+    vectors = tuple(vectors)
+    rows = read_rows(path, len(vectors) + 1)
     header = Path(path).read_text().split("\n", 1)[0].split()
-    if tuple(header[1:]) != VECTORS:
-        raise PostError(f"{Path(path).name}: header {' '.join(header[1:])} is not {' '.join(VECTORS)}")
+    if tuple(header[1:]) != vectors:
+        raise PostError(f"{Path(path).name}: header {' '.join(header[1:])} is not {' '.join(vectors)}")
     if len(rows) != 1:
         raise PostError(f"{Path(path).name}: {len(rows)} rows, expected one operating point")
-    return dict(zip(VECTORS, rows[0][1:]))
+    return dict(zip(vectors, rows[0][1:]))
 
 
 # ----------------------------------------------------------------------------

@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "cells" / "transconductor" / "benches"))
 
+from mirror_post import read_point                                              # noqa: E402
 from out_post import (PostError, entry, least_resistance, nominal, positive,  # noqa: E402
-                      read_rows, read_sweep, report, signoff_folder)
+                      read_sweep, report, signoff_folder)
 
 SWEEP_HEADER = ("v-sweep", "i(vout)")
 
@@ -58,25 +59,6 @@ BENCHES = {
                       ("p_ma", "p_ma_a", "p_ref_ma"),
                       ("p_mb", "p_mb_a", "p_ref_mb"))),
 }
-
-
-# ----------------------------------------------------------------------------
-# Input
-# ----------------------------------------------------------------------------
-
-def read_point(path, vectors):
-    """Vectors of the operating point by name.
-
-    wrdata puts the plot's scale, a node that changes with the netlist, in
-    front of the named vectors, so its column is checked for a name only.
-    """
-    rows = read_rows(path, len(vectors) + 1)
-    header = Path(path).read_text().split("\n", 1)[0].split()
-    if tuple(header[1:]) != tuple(vectors):
-        raise PostError(f"{Path(path).name}: header {' '.join(header[1:])} is not {' '.join(vectors)}")
-    if len(rows) != 1:
-        raise PostError(f"{Path(path).name}: {len(rows)} rows, expected one operating point")
-    return dict(zip(vectors, rows[0][1:]))
 
 
 # ----------------------------------------------------------------------------
