@@ -197,7 +197,10 @@ The table below gives how a row is drawn.
      - gate, source and drain on the bulk net
    * - tie columns
      - a contacted tap column across the array wherever a unit would lie
-       more than 19 µm from the ring (LU.a and LU.b), placed symmetrically
+       more than 19 µm from a tie (LU.a and LU.b), placed symmetrically.
+       The distance along a row is taken to the drawn ring side, beyond
+       the jumper strip on the right. A row without a ring has a column at
+       each end.
    * - bulk bar
      - a Metal1 column at the left end joins every bulk track to the ring
    * - jumpers
@@ -209,9 +212,12 @@ order source, stages, drain, so the tracks of matched members stand in the
 same order. A bad description raises an error that names its cause: an
 unknown letter, a unit count that differs from the pattern, rows of unequal
 width, a row without end dummies, a letter or name given twice, a W or L
-outside the kit's range, a stage net that is also a terminal net, and two
-members on one drain net where the schematic shares no drain.
-tests/test_matched_array.py covers each of them.
+outside the kit's range, a stage net that is also a terminal net, two
+members on one drain net where the schematic shares no drain, and a unit so
+wide that no tie column keeps it within reach. tests/test_matched_array.py
+and tests/test_tie_reach.py cover each of them. The second measures every
+drawn cell, the largest distance from unit Activ (Activ that a gate
+crosses) to tap Activ, which must stay under 20 µm.
 
 6. Cascode mirror and the block's groups
 ----------------------------------------

@@ -101,6 +101,14 @@ from the block's offset or rout row in the comment above the rows. These
 rows were met in the `signoff run signoff/primitives.toml` of commit
 5f4625f ("Primitive test layouts", section 7.4).
 
+Three more benches run the NMOS groups (bias_sinks, s1_copy and s2_copy)
+in the same way. Each copy must match its diode within 0.025% at equal
+drain voltage and stay within 0.45% sigma over 40 samples, and the M12 leg
+must give at least 1000 MΩ. The members bench holds every member of the
+two made-up arrays within 1% of the same member of the cell's schematic,
+placed in the bench under another name. Their limits and figures are in
+"Primitive test layouts", sections 10 and 11.
+
 ## 4. Repository
 
 The repository is arranged as in the table below.
