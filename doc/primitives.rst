@@ -870,3 +870,384 @@ unwired and KLayout computes each distinct size once per layout and
 repeats it as an instance. Placing PCells is therefore 25 to 40 times
 faster, and a tenth of a second for the block's largest group is no burden
 on the build.
+
+10. NMOS group benches
+----------------------
+
+10.1 Cells
+~~~~~~~~~~
+
+bias_sinks, s1_copy and s2_copy hold the NMOS mirror groups of the block,
+drawn as matched arrays from the block netlist (section 6). Every device is
+four series units of 8/10 µm, except MC12, one unit of 10/4 µm. The ports
+and devices of each cell are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Cell
+     - Ports
+     - Devices
+   * - bias_sinks
+     - VSS IBIAS S1 S2 VBPC
+     - M17, the diode that takes I_B at IBIAS, and its copies M15 (S1),
+       M16 (S2) and MB1 (VBPC)
+   * - s1_copy
+     - VSS D10 S1
+     - M10, the diode at D10, and its copy M11 (S1)
+   * - s2_copy
+     - VSS OUT D13 S2 VBNC
+     - M13, the diode at D13, and its copies M14 (S2) and M12, whose drain
+       reaches OUT through the cascode MC12 with its gate on VBNC
+
+10.2 Benches
+~~~~~~~~~~~~
+
+Each deck drives I_B of sizes.spice into the diode of its cell, which is
+the current of that diode in the block at V = 0 (Ia = I_B). Every copy
+that returns to a node of the block at the diode's voltage (S1, S2 and
+VBPC) is held at the diode's voltage by a voltage-controlled source and
+read through a 0 V source, as in the PMOS mirror bench, so that the
+figure is the ratio error of the layout alone. The decks are
+cells/primitives/benches/sinks.spice, s1.spice and s2.spice, and one post,
+nmos_post.py, serves all three.
+
+M12 cannot be held that way, because MC12 would leave saturation with OUT
+at D13 (VBNC is 1.89 V and D13 0.97 V at tt 27 °C). OUT is held at the
+block's nominal 1.65 V instead. VBNC is made as in the block, by MB6 on
+MB7 fed with I_B, sized from sizes.spice. N12 then sits 0.25 to 1.2 mV
+below D13, because MC12 has 0.68 V across it while MB6 has 0.92 V, and the
+M12 error includes that difference. On the schematic it is −1.8e-4%,
+against about 1e-9% for the copies held at their diode's voltage. After
+the operating point OUT is swept from 1.19 to 2.715 V, and the least
+output resistance of the M12 leg over 1.2 to 2.7 V is taken from central
+differences, as for M9.
+
+The figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - sinks.m15_error_pct, m16_error_pct
+     - M15 or M16 current over M17 current, less 1, in percent
+   * - sinks.m16_m15_error_pct
+     - M16 current over M15 current, less 1
+   * - sinks.mb1_error_pct
+     - MB1 current over M17 current, less 1, printed only
+   * - s1.m11_error_pct
+     - M11 current over M10 current, less 1
+   * - s2.m14_error_pct, m12_error_pct
+     - M14 or M12 current over M13 current, less 1
+   * - s2.n12_d13_mv
+     - N12 less D13 at the operating point, printed only
+   * - s2.rout_mohm
+     - least output resistance of the M12 leg, OUT 1.2 to 2.7 V
+
+10.3 Rows and limits
+~~~~~~~~~~~~~~~~~~~~
+
+Every limit but that of M15 and M16 against M17 comes from the block's
+offset or rout row, as for the PMOS mirror (section 7.3), and the comment
+above the rows in signoff/primitives.toml carries the derivation. The rows are run at tt,
+ss and ff, each at −40, 27 and 85 °C, and are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 16 38
+
+   * - Row
+     - Figure
+     - Limit
+     - Origin of the limit
+   * - m11_error, m14_error, m12_error, m16_m15_error
+     - the copy errors that enter the offset
+     - −0.025% to 0.025%
+     - systematic offset of the NMOS groups under 0.2 mV
+   * - m15_error, m16_error
+     - M15 and M16 against M17
+     - −0.025% to 0.025%
+     - the copy limit, see below
+   * - m15_sigma, m16_sigma, m16_m15_sigma, m11_sigma, m14_sigma, m12_sigma
+     - the same errors, sigma of 40 fixed-seed samples
+     - at most 0.45%
+     - offset sigma of the block within 2 mV
+   * - m12_rout
+     - s2.rout_mohm
+     - at least 1000 MΩ
+     - OUT keeps the 500 MΩ of the block's rout row
+
+A copy at S1, S2 or OUT that is off by a fraction e moves the block's input
+offset by Vx·e/4, as in section 7.3. M11 enters at S1, M14 at S2 and M12 at
+OUT. M17 is common to both I_B sinks and cancels, so only the difference
+of M16 and M15 enters. With the four terms at the limit and adding, the
+shift is ``Vx·(|e11| + |e14| + |e12| + |e16 − e15|)/4 = Vx·e``. The NMOS
+groups are given their own 0.2 mV beside the 0.2 mV of the PMOS mirror, so
+e may reach 0.2 mV / 0.691 V = 0.029%, and the rows take 0.025%. A part
+with both families at their limits is shifted by at most 0.4 mV, and at
+the 2 mV sigma limit has an rms offset of at most 2.04 mV.
+
+M15 or M16 against M17 alone sets the current of M3 or M4 and moves Gm by
+a quarter of its error, so the offset row sets no limit on either. Both
+rows take the copy limit of 0.025%, so that a sink that leaves I_B is seen
+in this cell. Half the limit of the difference, 0.0125% for each, was the
+first choice. M16 misses it at every condition, at −0.015% to −0.020% in
+the run of section 10.4. In an edited copy of the extracted netlist at
+ff −40 °C, shorting the resistors of the stage tracks moved M16 from
+−0.0195% to −0.0079%, and shorting those of the VSS wiring to −0.0108%.
+In the single row of bias_sinks the middle stage of M17 runs seven unit
+pitches along its track, that of M15 five and that of M16 three, so the
+stage order of the array sets these errors, and the packed array with its
+weighted stage order will change them.
+
+In the budget table of the sizing script at ss 85 °C, M10 to M16 give
+57.7% of the block's offset variance (1.10 mV of 1.44 mV). The rest, 0.94
+mV, leaves the NMOS groups √(2² − 0.94²) = 1.77 mV. M13 counts twice and
+M10, M11, M12, M14, M15 and M16 once, so their part is Vx/4·√5 times the
+sigma of one ratio. That sigma may therefore reach 4 × 1.77 mV / (691 mV ×
+√5) = 0.457%, and the rows take 0.45%, 1.6 times the hand value of 0.284%
+at that condition. Like the PMOS rows, this holds the rest of the block at
+its hand value. With both families at their limits the offset sigma would
+be 2.43 mV, so the two sigma rows are no joint guarantee of the offset row,
+which the block's own Monte Carlo bench remains. The sigma of M15 or M16
+against M17 equals that of their difference, and takes the same limit.
+
+OUT sees the M12 leg in parallel with the M9 leg, and the block's rout row
+asks at least 500 MΩ of the pair, so each leg must give at least 1000 MΩ.
+
+10.4 Figures
+~~~~~~~~~~~~
+
+`signoff run signoff/primitives.toml`, run by `bash .ci/run` on a clean
+clone of commit 559d5b6 with two cores, ended in SIGNOFF PASS with 29 of 29
+rows met, and its spec check took 581 s. The errors and the resistance are
+given in the first table below, in percent and MΩ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+Every copy carries 0.005% to 0.020% less than its diode, under the 0.025%
+limit everywhere. The block's offset sees Vx/4 of |e11| + |e14| + |e12| +
+|e16 − e15|, which is 56 µV at the largest errors (ff −40 °C) with the Vx of
+ss 85 °C, against the 0.2 mV allowed. m15 and m16 against M17 are larger,
+and m16 is closest to its limit, at −0.0195% (section 10.3). MB1, which
+has no row, reads −0.021% to −0.027%. The least resistance of the M12 leg
+is 6.9 to 12.9 GΩ. The sigmas of the same run are given in the table
+below, in percent.
+
+   * - Condition
+     - m15 error
+     - m16 error
+     - m16_m15 error
+     - m11 error
+     - m14 error
+     - m12 error
+     - m12_rout
+   * - tt −40 °C
+     - −0.0104
+     - −0.0191
+     - −0.0087
+     - −0.0070
+     - −0.0059
+     - −0.0104
+     - 11,743
+   * - tt 27 °C
+     - −0.0093
+     - −0.0171
+     - −0.0078
+     - −0.0062
+     - −0.0053
+     - −0.0092
+     - 11,200
+   * - tt 85 °C
+     - −0.0083
+     - −0.0153
+     - −0.0070
+     - −0.0056
+     - −0.0048
+     - −0.0083
+     - 10,923
+   * - ss −40 °C
+     - −0.0102
+     - −0.0187
+     - −0.0085
+     - −0.0068
+     - −0.0058
+     - −0.0102
+     - 12,115
+   * - ss 27 °C
+     - −0.0091
+     - −0.0167
+     - −0.0076
+     - −0.0061
+     - −0.0052
+     - −0.0091
+     - 12,871
+   * - ss 85 °C
+     - −0.0082
+     - −0.0150
+     - −0.0069
+     - −0.0055
+     - −0.0047
+     - −0.0082
+     - 12,272
+   * - ff −40 °C
+     - −0.0106
+     - −0.0195
+     - −0.0089
+     - −0.0071
+     - −0.0061
+     - −0.0105
+     - 7,477
+   * - ff 27 °C
+     - −0.0095
+     - −0.0174
+     - −0.0079
+     - −0.0064
+     - −0.0054
+     - −0.0093
+     - 7,113
+   * - ff 85 °C
+     - −0.0085
+     - −0.0157
+     - −0.0071
+     - −0.0057
+     - −0.0049
+     - −0.0084
+     - 6,907
+
+The largest sigma is 0.369% (M16 against M17 at ff −40 °C), under the
+limit of 0.45%. A 40-sample sigma scatters by about 11%, so differences
+between the ratios of one condition are sampling scatter, as for the PMOS
+mirror (section 7.4).
+
+10.5 Checks of the bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_nmos_post.py feeds the post made-up runs. Ratios are taken just
+inside and just outside both limits of each error row, each ratio is taken
+with the leg and its reference in both orders, M16 against M15 and N12
+against D13 in both orders, and a sweep just either side of 1000 MΩ with
+two dips of unequal resistance in both orders. A missing folder or file,
+other vector names, nan, a second row, a short row, no header, an empty
+file, a current that is zero or negative, and a sweep that is short or runs
+backward must all fail.
+
+tests/test_nmos_groups_hand.py builds each cell from the block's schematic
+and runs the deck and its post as sign-off does. The ports of each deck
+are held to those of its group, and MB6 and MB7 of s2.spice to those of
+the block. The sigma of 40 fixed-seed samples at tt 27 °C is held to the
+Pelgrom value of the kit's mismatch parameters with the stage weights of
+the hand analysis, within 25% pooled over the ratios of a cell and 40% for
+each ratio. The table below gives the measured sigmas of that test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 24 24
+
+   * - Ratio
+     - Sigma
+     - Pelgrom value
+     - Difference
+   * - M15 against M17
+     - 0.313%
+     - 0.326%
+     - −4.1%
+   * - M16 against M17
+     - 0.315%
+     - 0.326%
+     - −3.2%
+   * - M16 against M15
+     - 0.305%
+     - 0.326%
+     - −6.5%
+   * - M11 against M10
+     - 0.313%
+     - 0.326%
+     - −4.1%
+   * - M14 against M13
+     - 0.313%
+     - 0.326%
+     - −4.1%
+   * - M12 against M13
+     - 0.315%
+     - 0.326%
+     - −3.2%
+
+The Pelgrom value is √2 times the error of one 4 × 8/10 µm device, from
+σVT = 0.454 mV, σβ = 0.032% and gm/Id = 5.03 V⁻¹ at I_B. Note that the
+ratios M15/M17, M11/M10 and M14/M13 gave the same 40 samples. Each
+instance's mismatch is drawn in instance order from the seed, and these are
+the first two devices of their cells, so the three cells' sigmas on the
+schematic are not independent evidence of the model.
+
+A second deck of the same test holds each leg with plain sources at the
+voltages the bench found and works out the error in ngspice. At equal
+drains both decks give about 1e-9% for the copies held at their diode's
+voltage and −1.761e-4% for M12. With the drains moved (S1 and VBPC by −0.5
+V and S2 by −0.25 V in the sinks deck, S2 and OUT by +0.5 V in the s2
+deck) the errors grow to between 1.6e-4% and 0.25%, and the two decks
+agree to 1e-3 of the error, so a factor of 2 or a ratio taken the wrong way
+round fails.
+
+Each row catches a fault of the cell, planted at tt 27 °C on an edited copy
+of the cell's netlist, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 34 26
+
+   * - Fault
+     - Figure
+     - Row that fails
+   * - one series unit of M11 shorted
+     - m11_error_pct +32.9%
+     - m11_error
+   * - one series unit of M16 shorted
+     - m16_error_pct and m16_m15_error_pct +32.9%
+     - m16_error, m16_m15_error
+   * - MC12 bypassed
+     - rout_mohm 119 MΩ, m12_error_pct +0.162%
+     - m12_rout, m12_error
+   * - every unit of s1_copy drawn 4/5 µm instead of 8/10 µm
+     - sigma 0.622% (Pelgrom 0.652%)
+     - m11_sigma
+
+11. Made-up array bench
+-----------------------
+
+nmos_array and pmos_array cover shapes that the block does not use
+(section 6), and the members bench holds each of their members to the same
+member of the cell's own schematic. make primitives writes that schematic
+a second time, as the subcircuit CELL_reference in
+build/primitives/CELL_reference.cir, because sign-off replaces a deck's
+own copy of a cell that it extracts. The deck places the extracted cell and
+its copy side by side. Every NMOS member of the copy and MA of the PMOS
+copy is a diode at I_B, MB of the PMOS copy shares that gate and sits at
+its drain, and each drawn member is held at the gate and drain voltages of
+its copy. The figure is the drawn member's current over the copy's, less 1.
+
+LVS passes sizes within 1%, so each member is held within 1% of its copy
+at tt, ss and ff, each at −40, 27 and 85 °C (rows nmos_array_ma,
+nmos_array_mb, pmos_array_ma and pmos_array_mb). A first version of the
+deck held every member diode-connected at the gate voltages of the units
+bench, 1.2 V and 1.3 V. In a `signoff sim` run of that deck the NMOS
+members drew about 0.2 mA each, the VSS wiring of nmos_array rose 2.1 mV,
+and its members read 1.4% to 2.2% low. At I_B the wiring matters far less, as the table below shows.
+
+The figures of the same run are given in the table below, in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+tests/test_members_bench.py feeds the post made-up runs just either side of
+each limit, with the drawn and copied currents in both orders, and missing
+or garbled files that must fail. It also runs the deck with each cell's
+schematic netlist in place of the extracted cell, which gives no error, and
+with one device left out of a member, which gives −12.2% for MB of
+nmos_array and −11.1% for MA of pmos_array and fails their rows.
