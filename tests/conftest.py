@@ -110,6 +110,19 @@ def run_post_script(script, folder, vdd=None, benches=BENCHES):
                           env=env, capture_output=True, text=True, timeout=60)
 
 
+def patched_copy(folder, patch):
+    """harlin/ copied to folder and a planted bug's patch applied to the copy."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found")
+    if not Path(patch).is_file():
+        pytest.fail(f"planted bug missing: {patch}")
+    shutil.copytree(ROOT / "harlin", Path(folder) / "harlin", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return Path(folder)
+
+
 # ----------------------------------------------------------------------------
 # Hand figures
 # ----------------------------------------------------------------------------

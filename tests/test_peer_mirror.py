@@ -4,7 +4,6 @@
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -14,7 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import sizes
+from conftest import patched_copy, sizes
 from harlin.netlist import group, read_subcircuit
 from harlin.peer import UNNAMED, Device, PeerError, compare_nets, extract, kit_path, parse_netlist
 
@@ -264,20 +263,6 @@ def test_open_leg_fails(peers, owns):
 @pytest.mark.parametrize("patch", sorted(FAULTS.glob("mirror_*.patch")), ids=lambda path: path.stem)
 def test_fault_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().lower().startswith("deliberate test bug")
-
-
-def patched_copy(folder, patch):
-    """harlin/ copied to folder and the patch applied to the copy."""
-    if shutil.which("patch") is None:
-        pytest.fail("patch not found")
-    if not patch.is_file():
-        pytest.fail(f"fault patch missing: {patch}")
-    shutil.copytree(ROOT / "harlin", folder / "harlin",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=folder,
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
 
 
 # The first patch joins the two drain nets as well, through the risers of

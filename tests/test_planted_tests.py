@@ -4,12 +4,13 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import patched_copy
 
 ROOT        = Path(__file__).resolve().parents[1]
 FAULTS      = ROOT / "tests" / "faults"
@@ -43,19 +44,6 @@ sys.exit(pytest.main(sys.argv[1:]))
 # ----------------------------------------------------------------------------
 # Copies
 # ----------------------------------------------------------------------------
-
-def patched_copy(folder, patch):
-    """harlin/ copied to folder and the patch applied to the copy."""
-    if shutil.which("patch") is None:
-        pytest.fail("patch not found")
-    if not patch.is_file():
-        pytest.fail(f"planted bug missing: {patch}")
-    shutil.copytree(ROOT / "harlin", folder / "harlin", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=folder,
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
-
 
 def run_on_copy(copy, node, folder):
     """Exit code and output of one pytest run with the copy's harlin."""

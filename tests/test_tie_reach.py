@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import patched_copy
 from harlin.matched_array import Array, ArrayError, Member, Unit, matched_array
 from harlin.tech import layer
 
@@ -165,12 +165,7 @@ def test_patch_says_it_is_a_test_bug():
 def test_cases_fail_when_the_plan_misplaces_the_ring(tmp_path):
     """The cases drawn from a copy of harlin/ whose plan ignores the jumper
     strip and closes a ringless row with a ring that is not drawn."""
-    if shutil.which("patch") is None:
-        pytest.fail("patch not found")
-    shutil.copytree(ROOT / "harlin", tmp_path / "harlin", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(PATCH)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=30)
-    assert done.returncode == 0, done.stdout + done.stderr
+    patched_copy(tmp_path, PATCH)
 
     script = (f"import json, sys; sys.path.insert(0, {str(Path(__file__).parent)!r}); "
               "import harlin, test_tie_reach as t; "
