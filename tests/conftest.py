@@ -110,6 +110,13 @@ def run_post_script(script, folder, vdd=None, benches=BENCHES):
                           env=env, capture_output=True, text=True, timeout=60)
 
 
+def printed(result):
+    """Figures of a post script that must have passed, by name."""
+    assert result.returncode == 0, result.stderr
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in result.stdout.splitlines())}
+
+
 def patched_copy(folder, patch):
     """harlin/ copied to folder and a planted bug's patch applied to the copy."""
     if shutil.which("patch") is None:

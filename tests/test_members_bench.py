@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import NOMINAL, run_post_script, with_root
+from conftest import NOMINAL, printed, run_post_script, with_root
 from harlin import ngspice
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -53,12 +53,6 @@ def equal_point(**change):
 
 def run_post(folder):
     return run_post_script("members_post.py", folder, benches=BENCHES)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in result.stdout.splitlines())}
 
 
 def test_rows_read_the_figures_the_post_prints(tmp_path):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import NOMINAL, run_post_script, sizes, with_root
+from conftest import NOMINAL, printed, run_post_script, sizes, with_root
 from harlin import netlist, ngspice
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -73,9 +73,7 @@ def run_bench(cell, folder, section="mos_tt", seed=None, shift=None):
     ngspice.run(header("mirror", cell, section, seed) + bench_body(shift), folder, [], 120,
                 name="mirror")
     result = run_post_script("mirror_post.py", folder, benches=BENCHES)
-    assert result.returncode == 0, result.stderr
-    figures = {name.strip(): float(value) for name, value in
-               (line.split("=") for line in result.stdout.splitlines())}
+    figures = printed(result)
     return figures, mirror_post.read_point(Path(folder) / mirror_post.POINT)
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import NOMINAL, run_post_script, schematic_deck, sizes, with_root
+from conftest import NOMINAL, printed, run_post_script, schematic_deck, sizes, with_root
 from harlin import netlist, ngspice
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -105,9 +105,7 @@ def run_bench(bench, cell, folder, seed=None, shift=None, edits=()):
     ngspice.run(schematic_deck(bench, cell, TEMP, body=body, corner=corner), folder, [], 120,
                 name=bench)
     result = run_post_script(f"{bench}_post.py", folder, benches=BENCHES)
-    assert result.returncode == 0, result.stderr
-    figures = {name.strip(): float(value) for name, value in
-               (line.split("=") for line in result.stdout.splitlines())}
+    figures = printed(result)
     return figures, nmos_post.read_point(Path(folder) / outputs.point, outputs.vectors)
 
 

@@ -13,7 +13,7 @@ BENCHES = ROOT / "cells" / "primitives" / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import nmos_post  # noqa: E402
-from conftest import run_post_script  # noqa: E402
+from conftest import printed, run_post_script  # noqa: E402
 
 with open(ROOT / "signoff" / "primitives.toml", "rb") as handle:
     ROWS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
@@ -97,12 +97,6 @@ def write_run(folder, bench, values=None):
 
 def run_post(bench, folder):
     return run_post_script(f"{bench}_post.py", folder, benches=BENCHES)
-
-
-def printed(result):
-    assert result.returncode == 0, result.stderr
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in result.stdout.splitlines())}
 
 
 def failed(result, message):

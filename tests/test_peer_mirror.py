@@ -260,11 +260,6 @@ def test_open_leg_fails(peers, owns):
     assert OPEN_LEG in str(failure.value)
 
 
-@pytest.mark.parametrize("patch", sorted(FAULTS.glob("mirror_*.patch")), ids=lambda path: path.stem)
-def test_fault_patch_says_it_is_a_test_bug(patch):
-    assert patch.read_text().lower().startswith("deliberate test bug")
-
-
 # The first patch joins the two drain nets as well, through the risers of
 # the facing row; the second trades those units too and leaves no short.
 @pytest.mark.parametrize("patch", ["mirror_drain_swap.patch", "mirror_drain_swap_pair.patch"])

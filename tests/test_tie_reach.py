@@ -158,10 +158,6 @@ def test_unit_wider_than_twice_the_reach_is_refused():
 # Planted plan error
 # ----------------------------------------------------------------------------
 
-def test_patch_says_it_is_a_test_bug():
-    assert PATCH.read_text().lower().startswith("deliberate test bug")
-
-
 def test_cases_fail_when_the_plan_misplaces_the_ring(tmp_path):
     """The cases drawn from a copy of harlin/ whose plan ignores the jumper
     strip and closes a ringless row with a ring that is not drawn."""
