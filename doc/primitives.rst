@@ -914,12 +914,14 @@ cells/primitives/benches/sinks.spice, s1.spice and s2.spice, and one post,
 nmos_post.py, serves all three.
 
 M12 cannot be held that way, because MC12 would leave saturation with OUT
-at D13 (VBNC is 1.89 V and D13 0.97 V at tt 27 °C). OUT is held at the
-block's nominal 1.65 V instead. VBNC is made as in the block, by MB6 on
-MB7 fed with I_B, sized from sizes.spice. N12 then sits 0.25 to 1.2 mV
-below D13, because MC12 has 0.68 V across it while MB6 has 0.92 V, and the
-M12 error includes that difference. On the schematic it is −1.8e-4%,
-against about 1e-9% for the copies held at their diode's voltage. After
+at D13. In the run of section 10.4, VBNC is 1.89 V and D13 0.97 V at
+tt 27 °C. OUT is held at the block's nominal 1.65 V instead. VBNC is made
+as in the block, by MB6 on MB7 fed with I_B, sized from sizes.spice. In
+the same run N12 sits 0.25 mV (ff 85 °C) to 1.18 mV (ss −40 °C) below
+D13, which the deck prints as s2.n12_d13_mv, and the M12 error includes
+that difference. On the schematic at tt 27 °C the M12 error is −1.76e-4%,
+against about 1e-9% for the copies held at their diode's voltage
+(tests/test_nmos_groups_hand.py, section 10.5). After
 the operating point OUT is swept from 1.19 to 2.715 V, and the least
 output resistance of the M12 leg over 1.2 to 2.7 V is taken from central
 differences, as for M9.
