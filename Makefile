@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL     = cells/transconductor
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps views netlist gds primitives bench-primitives fit sizing compare offset noise mc test unit signoff clean
+.PHONY: all deps views netlist gds primitives bench-primitives fit sizing compare offset gradient noise mc test unit signoff clean
 
 all: deps views
 
@@ -62,7 +62,7 @@ build/gds/transconductor.gds: $(CELL)/layout.py $(CELL)/sizes.spice build/netlis
 # Hand analysis and sizing
 # ----------------------------------------------------------------------------
 # fit and sizing rewrite the committed beta_vt.toml and sizes.spice. compare,
-# offset, noise and mc run outside CI and print what they find. mc runs BENCH
+# offset, gradient, noise and mc run outside CI and print what they find. mc runs BENCH
 # (the offset bench unless named) on the extracted netlist with SAMPLES
 # mismatch draws at CORNER, at every temperature of its row or at TEMP alone
 # (make mc SAMPLES=500 CORNER=ss, make mc BENCH=cmrr SAMPLES=40 TEMP=27).
@@ -78,6 +78,9 @@ compare: netlist
 
 offset: netlist
 	$(PYTHON) $(CELL)/offset_check.py
+
+gradient: views
+	$(PYTHON) $(CELL)/gradient.py
 
 noise: deps
 	$(PYTHON) $(CELL)/noise_hand.py

@@ -421,6 +421,93 @@ def run_sample(subcircuit, bias, corner, temp, seed, folder):
 
 
 # ----------------------------------------------------------------------------
+# Offset by a DC sweep
+# ----------------------------------------------------------------------------
+# The second measurement of a gradient sum. Every unit has its own gate
+# source, the listed ones are set to their shift, and the offset is where the
+# output current of a fine sweep of INP (INN at vcm) crosses zero. The sweep
+# runs once with every source at 0 V and once shifted, and the difference is
+# the offset that the shifts add. The tight tolerances keep the current at
+# the crossing (5 pA per step) well above the solver's error.
+
+SWEEP_SPAN_V  = 250e-6
+SWEEP_STEP_V  = 0.5e-6
+SWEEP_S       = 300
+SWEEP_OPTIONS = ".option reltol=1e-6 abstol=1e-15"
+SWEEP_FILES   = ("level.txt", "shifted.txt")
+
+
+def sweep_control(bias, shifts, units):
+    names = {unit["unit"] for unit in units}
+    unknown = sorted(set(shifts) - names)
+    if unknown:
+        raise OffsetError(f"no unit {unknown[0]} in the netlist to shift")
+    if not shifts:
+        raise OffsetError("no unit to shift")
+    points = round(2 * SWEEP_SPAN_V / SWEEP_STEP_V)
+    low = bias["vcm"] - SWEEP_SPAN_V
+    high = low + points * SWEEP_STEP_V
+    sweep = f"dc vinp {low:.12g} {high:.12g} {SWEEP_STEP_V:.12g}"
+    control = [sweep, f"wrdata {SWEEP_FILES[0]} v(inp) vout#branch"]
+    for name in sorted(shifts):
+        control.append(f"alter v.xdut.vgs_{name.lower()} dc = {shifts[name]:.9e}")
+    control += [sweep, f"wrdata {SWEEP_FILES[1]} v(inp) vout#branch"]
+    return control
+
+
+def read_sweep(path, vcm):
+    """Input offset from vcm and output current of each swept point."""
+    path = Path(path)
+    if not path.is_file():
+        raise OffsetError(f"sweep data missing: {path}")
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise OffsetError(f"{path} line {number}: not a row of numbers: {line.strip()}") from None
+        if len(values) != 4 or not all(math.isfinite(value) for value in values):
+            raise OffsetError(f"{path} line {number}: expected four finite numbers: {line.strip()}")
+        points.append((values[0] - vcm, values[3]))
+    if len(points) < 2:
+        raise OffsetError(f"{path}: fewer than two swept points")
+    return points
+
+
+def crossing(points):
+    """Input of the one zero crossing of the current, interpolated linearly."""
+    signs = [(current > 0) - (current < 0) for _, current in points]
+    if 0 in signs:
+        return points[signs.index(0)][0]
+    changes = [index for index in range(len(points) - 1) if signs[index] != signs[index + 1]]
+    if not changes:
+        raise OffsetError(f"the output current does not cross zero between "
+                          f"{points[0][0] * 1e6:.4g} and {points[-1][0] * 1e6:.4g} uV")
+    if len(changes) > 1:
+        raise OffsetError(f"the output current crosses zero {len(changes)} times")
+    (x1, i1), (x2, i2) = points[changes[0]], points[changes[0] + 1]
+    return x1 - i1 * (x2 - x1) / (i2 - i1)
+
+
+def swept_shift(shifts, netlist_path=NETLIST, corner="tt", temp=27.0, folder=None, bias=None):
+    """Offset that the given gate shifts (V per unit name) add, by DC sweeps."""
+    folder = Path(folder) if folder is not None else ROOT / "build" / "offset" / "sweep"
+    bias = bias or read_bias()
+    text = Path(netlist_path).read_text()
+    units = read_units(text)
+    deck = bench(f"offset by dc sweep, corner {corner}, {temp:g} C", f"mos_{corner}",
+                 subcircuit_text(with_gate_sources(text)), bias, temp,
+                 sweep_control(bias, shifts, units), header=[SWEEP_OPTIONS])
+    for name in SWEEP_FILES:
+        (folder / name).unlink(missing_ok=True)
+    run_log(deck, folder, SWEEP_S, "sweep")
+    level, shifted = (crossing(read_sweep(folder / name, bias["vcm"])) for name in SWEEP_FILES)
+    return {"level_v": level, "shifted_v": shifted, "shift_v": shifted - level}
+
+
+# ----------------------------------------------------------------------------
 # Reports
 # ----------------------------------------------------------------------------
 
