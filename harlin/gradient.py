@@ -86,7 +86,7 @@ def _centroid(polygon):
         twice += cross
         cx += (first.x + second.x) * cross
         cy += (first.y + second.y) * cross
-    return twice / 2, cx / (3 * twice), cy / (3 * twice)
+    return abs(twice) / 2, cx / (3 * twice), cy / (3 * twice)
 
 
 def _region_centroid(region):

@@ -43,6 +43,11 @@ BLOCK_GROUPS = ([("input_quad", ("M1", "M2", "M3", "M4"))] + CELL_GROUPS
                 + [("cascode_bias", ("MB2", "MB3", "MB4", "MB5", "MB6", "MB7"))])
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def check_groups(drawn, groups):
     """Every device of the layout in exactly one group."""
     owner = {}
@@ -57,16 +62,16 @@ def check_groups(drawn, groups):
 
 
 def sensitivities(corner, temp, folder, reuse):
-    run = folder / f"{corner}_{temp:g}"
+    run = Path(folder) / f"{corner}_{temp:g}"
     if not reuse:
         offset_check.sensitivity(NETLIST, corner, temp, run)
     return gradient.read_sensitivities(run / "sensitivity_units.csv")
 
 
-def report(conditions, folder, reuse):
-    block = gradient.drawn_units(BLOCK, NETLIST)
+def report(conditions, folder, reuse, block_gds=BLOCK, primitives=PRIMITIVES):
+    block = gradient.drawn_units(block_gds, NETLIST)
     check_groups(block, BLOCK_GROUPS)
-    cells = [(gradient.drawn_units(PRIMITIVES / f"{name}.gds", PRIMITIVES / f"{name}.spice"), name, devices)
+    cells = [(gradient.drawn_units(primitives / f"{name}.gds", primitives / f"{name}.spice"), name, devices)
              for name, devices in CELL_GROUPS]
 
     lines = []
@@ -75,12 +80,11 @@ def report(conditions, folder, reuse):
         if (read_corner, read_temp) != (corner, temp):
             raise gradient.GradientError(f"sensitivities of {corner} {temp:g} C were written "
                                          f"for {read_corner} {read_temp:g} C")
-        lines += ["", f"{corner} {temp:g} C, at 1 mV/mm", "",
-                  f"first block layout ({BLOCK.relative_to(ROOT)})"]
+        lines += ["", f"{corner} {temp:g} C, at 1 mV/mm", "", f"first block layout ({shown(block_gds)})"]
         lines += gradient.group_lines([gradient.group_sum(block, devices, values, name)
                                        for name, devices in BLOCK_GROUPS])
         lines += gradient.block_lines(gradient.block_sum(block, values))
-        lines += ["", "group cells (build/primitives)"]
+        lines += ["", f"group cells ({shown(primitives)})"]
         lines += gradient.group_lines([gradient.group_sum(drawn, devices, values, name)
                                        for drawn, name, devices in cells])
     return lines
@@ -91,6 +95,8 @@ def command_line():
     parser.add_argument("--at", nargs="+", default=[f"{corner}:{temp:g}" for corner, temp in CONDITIONS],
                         help="conditions as corner:temp")
     parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--block", type=Path, default=BLOCK, help="GDS of the block")
+    parser.add_argument("--primitives", type=Path, default=PRIMITIVES, help="folder of the group cells")
     parser.add_argument("--reuse", action="store_true",
                         help="read the sensitivity files of an earlier run instead of simulating")
     return parser
@@ -111,7 +117,8 @@ def conditions_of(texts):
 
 def main(arguments=None):
     options = command_line().parse_args(arguments)
-    lines = report(conditions_of(options.at), options.folder, options.reuse)
+    lines = report(conditions_of(options.at), options.folder, options.reuse, options.block,
+                   options.primitives)
     options.folder.mkdir(parents=True, exist_ok=True)
     (options.folder / "report.txt").write_text("\n".join(lines).lstrip("\n") + "\n")
     print("\n".join(lines).lstrip("\n"))
