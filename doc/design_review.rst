@@ -546,3 +546,47 @@ code. The project's Python is now a venv in build/ that holds only klayout
 and pytest, and harlin.pth in its site-packages names the checkout relative
 to itself. tests/test_environment.py asserts that the harlin imported lies
 inside the checkout under test.
+
+7. Findings on the gradient study
+---------------------------------
+
+Two findings of the plan reviews bear on the gradient study: P3, from the
+review of the packed array and the matched block, and M6, from the review
+of the primitive library. They are listed below, each with its test. P1,
+P2, P4 and P5 come with the packed array and the common-centroid pairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P3
+     - moderate
+     - With one unit per stage, matching stages lie at least one column
+       pitch (10.98 µm) apart in any layout, even where the weighted sum
+       Σ S·r is zero. In s2_copy M13 counts twice, so 2·c13 = c14 + c12
+       must cancel. A rule on the distance between stages would fail
+       layouts that cancel and judge nothing that matters.
+     - The study judges Σ S_i·(r_i − R) of each group in µV at 1 mV/mm,
+       at tt 27 °C and the two extreme corners, with the sensitivity of
+       every unit from the sensitivity run. The stage distance is printed
+       for information.
+     - test_stage_distance_is_printed_for_a_group_that_cancels (stages 30
+       µm apart, sum 0), test_symmetric_layout_gives_zero,
+       test_one_unit_moved_gives_the_hand_value and
+       test_linear_sum_matches_a_dc_sweep at s2_copy and pmos_mirror
+       ("Primitive test layouts", sections 12.3 and 12.4).
+   * - M6
+     - minor
+     - One gradient with one sign for NMOS and PMOS lets equal terms of
+       opposite sign cancel, where independent gradients give twice the
+       term.
+     - ``Vos = g·(|Σ_N S·r| + |Σ_P S·r|)``, each type in its worst direction,
+       with positions from the centre of the layout.
+     - test_opposite_nmos_and_pmos_terms_add_in_magnitude (−5 and +5 µV
+       give 10 µV) and
+       test_worst_direction_of_one_type_is_the_vector_length.

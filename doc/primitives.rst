@@ -1033,8 +1033,8 @@ given in the first table below, in percent and MΩ.
    :widths: 16 12 12 12 12 12 12 12
 
 Every copy carries 0.005% to 0.020% less than its diode, under the 0.025%
-limit everywhere. The block's offset sees Vx/4 of |e11| + |e14| + |e12| +
-|e16 − e15|, which is 56 µV at the largest errors (ff −40 °C) with the Vx of
+limit everywhere. The block's offset sees Vx/4 of ``|e11| + |e14| + |e12| +
+|e16 − e15|``, which is 56 µV at the largest errors (ff −40 °C) with the Vx of
 ss 85 °C, against the 0.2 mV allowed. m15 and m16 against M17 are larger,
 and m16 is closest to its limit, at −0.0195% (section 10.3). MB1, which
 has no row, reads −0.021% to −0.027%. The least resistance of the M12 leg
@@ -1253,3 +1253,284 @@ or garbled files that must fail. It also runs the deck with each cell's
 schematic netlist in place of the extracted cell, which gives no error, and
 with one device left out of a member, which gives −12.2% for MB of
 nmos_array and −11.1% for MA of pmos_array and fails their rows.
+
+12. Gradient study
+------------------
+
+12.1 Method
+~~~~~~~~~~~
+
+A linear process gradient adds a systematic offset that no Monte Carlo
+sample contains. `make gradient` measures it for every matched group, from
+the built GDS and the netlist of the cell. cells/transconductor/gradient.py
+names the block, the four group cells and their devices, and the work is
+done in harlin/gradient.py.
+
+The GDS is flattened and extracted with klayout.db. A gate region is
+GatPoly over Activ, pSD over it makes it PMOS, and every gate must lie
+under ThickGateOx, so that a thin-oxide transistor is refused as an unknown
+device. Nets are joined through Cont and Metal1 to Metal4 and named by the
+labels of the ports. The extracted transistors are then paired with the
+units of the netlist by klayout.db's netlist comparer, with device sizes
+ignored, so each gate region is named by the nets it joins and never by
+the place the generator planned for it. A transistor whose drain, gate and
+source share one net is a dummy and is left out. Every other gate region
+must belong to exactly one unit, and every unit must have one. The stage of
+a unit follows from its source net (M5_1 is the source of stage 2 of M5).
+
+Each unit's sensitivity S is the offset per volt of its own gate shift, as
+the sensitivity run of `make offset` gives it on the schematic netlist
+(cells/transconductor/offset_check.py, with --corner and --temp). At
+1 mV/mm the figure of a group is Σ S_i·(x_i − X) and Σ S_i·(y_i − Y) in
+µV, with (x_i, y_i) the gate centroid of unit i in µm and (X, Y) the
+group's gate-area centroid. The report also gives the group's net
+sensitivity Σ S_i, and, for information only, the largest distance between
+the centroids of one stage of two devices with equal stage counts. For the
+whole block the NMOS and PMOS sums are taken about the centre of the
+layout, each in its worst direction (the length of its x, y vector),
+because the two thresholds drift independently, and the offset is the sum
+of both lengths. A threshold rise of an NMOS unit is a gate shift down, so
+NMOS figures carry the opposite sign of a threshold gradient. The block
+figure, which takes magnitudes, does not depend on that.
+
+12.2 Figures
+~~~~~~~~~~~~
+
+The figures below are those of `make gradient` on commit 98ad585, whose
+layouts are those of the last sign-off. The first block layout's groups are
+given in the first table below, in µV at 1 mV/mm, with Σ S at tt 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10
+
+   * - Group
+     - tt 27 °C x
+     - tt 27 °C y
+     - ss −40 °C x
+     - ss −40 °C y
+     - ff 85 °C x
+     - ff 85 °C y
+     - Σ S
+   * - input_quad
+     - 13.03
+     - 16.06
+     - 12.63
+     - 16.11
+     - 13.24
+     - 16.04
+     - −0.0000
+   * - pmos_mirror
+     - 70.88
+     - 15.16
+     - 73.34
+     - 15.66
+     - 69.37
+     - 14.85
+     - 0.0007
+   * - bias_sinks
+     - −39.26
+     - 15.10
+     - −39.19
+     - 15.07
+     - −39.02
+     - 15.00
+     - −0.0000
+   * - s1_copy
+     - −39.25
+     - 0.00
+     - −39.16
+     - 0.00
+     - −39.02
+     - 0.00
+     - −0.0025
+   * - s2_copy
+     - −78.40
+     - 9.45
+     - −78.22
+     - 9.43
+     - −77.92
+     - 9.40
+     - 0.0048
+   * - cascode_bias
+     - 0.00
+     - 0.03
+     - 0.00
+     - 0.03
+     - 0.00
+     - 0.03
+     - −0.0008
+
+The block totals of the same run are given in the table below, in µV at
+1 mV/mm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Condition
+     - NMOS x
+     - NMOS y
+     - PMOS x
+     - PMOS y
+     - NMOS + PMOS worst
+     - Vos
+   * - tt 27 °C
+     - −143.92
+     - 40.50
+     - 70.87
+     - 15.20
+     - 149.51 + 72.48
+     - 221.99
+   * - ss −40 °C
+     - −143.97
+     - 40.49
+     - 73.34
+     - 15.71
+     - 149.55 + 75.00
+     - 224.55
+   * - ff 85 °C
+     - −142.74
+     - 40.34
+     - 69.37
+     - 14.89
+     - 148.33 + 70.95
+     - 219.28
+
+The first layout groups the units by gate net in order of device name and
+abuts them in rows, so no reference is interleaved with its copies. It
+leaves 222 µV at 1 mV/mm, about a tenth of the 2 mV sigma of the offset
+row. The NMOS copies give most of it, and s2_copy alone 78 µV.
+
+The four group cells hold each mirror in one ring, every leg interleaved
+with its reference. Their figures are given in the table below, from the
+same run, in µV at 1 mV/mm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 10 10
+
+   * - Cell
+     - tt 27 °C x
+     - tt 27 °C y
+     - ss −40 °C x
+     - ss −40 °C y
+     - ff 85 °C x
+     - ff 85 °C y
+     - Σ S
+   * - pmos_mirror
+     - 10.84
+     - −0.01
+     - 11.22
+     - −0.01
+     - 10.60
+     - −0.01
+     - 0.0007
+   * - bias_sinks
+     - −2.69
+     - 0.00
+     - −2.57
+     - 0.00
+     - −2.74
+     - 0.00
+     - −0.0000
+   * - s1_copy
+     - 2.65
+     - 0.00
+     - 2.52
+     - 0.00
+     - 2.71
+     - 0.00
+     - −0.0025
+   * - s2_copy
+     - −8.12
+     - −0.00
+     - −7.72
+     - −0.00
+     - −8.30
+     - −0.00
+     - 0.0048
+
+Every cell cancels in y and leaves 2.5 to 11 µV in x. In the three NMOS
+cells all devices of a group share one centroid, but the stages of each
+device run from source to drain along the row, and the drain-side stage
+carries about 40% of a device's sensitivity, so the weighted sums do not
+cancel. In pmos_mirror the member centroids themselves lie apart along x,
+from 88.08 µm for M5 to 103.12 µm for M9 (unweighted means of the drawn
+gates), because the odd share of each member sits in one middle run in the
+same letter order in every row. The figures move by at most 5% from tt
+27 °C to the extreme corners. The largest stage distance of each cell is 11
+to 33 µm, and s1_copy, at one column pitch (10.98 µm), is the closest of the
+four yet leaves 2.65 µV. None of the cells meets the 1 µV that the packed
+array must reach.
+
+12.3 Second simulation
+~~~~~~~~~~~~~~~~~~~~~~
+
+test_linear_sum_matches_a_dc_sweep takes the units of a group cell at their
+drawn x, gives each its own 0 V gate source on a copy of the block's
+schematic netlist, and sets it to 1 µV per µm of x from the group's
+centroid. The offset is found where the output current of a DC sweep of
+INP, ±250 µV in 0.5 µV steps about the common mode, crosses zero, once with
+every source at 0 V and once shifted. The sweep runs with reltol 1e-6 and
+abstol 1e-15, because 0.5 µV is only 5 pA of output current. At tt 27 °C
+(pytest -s on commit 98ad585) the results are given in the table below, in
+µV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Cell
+     - Linear sum
+     - DC sweep
+     - Difference
+   * - s2_copy
+     - −8.115
+     - −8.257
+     - 1.7%
+   * - pmos_mirror
+     - 10.837
+     - 10.853
+     - 0.15%
+
+The test allows 3% or 0.2 µV, whichever is larger. s2_copy differs most
+because its sum is the small remainder of terms near 100 µV each, so a
+0.1% error of one sensitivity, taken with a 1 mV gate step, moves it by
+about 1%.
+
+12.4 Checks of the study
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_gradient.py draws made-up layouts (tests/madeup_layout.py), in
+which each transistor has a 1 × 1 µm gate centred on a given point and is
+wired to its nets on Metal1 to Metal3, so every figure has a hand value.
+
+- A 2 × 2 common centroid of two devices and two series devices with one
+  unit per stage placed so that 0.1·(−15 − 15) + 0.3·(5 + 5) = 0 both give
+  0 in x and y. The second pair's stages lie 30 µm apart, and the test
+  requires that distance printed with a zero sum (finding P3).
+- One unit moved by 3 µm in x and 2 µm in y gives 0.75 and 0.50 µV, its
+  sensitivity of 0.25 times the move. A net sensitivity of 0.1 with the
+  centroid moved gives −0.9 µV in y by hand. Two units of different devices
+  exchanged give −6.0 µV by hand. The same layout drawn in reverse order
+  gives the same figure.
+- Two groups of 0.75 and 0.3 µV, in both orders, report the larger as the
+  worst group, and a group whose y figure is the larger is taken by y. The
+  stage distance takes the larger stage in either place.
+- NMOS −5 µV and PMOS +5 µV give a block offset of 10 µV, and one unit 3 µm
+  right and 4 µm up of its partner at 0.5 gives 2.5 µV in its worst
+  direction.
+- A missing GDS, a gate region of a transistor that is not in the netlist,
+  an Activ island under poly (a gate region of no transistor), a unit with
+  no gate region, a thin-oxide gate, an unknown device in a group or in the
+  netlist, an empty group, a unit without sensitivity and eight garbled or
+  missing sensitivity files each fail with a message that names the fault.
+  So do a DC sweep with no crossing or two, and garbled or missing sweep
+  data.
+- On the group cells and the first block layout, built in a temporary
+  folder, the script prints every group of the block and of the four cells.
+
+Parallel units of one stage share every net, so when a layout holds one
+unit too many on those nets, the message names one of their gate regions,
+not necessarily the one that was added.

@@ -34,6 +34,7 @@ the tests require them to be up to date.
 | `make sizing`  | chooses I_B and every size, writes cells/transconductor/sizes.spice and prints the budget table |
 | `make compare` | runs the op and dc benches on the schematic netlist and prints them beside the hand values |
 | `make offset`  | offset sensitivity of every unit on the schematic netlist at tt 27 °C, outside CI |
+| `make gradient` | offset at 1 mV/mm of every matched group of the first block layout and of the four group cells, from their GDS, at tt 27 °C, ss −40 °C and ff 85 °C, outside CI |
 | `make noise`   | the hand noise of every condition from each device's own noise, outside CI |
 | `make mc`      | a bench on the extracted netlist with mismatch samples (BENCH=offset, SAMPLES=200, CORNER=tt, TEMP for one temperature), outside CI |
 | `make bench-primitives` | times the drawing of 100 units and of the block's PMOS mirror against the kit's PCells, outside CI |
