@@ -192,18 +192,26 @@ def _stage_of(subcircuit):
     return stages
 
 
-def _schematic(subcircuit, name):
-    schematic = kdb.Netlist()
+def _empty_netlist(name):
+    """A netlist of one circuit with a three-terminal class per model."""
+    empty = kdb.Netlist()
     circuit = kdb.Circuit()
     circuit.name = name
-    schematic.add(circuit)
+    empty.add(circuit)
     classes = {}
     for model in MODELS:
         device_class = kdb.DeviceClassMOS3Transistor()
         device_class.name = model
-        schematic.add(device_class)
+        device_class.equal_parameters = (
+            kdb.EqualDeviceParameters.ignore(kdb.DeviceClassMOS3Transistor.PARAM_W)
+            + kdb.EqualDeviceParameters.ignore(kdb.DeviceClassMOS3Transistor.PARAM_L))
+        empty.add(device_class)
         classes[model] = device_class
+    return empty, circuit, classes
 
+
+def _schematic(subcircuit, name):
+    schematic, circuit, classes = _empty_netlist(name)
     nets = {}
 
     def net(label):
@@ -224,17 +232,7 @@ def _schematic(subcircuit, name):
 
 
 def _layout_netlist(gates, name):
-    extracted = kdb.Netlist()
-    circuit = kdb.Circuit()
-    circuit.name = name
-    extracted.add(circuit)
-    classes = {}
-    for model in MODELS:
-        device_class = kdb.DeviceClassMOS3Transistor()
-        device_class.name = model
-        extracted.add(device_class)
-        classes[model] = device_class
-
+    extracted, circuit, classes = _empty_netlist(name)
     nets = {}
     index = {}
     for number, gate in enumerate(gates):
@@ -263,11 +261,6 @@ def name_units(gates, unclaimed, subcircuit, cell):
 
     extracted, layout_circuit, index = _layout_netlist(gates, cell)
     schematic, schematic_circuit, owner = _schematic(subcircuit, cell)
-    for model in MODELS:
-        parameters = (kdb.EqualDeviceParameters.ignore(kdb.DeviceClassMOS3Transistor.PARAM_W)
-                      + kdb.EqualDeviceParameters.ignore(kdb.DeviceClassMOS3Transistor.PARAM_L))
-        extracted.device_class_by_name(model).equal_parameters = parameters
-        schematic.device_class_by_name(model).equal_parameters = parameters
 
     comparer = kdb.NetlistComparer()
     for port in subcircuit.ports:
