@@ -1523,7 +1523,8 @@ wired to its nets on Metal1 to Metal3, so every figure has a hand value.
   direction.
 - A missing GDS, a gate region of a transistor that is not in the netlist,
   an Activ island under poly (a gate region of no transistor), a unit with
-  no gate region, a thin-oxide gate, an unknown device in a group or in the
+  no gate region, a drain or a source wired to another net than the
+  netlist's, a thin-oxide gate, an unknown device in a group or in the
   netlist, an empty group, a unit without sensitivity and eight garbled or
   missing sensitivity files each fail with a message that names the fault.
   So do a DC sweep with no crossing or two, and garbled or missing sweep

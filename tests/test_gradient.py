@@ -214,6 +214,13 @@ def test_unit_without_a_gate_region_fails(tmp_path):
         drawn(tmp_path, [t for t in SYMMETRIC if t.unit != "XM1B"])
 
 
+@pytest.mark.parametrize("unit, field, net", [("XM1B", "drain", "D2"), ("XM3B", "source", "VSS")])
+def test_wiring_other_than_the_netlist_fails(tmp_path, unit, field, net):
+    wired = [madeup.Transistor(**{**t.__dict__, field: net}) if t.unit == unit else t for t in SYMMETRIC]
+    with pytest.raises(gradient.GradientError, match="connectivity does not match the netlist"):
+        drawn(tmp_path, wired)
+
+
 def test_thin_oxide_gate_is_an_unknown_device(tmp_path):
     thin = [madeup.Transistor(t.unit, t.model, t.x, t.y, t.drain, t.gate, t.source, t.unit != "XM4B")
             for t in SYMMETRIC]
