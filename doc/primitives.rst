@@ -1291,7 +1291,9 @@ layout, each in its worst direction (the length of its x, y vector),
 because the two thresholds drift independently, and the offset is the sum
 of both lengths. A threshold rise of an NMOS unit is a gate shift down, so
 NMOS figures carry the opposite sign of a threshold gradient. The block
-figure, which takes magnitudes, does not depend on that.
+figure, which takes magnitudes, does not depend on that. The study covers
+a threshold gradient only. A gradient of the current factor is not
+measured.
 
 12.2 Figures
 ~~~~~~~~~~~~
