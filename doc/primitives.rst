@@ -1032,15 +1032,6 @@ given in the first table below, in percent and MΩ.
    :header-rows: 1
    :widths: 16 12 12 12 12 12 12 12
 
-Every copy carries 0.005% to 0.020% less than its diode, under the 0.025%
-limit everywhere. The block's offset sees Vx/4 of ``|e11| + |e14| + |e12| +
-|e16 − e15|``, which is 56 µV at the largest errors (ff −40 °C) with the Vx of
-ss 85 °C, against the 0.2 mV allowed. m15 and m16 against M17 are larger,
-and m16 is closest to its limit, at −0.0195% (section 10.3). MB1, which
-has no row, reads −0.021% to −0.027%. The least resistance of the M12 leg
-is 6.9 to 12.9 GΩ. The sigmas of the same run are given in the table
-below, in percent.
-
    * - Condition
      - m15 error
      - m16 error
@@ -1121,6 +1112,95 @@ below, in percent.
      - −0.0049
      - −0.0084
      - 6,907
+
+Every copy carries 0.005% to 0.020% less than its diode, under the 0.025%
+limit everywhere. The block's offset sees Vx/4 of ``|e11| + |e14| + |e12| +
+|e16 − e15|``, which is 56 µV at the largest errors (ff −40 °C) with the Vx of
+ss 85 °C, against the 0.2 mV allowed. m15 and m16 against M17 are larger,
+and m16 is closest to its limit, at −0.0195% (section 10.3). MB1, which
+has no row, reads −0.021% to −0.027%. The least resistance of the M12 leg
+is 6.9 to 12.9 GΩ.
+
+The sigmas are given in the table below, in percent. They come from
+`signoff run signoff/primitives.toml` in `bash .ci/run` on a clean clone
+of commit f5c0e42 with two cores, which ended in SIGNOFF PASS with 29 of
+29 rows met and gave every error and resistance of the table above to the
+digits shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Condition
+     - m15 sigma
+     - m16 sigma
+     - m16_m15 sigma
+     - m11 sigma
+     - m14 sigma
+     - m12 sigma
+   * - tt −40 °C
+     - 0.304
+     - 0.359
+     - 0.341
+     - 0.352
+     - 0.305
+     - 0.348
+   * - tt 27 °C
+     - 0.268
+     - 0.320
+     - 0.302
+     - 0.312
+     - 0.271
+     - 0.308
+   * - tt 85 °C
+     - 0.237
+     - 0.286
+     - 0.269
+     - 0.278
+     - 0.243
+     - 0.276
+   * - ss −40 °C
+     - 0.295
+     - 0.350
+     - 0.332
+     - 0.342
+     - 0.297
+     - 0.339
+   * - ss 27 °C
+     - 0.260
+     - 0.312
+     - 0.294
+     - 0.304
+     - 0.264
+     - 0.301
+   * - ss 85 °C
+     - 0.231
+     - 0.279
+     - 0.262
+     - 0.271
+     - 0.237
+     - 0.269
+   * - ff −40 °C
+     - 0.312
+     - 0.369
+     - 0.351
+     - 0.361
+     - 0.313
+     - 0.357
+   * - ff 27 °C
+     - 0.275
+     - 0.328
+     - 0.310
+     - 0.320
+     - 0.278
+     - 0.317
+   * - ff 85 °C
+     - 0.244
+     - 0.293
+     - 0.276
+     - 0.286
+     - 0.249
+     - 0.283
 
 The largest sigma is 0.369% (M16 against M17 at ff −40 °C), under the
 limit of 0.45%. A 40-sample sigma scatters by about 11%, so differences
@@ -1239,13 +1319,66 @@ nmos_array_mb, pmos_array_ma and pmos_array_mb). A first version of the
 deck held every member diode-connected at the gate voltages of the units
 bench, 1.2 V and 1.3 V. In a `signoff sim` run of that deck the NMOS
 members drew about 0.2 mA each, the VSS wiring of nmos_array rose 2.1 mV,
-and its members read 1.4% to 2.2% low. At I_B the wiring matters far less, as the table below shows.
+and its members read 1.4% to 2.2% low. At I_B the wiring matters far
+less, as the table below shows.
 
-The figures of the same run are given in the table below, in percent.
+The figures of the clean-clone run of commit f5c0e42 (section 10.4) are
+given in the table below, in percent.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 20 20 20 20 20
+
+   * - Condition
+     - nmos_array_ma
+     - nmos_array_mb
+     - pmos_array_ma
+     - pmos_array_mb
+   * - tt −40 °C
+     - −0.1106
+     - −0.1040
+     - −0.0302
+     - −0.0304
+   * - tt 27 °C
+     - −0.0900
+     - −0.0850
+     - −0.0262
+     - −0.0264
+   * - tt 85 °C
+     - −0.0777
+     - −0.0736
+     - −0.0234
+     - −0.0236
+   * - ss −40 °C
+     - −0.1089
+     - −0.1023
+     - −0.0298
+     - −0.0300
+   * - ss 27 °C
+     - −0.0888
+     - −0.0837
+     - −0.0259
+     - −0.0260
+   * - ss 85 °C
+     - −0.0767
+     - −0.0725
+     - −0.0232
+     - −0.0233
+   * - ff −40 °C
+     - −0.1123
+     - −0.1059
+     - −0.0306
+     - −0.0308
+   * - ff 27 °C
+     - −0.0912
+     - −0.0863
+     - −0.0265
+     - −0.0267
+   * - ff 85 °C
+     - −0.0786
+     - −0.0746
+     - −0.0237
+     - −0.0238
 
 tests/test_members_bench.py feeds the post made-up runs just either side of
 each limit, with the drawn and copied currents in both orders, and missing
