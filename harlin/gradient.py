@@ -89,11 +89,11 @@ def _centroid(polygon):
     return abs(twice) / 2, cx / (3 * twice), cy / (3 * twice)
 
 
-def _region_centroid(region):
+def _region_centroid(region, dbu):
     area, sx, sy = 0.0, 0.0, 0.0
     for polygon in region.each():
         if polygon.holes():
-            raise GradientError(f"gate region at {_where(polygon.bbox().center())} has a hole")
+            raise GradientError(f"gate region at {_where(polygon.bbox().center(), dbu)} has a hole")
         part, x, y = _centroid(polygon)
         area += part
         sx += part * x
@@ -101,7 +101,7 @@ def _region_centroid(region):
     return area, sx / area, sy / area
 
 
-def _where(point, dbu=tech.DBU):
+def _where(point, dbu):
     return f"({point.x * dbu:.3f}, {point.y * dbu:.3f}) um"
 
 
@@ -131,7 +131,7 @@ def extract(gds):
     thin = gate - thick
     if not thin.is_empty():
         raise GradientError(f"{Path(gds).name}: unknown device, gate at "
-                            f"{_where(thin.bbox().center())} has no ThickGateOx")
+                            f"{_where(thin.bbox().center(), layout.dbu)} has no ThickGateOx")
 
     l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("sg13_hv_nmos"),
                         {"SD": ndiff, "G": ngate, "P": poly})
@@ -158,7 +158,7 @@ def extract(gds):
             region += part
         region = region & gate
         claimed += region
-        area, x, y = _region_centroid(region)
+        area, x, y = _region_centroid(region, layout.dbu)
         names = [device.net_for_terminal(terminal).expanded_name() for terminal in range(3)]
         gates.append(Gate(device.device_class().name, x * layout.dbu, y * layout.dbu,
                           area * layout.dbu ** 2, *names))
