@@ -333,6 +333,8 @@ def test_crossing_is_interpolated_on_either_slope():
 @pytest.mark.parametrize("currents, message", [
     ([1.0, 2.0, 3.0], "does not cross zero"),
     ([-1.0, 1.0, -1.0], "crosses zero 2 times"),
+    ([-1.0, 0.0, 1.0, -1.0], "crosses zero 2 times"),
+    ([1.0, 0.0, 1.0, 0.0], "crosses zero 2 times"),
 ])
 def test_crossing_must_be_one(currents, message):
     with pytest.raises(offset_check.OffsetError, match=message):
@@ -424,6 +426,14 @@ def test_script_prints_every_group_of_the_block_and_cells(built, capsys):
         assert re.search(rf"^{name} +\d+ ", cells, re.MULTILINE), name
     assert re.search(r"^block vos +\d+\.\d+ uV", block, re.MULTILINE)
     assert (built / "sensitivity" / "report.txt").read_text() == text
+
+
+def test_script_fails_on_sensitivities_of_another_condition(built, tmp_path):
+    (tmp_path / "tt_27").mkdir()
+    madeup.sensitivities(tmp_path / "tt_27" / "sensitivity_units.csv", SENSITIVITY, "ss", -40)
+    with pytest.raises(gradient.GradientError, match="sensitivities of tt 27 C were written for ss -40 C"):
+        script.main(["--at", "tt:27", "--folder", str(tmp_path), "--reuse",
+                     "--block", str(built / "transconductor.gds"), "--primitives", str(built / "primitives")])
 
 
 def test_script_fails_on_a_missing_sensitivity_file(built, tmp_path):

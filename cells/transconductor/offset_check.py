@@ -479,16 +479,17 @@ def read_sweep(path, vcm):
 def crossing(points):
     """Input of the one zero crossing of the current, interpolated linearly."""
     signs = [(current > 0) - (current < 0) for _, current in points]
-    if 0 in signs:
-        return points[signs.index(0)][0]
-    changes = [index for index in range(len(points) - 1) if signs[index] != signs[index + 1]]
-    if not changes:
+    found = [points[index][0] for index, sign in enumerate(signs) if sign == 0]
+    for index in range(len(points) - 1):
+        if signs[index] * signs[index + 1] < 0:
+            (x1, i1), (x2, i2) = points[index], points[index + 1]
+            found.append(x1 - i1 * (x2 - x1) / (i2 - i1))
+    if not found:
         raise OffsetError(f"the output current does not cross zero between "
                           f"{points[0][0] * 1e6:.4g} and {points[-1][0] * 1e6:.4g} uV")
-    if len(changes) > 1:
-        raise OffsetError(f"the output current crosses zero {len(changes)} times")
-    (x1, i1), (x2, i2) = points[changes[0]], points[changes[0] + 1]
-    return x1 - i1 * (x2 - x1) / (i2 - i1)
+    if len(found) > 1:
+        raise OffsetError(f"the output current crosses zero {len(found)} times")
+    return found[0]
 
 
 def swept_shift(shifts, netlist_path=NETLIST, corner="tt", temp=27.0, folder=None, bias=None):
