@@ -23,27 +23,33 @@ VIA_END     = M1_VIA_END
 M1_END      = M1_CONT_END
 
 RISER       = VIA + 2 * to_dbu(RULES["V1_c"])   # Metal1 column and riser width
-TRACK       = 2 * VIA + VIA_SPACE + 20          # Metal2 track, two stacked cuts
-TRACK_SPACE = 280                               # above Mn.e beside a wide line
-PITCH_Y     = TRACK + TRACK_SPACE
-JUMPER      = 300                               # Metal3 column between bands
-JUMPER_STEP = 600
-ACTIV_GAP   = 300                               # Activ to Activ of neighbour units
-BAND_GAP    = 400                               # track band to Activ or gate head
+TRACK       = to_dbu(RULES["Mn_a"])             # signal track, Metal2
+TRACK_SPACE = to_dbu(RULES["Mn_b"])
+RAIL        = 2 * VIA + VIA_SPACE + 20          # bulk rail, two stacked cuts
+RAIL_SPACE  = to_dbu(RULES["Mn_e"])             # beside a line wider than 0.39 um
+PAIR        = VIA + VIA_SPACE                   # cut centre to cut centre along a track
+PAD         = 2 * VIA + VIA_SPACE + 2 * VIA_END # Metal1 and Metal3 pad along a track
+PAD_M1      = VIA + 2 * to_dbu(RULES["V1_c"])
+PAD_M3      = VIA + 2 * to_dbu(RULES["Vn_c"])
+JUMPER      = TRACK                             # Metal3 column between bands
+JUMPER_STEP = PAD // 2 + TRACK_SPACE + JUMPER // 2
+ACTIV_GAP   = 340                               # pads of facing columns pass a riser at 0.185 um
+BAND_GAP    = 200                               # track band to Activ or gate head
 HEAD_GAP    = 220                               # Activ to gate head poly
-HEAD        = 2 * CONT + CONT_SPACE + 2 * POLY_CONT
+HEAD        = CONT + 2 * POLY_CONT
 EDGE        = 150                               # metal to cell edge, half a space
 WELL        = to_dbu(RULES["NW_c1"])            # Activ to cell edge
 BAR_LEFT    = 200                               # bulk bar, Metal1
 BAR         = RISER
 JUMPER_GAP  = 400                               # last Activ to first jumper
+BESIDE_GAP  = 340                               # last unit of a row to the units beside it
 TAP         = CONT + 2 * CONT_ACTIV             # tap column Activ width
 TAP_INSET   = 300                               # tap Activ to the array's edge, TGO.a
 IMPLANT     = to_dbu(RULES["pSD_c1"])           # pSD around a tap, or its hole
 TIE_REACH   = 19000                             # LU.a and LU.b reach, less a margin
 
-# The two cuts of every via are stacked along the riser, so that a track is
-# one wide line and a riser stays one via wide for any gate length.
+# A rail holds its two cuts stacked across it. A signal track is one cut
+# high, so its two cuts stand side by side along it on a pad.
 CUTS = (10, 10 + VIA + VIA_SPACE)
 
 LETTER = re.compile(r"[A-Z]\Z")
@@ -73,7 +79,8 @@ class Member:
 
     stages, if given, holds the stage (1 to series) of each of the member's
     units in reading order of the patterns. By default the first `parallel`
-    units are stage 1, the next stage 2, and so on.
+    units are stage 1, the next stage 2, and so on. flips, if given, holds 1
+    for each unit in that order that is drawn mirrored, drain column left.
     """
     name: str
     letter: str
@@ -84,6 +91,7 @@ class Member:
     gate: str
     source: str
     stages: str = ""
+    flips: str = ""
 
     def stage_net(self, stage):
         return f"{self.name}_{stage}"
@@ -112,6 +120,7 @@ class Placed:
     source: str
     drain: str
     gate: str
+    flip: bool = False
     gates: list = field(default_factory=list)
 
 
@@ -235,12 +244,25 @@ def _check_array(array, shared_drains=()):
             raise ArrayError(f"{member.name} ({letter}) has {found} units in the pattern, "
                              f"expected {member.series} x {member.parallel} = {wanted}")
 
+    # odd shares stand in pairs of rows, the second reversed
+    for letter, member in members.items():
+        if member.series * member.parallel == 1:
+            continue
+        odd = [row for row, pattern in enumerate(patterns) if pattern.count(letter) % 2]
+        unpaired = [row for row in odd
+                    if row ^ 1 >= len(patterns) or patterns[row] != patterns[row ^ 1][::-1]]
+        if unpaired:
+            raise ArrayError(f"{member.name} ({letter}) has an odd share of row {unpaired[0] + 1} "
+                             f"without its reversed partner row; rows with odd shares come in pairs "
+                             f"({len(odd)} such rows of {len(patterns)})")
+
     placed = {}
     for letter, member in members.items():
         stages = _stages(member)
-        for (row, column), stage in zip(occurrences[letter], stages):
+        flips = _flips(member)
+        for (row, column), stage, flip in zip(occurrences[letter], stages, flips):
             source, drain = member.nets_of(stage)
-            placed[row, column] = Placed(member.name, stage, row, column, source, drain, member.gate)
+            placed[row, column] = Placed(member.name, stage, row, column, source, drain, member.gate, flip)
     return members, placed, length, fingers
 
 
@@ -261,6 +283,15 @@ def _stages(member):
     return stages
 
 
+def _flips(member):
+    count = member.series * member.parallel
+    if not member.flips:
+        return [False] * count
+    if not isinstance(member.flips, str) or len(member.flips) != count or set(member.flips) - {"0", "1"}:
+        raise ArrayError(f"{member.name}: flips {member.flips!r} must be {count} digits 0 or 1")
+    return [c == "1" for c in member.flips]
+
+
 # ----------------------------------------------------------------------------
 # Pattern from unit counts
 # ----------------------------------------------------------------------------
@@ -271,7 +302,11 @@ def interleave(counts, rows=1):
     Each row takes an equal share of every member. Half of a member's share
     goes left of the centre in turn with the others and the other half is
     mirrored to the right, so each member's units have their centroid on the
-    row's centre line. An odd share puts one unit in the middle.
+    row's centre line. An odd share puts one unit of each such member in a
+    middle run, which leaves its centroid off the centre line, so such rows
+    come in pairs with the second reversed and an odd number of rows fails.
+    A member of one unit, such as a cascode, has no centroid to keep and may
+    stand alone.
     """
     rows = _count("rows", rows, 1, 50)
     counts = list(counts)
@@ -295,8 +330,12 @@ def interleave(counts, rows=1):
                 left.append(letter)
                 halves[letter] -= 1
     middle = [letter for letter in letters if shares[letter] % 2]
+    paired = [letter for letter in middle if shares[letter] * rows > 1]
+    if paired and rows % 2:
+        raise ArrayError(f"{', '.join(paired)} would have an odd share of each of {rows} rows; "
+                         f"rows with odd shares come in pairs, the second reversed")
     row = DUMMY + "".join(left + middle + left[::-1]) + DUMMY
-    return tuple(row for _ in range(rows))
+    return tuple(row if number % 2 == 0 else row[::-1] for number in range(rows))
 
 
 # ----------------------------------------------------------------------------
@@ -308,7 +347,8 @@ class _Row:
     array: int
     index: int
     pattern: str
-    gate_up: bool
+    gate_up: bool = False
+    beside: list = field(default_factory=list)
     zone: tuple = (0, 0)
     sd_band: int = 0
     gate_band: int = 0
@@ -332,7 +372,47 @@ def _order(members, bulk):
     return nets
 
 
-def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
+def _column_nets(unit, fingers):
+    """Net of each contact column from the left."""
+    first, second = (unit.drain, unit.source) if unit.flip else (unit.source, unit.drain)
+    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
+
+
+def _lanes(nets, single, bulk, order):
+    """Tracks of one band from its nets and their column ordinals.
+
+    A stage net of a member with one unit per stage joins two risers, so it
+    is drawn as a segment between them, and segments that do not come within
+    two columns of each other share a lane.
+    """
+    lanes = [[(net, None)] for net in order if net in nets and net not in single]
+    segments = sorted((min(nets[net]), max(nets[net]), net) for net in nets if net in single)
+    packed = []
+    for low, high, net in segments:
+        for lane in packed:
+            if lane[-1][1][1] + 2 <= low:
+                lane.append((net, (low, high)))
+                break
+        else:
+            packed.append([(net, (low, high))])
+    return lanes + packed
+
+
+def _lane_height(lane, bulk):
+    return RAIL if lane[0][0] == bulk and lane[0][1] is None else TRACK
+
+
+def _band_height(lanes, bulk):
+    height = 0
+    for number, lane in enumerate(lanes):
+        if number:
+            rails = _lane_height(lanes[number - 1], bulk) == RAIL or _lane_height(lane, bulk) == RAIL
+            height += RAIL_SPACE if rails else TRACK_SPACE
+        height += _lane_height(lane, bulk)
+    return height
+
+
+def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), beside=None):
     if not isinstance(layout, kdb.Layout) or abs(layout.dbu - 0.001) > 1e-12:
         raise ArrayError("layout must be a klayout.db.Layout with a dbu of 0.001 um")
     _net("bulk", bulk)
@@ -351,104 +431,174 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
         for net in _order(members, bulk):
             if net not in order:
                 order.append(net)
+    single = {member.stage_net(stage) for members, *_ in checked for member in members.values()
+              if member.parallel == 1 for stage in range(1, member.series)}
 
-    # rows from the bottom, arrays stacked in the order given from the top
+    # rows from the bottom, arrays stacked in the order given from the top,
+    # and the rows of an array beside the others right of the lowest rows
+    stacked = [number for number in range(len(arrays)) if number != beside]
     rows = []
-    for number in reversed(range(len(arrays))):
+    for number in reversed(stacked):
         patterns = arrays[number].patterns
         for index in reversed(range(len(patterns))):
-            rows.append(_Row(number, index, patterns[index], gate_up=False))
+            rows.append(_Row(number, index, patterns[index]))
+    if beside is not None:
+        extra = list(reversed(range(len(arrays[beside].patterns))))
+        if len(extra) > len(rows):
+            raise ArrayError(f"{len(extra)} rows cannot stand beside {len(rows)} rows")
+        for row, index in zip(rows, extra):
+            row.beside.append((beside, index))
 
-    units_of_row = []
-    for row in rows:
-        members, placed, length, fingers = checked[row.array]
+    def units_of(number, index):
+        members, placed, length, fingers = checked[number]
         units = []
-        for column, letter in enumerate(row.pattern):
-            unit = placed.get((row.index, column))
+        for column, letter in enumerate(arrays[number].patterns[index]):
+            unit = placed.get((index, column))
             if unit is None:
-                unit = Placed(None, 0, row.index, column, bulk, bulk, bulk)
+                unit = Placed(None, 0, index, column, bulk, bulk, bulk)
             units.append(unit)
-        units_of_row.append(units)
+        return units
+
+    segments_of_row = [[(row.array, units_of(row.array, row.index))] +
+                       [(number, units_of(number, index)) for number, index in row.beside] for row in rows]
+
+    def fingers_of(number):
+        return checked[number][3]
+
+    def agree(lower, upper, gate):
+        for (number, below), (other, above) in zip(lower, upper):
+            if number != other or len(below) != len(above):
+                return False
+            for a, b in zip(below, above):
+                if gate and a.gate != b.gate:
+                    return False
+                if not gate and _column_nets(a, fingers_of(number)) != _column_nets(b, fingers_of(number)):
+                    return False
+        return True
+
+    # End dummies reach the bulk sideways, the first through the bar, the
+    # last through the ring and those between a row and the units beside it
+    # through a tie column kept there, so that no band holds the bulk net
+    # for dummies alone.
+    linked = set()
+    if ring:
+        for position, segments in enumerate(segments_of_row):
+            for index, (number, units) in enumerate(segments):
+                for column in (0, len(units) - 1):
+                    if units[column].member is None:
+                        linked.add((position, index, column))
+
+    # column ordinals of every net, row by row
+    ordinals = []
+    for position, segments in enumerate(segments_of_row):
+        sd, gates, count = {}, {}, 0
+        for index, (number, units) in enumerate(segments):
+            for column, unit in enumerate(units):
+                columns = _column_nets(unit, fingers_of(number))
+                for offset, net in enumerate(columns):
+                    if (position, index, column) not in linked:
+                        sd.setdefault(net, []).append(count + offset)
+                if unit.member is not None:
+                    gates.setdefault(unit.gate, []).append(count + len(columns) // 2)
+                count += len(columns)
+        ordinals.append((sd, gates))
 
     # bands: neighbour rows of an array face each other with the same kind
     # of band and share it where every column carries the same nets on that
-    # side, because their risers meet in the shared band
-    stack, bands = [], []
-    for position, row in enumerate(rows):
-        previous = rows[position - 1] if position else None
-        if previous is None or previous.array != row.array:
-            if previous is not None:
-                stack.append(("gap", 2 * EDGE))
-            row.gate_up = False
-            bands.append([])
-            stack.append(("band", len(bands) - 1))
-        else:
-            row.gate_up = not previous.gate_up
-            lower, upper = units_of_row[position - 1], units_of_row[position]
-            if previous.gate_up:
-                agree = all(a.gate == b.gate for a, b in zip(lower, upper))
-            else:
-                agree = all((a.source, a.drain) == (b.source, b.drain) for a, b in zip(lower, upper))
-            if not agree:
-                stack.append(("gap", 2 * EDGE))
-                bands.append([])
+    # side, because their risers meet in the shared band; each array starts
+    # with the orientation that gives the lower cell
+    def plan(starts):
+        stack, bands, sides = [], [], []
+        up = None
+        for position, row in enumerate(rows):
+            previous = rows[position - 1] if position else None
+            if previous is None or previous.array != row.array:
+                if previous is not None:
+                    stack.append(("gap", 2 * EDGE))
+                up = starts[row.array]
+                bands.append({})
                 stack.append(("band", len(bands) - 1))
-        below = len(bands) - 1
-        stack.append(("row", row))
-        bands.append([])
-        stack.append(("band", len(bands) - 1))
-        above = len(bands) - 1
-        row.gate_band, row.sd_band = (above, below) if row.gate_up else (below, above)
-
-    for row, units in zip(rows, units_of_row):
-        for unit in units:
-            for net in (unit.source, unit.drain):
-                if net not in bands[row.sd_band]:
-                    bands[row.sd_band].append(net)
-            if unit.gate not in bands[row.gate_band]:
-                bands[row.gate_band].append(unit.gate)
-    bands = [sorted(band, key=order.index) for band in bands]
-
-    # heights
-    def band_height(band):
-        return len(band) * PITCH_Y - TRACK_SPACE if band else 0
+            else:
+                was = up
+                up = not up
+                if not agree(segments_of_row[position - 1], segments_of_row[position], gate=was):
+                    stack.append(("gap", 2 * EDGE))
+                    bands.append({})
+                    stack.append(("band", len(bands) - 1))
+            below = len(bands) - 1
+            stack.append(("row", position))
+            bands.append({})
+            stack.append(("band", len(bands) - 1))
+            above = len(bands) - 1
+            gate_band, sd_band = (above, below) if up else (below, above)
+            sides.append((up, gate_band, sd_band))
+            sd, gates = ordinals[position]
+            for net, found in sd.items():
+                bands[sd_band].setdefault(net, []).extend(found)
+            for net, found in gates.items():
+                bands[gate_band].setdefault(net, []).extend(found)
+        count = {}
+        for band in bands:
+            for net in band:
+                count[net] = count.get(net, 0) + 1
+        local = {net for net in single if count.get(net) == 1}
+        lanes = [_lanes(band, local, bulk, order) for band in bands]
+        height = 2 * EDGE + sum(item for kind, item in stack if kind == "gap")
+        height += sum(_band_height(lane, bulk) for lane in lanes)
+        for row in rows:
+            height += 2 * BAND_GAP + zone_height(row)
+        return height, stack, bands, lanes, sides
 
     widths = {}
     for number, (members, placed, length, fingers) in enumerate(checked):
         widths[number] = max(to_dbu(member.w) for member in members.values())
-    zone_height = {number: widths[number] + HEAD_GAP + HEAD for number in widths}
 
-    track_y = {}
+    def zone_height(row):
+        return max(widths[number] for number in [row.array] + [n for n, _ in row.beside]) + HEAD_GAP + HEAD
+
+    choices = []
+    for mask in range(2 ** len(stacked)):
+        starts = {number: bool(mask >> bit & 1) for bit, number in enumerate(stacked)}
+        choices.append(plan(starts))
+    height, stack, bands, lanes, sides = min(choices, key=lambda choice: choice[0])
+    for row, (up, gate_band, sd_band) in zip(rows, sides):
+        row.gate_up, row.gate_band, row.sd_band = up, gate_band, sd_band
+
+    # heights
+    track_y, tracks = {}, {}
     y = EDGE
     for kind, item in stack:
         if kind == "gap":
             y += item
         elif kind == "band":
             track_y[item] = y
-            y += band_height(bands[item])
+            for number, lane in enumerate(lanes[item]):
+                if number:
+                    rails = _lane_height(lanes[item][number - 1], bulk) == RAIL or _lane_height(lane, bulk) == RAIL
+                    y += RAIL_SPACE if rails else TRACK_SPACE
+                for net, span in lane:
+                    tracks[item, net] = y
+                y += _lane_height(lane, bulk)
         else:
-            item.zone = (y + BAND_GAP, y + BAND_GAP + zone_height[item.array])
-            y = item.zone[1] + BAND_GAP
-    y += EDGE
-    height = y
+            row = rows[item]
+            row.zone = (y + BAND_GAP, y + BAND_GAP + zone_height(row))
+            y = row.zone[1] + BAND_GAP
+    segmented = {(index, net) for index, band in enumerate(lanes) for lane in band for net, span in lane if span}
 
-    tracks = {}
-    for index, band in enumerate(bands):
-        for number, net in enumerate(band):
-            bottom = track_y[index] + number * PITCH_Y
-            tracks[index, net] = bottom
+    def band_top(index):
+        return track_y[index] + _band_height(lanes[index], bulk)
 
     # columns, with tie columns wherever a unit would lie out of reach of a tie
     grid = to_dbu(BBOX_GRID)
     height = -(-height // grid) * grid
     first_activ = max(WELL, BAR_LEFT + BAR + 180 - (CONT_ACTIV + CONT // 2 - RISER // 2))
-    array_y = {}
-    for position, row in enumerate(rows):
-        bands_of_row = (track_y[row.sd_band], track_y[row.gate_band])
-        low, high = array_y.get(row.array, (height, 0))
-        array_y[row.array] = (min(low, min(bands_of_row) - EDGE),
-                              max(high, max(track_y[b] + band_height(bands[b]) for b in
-                                            (row.sd_band, row.gate_band)) + EDGE))
+    array_y, rows_of = {}, {}
+    for row in rows:
+        for number in [row.array] + [n for n, _ in row.beside]:
+            low, high = array_y.get(number, (height, 0))
+            array_y[number] = (min(low, min(track_y[row.sd_band], track_y[row.gate_band]) - EDGE),
+                               max(high, max(band_top(row.sd_band), band_top(row.gate_band)) + EDGE))
+            rows_of.setdefault(number, []).append(row)
 
     jumped = []
     for net in order:
@@ -458,7 +608,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
             jumped.append(net)
 
     def strip_right(units_end):
-        return max([units_end + JUMPER_GAP] + [units_end + JUMPER_GAP + index * JUMPER_STEP + JUMPER
+        return max([units_end + JUMPER_GAP] + [units_end + JUMPER_GAP + index * JUMPER_STEP + JUMPER // 2 + PAD // 2
                                                for index in range(len(jumped))]) + 200
 
     def cell_width(units_end):
@@ -471,9 +621,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
     for number, (members, placed, length, fingers) in enumerate(checked):
         sizes[number] = (len(arrays[number].patterns[0]), _unit_width(length, fingers))
         far = 0
-        for row in rows:
-            if row.array != number:
-                continue
+        for row in rows_of[number]:
             low, high = row.zone
             middle = height / 2
             nearest = middle if low <= middle <= high else (high if high < middle else low)
@@ -481,25 +629,37 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
         needs[number] = not ring or far > TIE_REACH
 
     ties = {number: 0 for number in sizes}
+    last = {number: not ring for number in sizes}
+    host = rows[0].array
+    if beside is not None and ring:
+        needs[host] = last[host] = True
     while True:
-        lefts, taps = {}, {}
-        for number, (count, unit_width) in sizes.items():
+        lefts, taps, ends = {}, {}, {}
+        for number in stacked + ([beside] if beside is not None else []):
+            count, unit_width = sizes[number]
+            start = first_activ if number != beside else max(ends[n] for n in stacked) + BESIDE_GAP
             boundaries = _tie_boundaries(count, ties[number], ends=not ring) if needs[number] else []
-            lefts[number], taps[number] = _place_columns(first_activ, count, unit_width, boundaries)
-        units_end = max(max([lefts[number][-1] + unit_width] + [x + TAP for x in taps[number]])
-                        for number, (count, unit_width) in sizes.items())
+            if needs[number] and last[number]:
+                boundaries = sorted(set(boundaries) | {count})
+            lefts[number], taps[number] = _place_columns(start, count, unit_width, boundaries)
+            ends[number] = max([lefts[number][-1] + unit_width] + [x + TAP for x in taps[number]])
+        units_end = max(ends.values())
         width = cell_width(units_end)
-        sides = (-CLEARANCE, width + CLEARANCE) if ring else (None, None)
+        sides_x = (-CLEARANCE, width + CLEARANCE) if ring else (None, None)
         short = {}
         for number, (count, unit_width) in sizes.items():
             if needs[number]:
-                reach = _row_reach(lefts[number], unit_width, taps[number], *sides)
+                reach = _row_reach(lefts[number], unit_width, taps[number], *sides_x)
                 if reach > TIE_REACH:
                     short[number] = reach
         if not short:
             break
+        # a column after the last unit shifts no unit, so it comes first
         for number, reach in short.items():
             count = sizes[number][0]
+            if not last[number]:
+                last[number] = True
+                continue
             ties[number] += 2 if count % 2 else 1
             if ties[number] > count + 1:
                 raise ArrayError(f"a unit {sizes[number][1] / 1000:g} um wide lies {reach / 1000:.2f} um "
@@ -508,11 +668,31 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
     jumper_x = {net: units_end + JUMPER_GAP + index * JUMPER_STEP for index, net in enumerate(jumped)}
     track_right = strip_right(units_end)
 
+    # riser places of the segmented nets
+    spans = {}
+    for row, segments in zip(rows, segments_of_row):
+        for number, units in segments:
+            length, fingers = checked[number][2], checked[number][3]
+            for column, unit in enumerate(units):
+                left = lefts[number][column]
+                for offset, net in enumerate(_column_nets(unit, fingers)):
+                    if (row.sd_band, net) in segmented:
+                        x = left + CONT_ACTIV + CONT // 2 + offset * (2 * CONT_GATE + length + CONT)
+                        low, high = spans.get((row.sd_band, net), (x, x))
+                        spans[row.sd_band, net] = (min(low, x), max(high, x))
+
+    def track_box(index, net):
+        bottom = tracks[index, net]
+        top = bottom + (RAIL if net == bulk and (index, net) not in segmented else TRACK)
+        if (index, net) in segmented:
+            low, high = spans[index, net]
+            return kdb.Box(low - PAD // 2, bottom, high + PAD // 2, top)
+        return kdb.Box(EDGE, bottom, track_right, top)
+
     # pins
     pins = {}
-    for (index, net), bottom in sorted(tracks.items(), key=lambda item: item[1]):
-        box = kdb.Box(EDGE, bottom, track_right, bottom + TRACK)
-        pins.setdefault(net, []).append(("Metal2", _dbox(box)))
+    for (index, net) in sorted(tracks, key=lambda key: tracks[key]):
+        pins.setdefault(net, []).append(("Metal2", _dbox(track_box(index, net))))
 
     ring_cell = None
     if ring:
@@ -526,7 +706,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
     description = json.dumps({
         "arrays": [[vars(array.unit), [vars(m) for m in array.members], list(array.patterns)]
                    for array in arrays],
-        "bulk": bulk, "ring": ring, "shared": sorted(shared_drains),
+        "bulk": bulk, "ring": ring, "shared": sorted(shared_drains), "beside": beside,
     }, sort_keys=True)
     parameters = dict(primitive=kind_name, description=description)
     if name is None:
@@ -553,20 +733,44 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
         cell.shapes(layer(layout, "pSD")).insert(implant)
 
     # tracks
-    for (index, net), bottom in tracks.items():
-        draw("Metal2", kdb.Box(EDGE, bottom, track_right, bottom + TRACK))
+    for index, net in tracks:
+        draw("Metal2", track_box(index, net))
 
     # units
-    placed_units = []
-    for row, units in zip(rows, units_of_row):
-        members, placed, length, fingers = checked[row.array]
-        for column, unit in enumerate(units):
-            member = None if unit.member is None else next(
-                m for m in members.values() if m.name == unit.member)
-            w = widths[row.array] if member is None else to_dbu(member.w)
-            left = lefts[row.array][column]
-            unit.gates = _draw_unit(draw, left, row, w, length, fingers, unit, tracks)
-            placed_units.append(unit)
+    placed_units, landings = [], {}
+    for position, (row, segments) in enumerate(zip(rows, segments_of_row)):
+        for index, (number, units) in enumerate(segments):
+            members, placed, length, fingers = checked[number]
+            for column, unit in enumerate(units):
+                member = None if unit.member is None else next(
+                    m for m in members.values() if m.name == unit.member)
+                w = widths[number] if member is None else to_dbu(member.w)
+                unit.gates = _draw_unit(draw, lefts[number][column], row, w, length, fingers, unit,
+                                        tracks, bulk, segmented, landings, (position, index, column) in linked)
+                placed_units.append(unit)
+    _draw_landings(draw, landings)
+
+    # dummy links to the bar, a tie column or the ring
+    for position, (row, segments) in enumerate(zip(rows, segments_of_row)):
+        for index, (number, units) in enumerate(segments):
+            length, fingers = checked[number][2], checked[number][3]
+            unit_width = _unit_width(length, fingers)
+            for column in (0, len(units) - 1):
+                if (position, index, column) not in linked:
+                    continue
+                left = lefts[number][column]
+                span = (row.zone[0], row.zone[0] + RISER) if row.gate_up else (row.zone[1] - RISER, row.zone[1])
+                if column == 0 and index == 0:
+                    box = kdb.Box(BAR_LEFT, span[0], left + CONT_ACTIV + CONT, span[1])
+                elif column == 0:
+                    tap = max(x for x in taps[host] if x < left)
+                    box = kdb.Box(tap + TAP // 2, span[0], left + CONT_ACTIV + CONT, span[1])
+                elif index == len(segments) - 1:
+                    box = kdb.Box(left + unit_width - CONT_ACTIV - CONT, span[0], width + CLEARANCE + 100, span[1])
+                else:
+                    tap = min(x for x in taps[host] if x > left)
+                    box = kdb.Box(left + unit_width - CONT_ACTIV - CONT, span[0], tap + TAP // 2, span[1])
+                draw("Metal1", box)
 
     # tie columns
     for number, positions in taps.items():
@@ -580,7 +784,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
     bulk_tracks = [bottom for (index, net), bottom in tracks.items() if net == bulk]
     if bulk_tracks or ring:
         low = min(bulk_tracks + [EDGE]) - (VIA_END - CUTS[0])
-        high = max(bulk_tracks + [height - EDGE - TRACK]) + CUTS[1] + VIA + VIA_END
+        high = max(bulk_tracks + [height - EDGE - RAIL]) + CUTS[1] + VIA + VIA_END
         draw("Metal1", kdb.Box(BAR_LEFT, low, BAR_LEFT + BAR, high))
         for bottom in bulk_tracks:
             _via_stack(draw, "Via1", BAR_LEFT + BAR // 2, bottom)
@@ -590,17 +794,17 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=()):
     # jumpers between bands
     for net, x in jumper_x.items():
         rows_of_net = sorted(bottom for (index, other), bottom in tracks.items() if other == net)
-        draw("Metal3", kdb.Box(x, rows_of_net[0] + CUTS[0] - VIA_END,
-                               x + JUMPER, rows_of_net[-1] + CUTS[1] + VIA + VIA_END))
+        centre = x + JUMPER // 2
+        draw("Metal3", kdb.Box(x, rows_of_net[0], x + JUMPER, rows_of_net[-1] + PAD_M3))
         for bottom in rows_of_net:
-            _via_stack(draw, "Via2", x + JUMPER // 2, bottom)
+            _pad_vias(draw, "Via2", "Metal3", centre, bottom, PAD_M3)
 
     if ring_cell is not None:
         cell.insert(kdb.CellInstArray(ring_cell.cell.cell_index(), kdb.Trans()))
 
     track_table = {}
-    for (index, net), bottom in tracks.items():
-        track_table.setdefault(net, []).append(_dbox(kdb.Box(EDGE, bottom, track_right, bottom + TRACK)))
+    for index, net in sorted(tracks, key=lambda key: tracks[key]):
+        track_table.setdefault(net, []).append(_dbox(track_box(index, net)))
     return ArrayPrimitive(cell=cell, pins=pins, bbox=bbox, units=placed_units, tracks=track_table)
 
 
@@ -693,18 +897,62 @@ def _via_stack(draw, name, centre, track_bottom):
                            centre - VIA // 2 + VIA, track_bottom + offset + VIA))
 
 
-def _riser(draw, centre, start, track_bottom):
-    """Metal1 from start to the track and the two cuts on it."""
-    if track_bottom < start:
-        low, high = track_bottom + CUTS[0] - VIA_END, start
+def _pad_vias(draw, name, metal, centre, track_bottom, pad_height):
+    """Two cuts side by side on a signal track, on a pad of the other metal."""
+    cut_bottom = track_bottom + (TRACK - VIA) // 2
+    for offset in (-PAIR // 2, PAIR - PAIR // 2):
+        draw(name, kdb.Box(centre + offset - VIA // 2, cut_bottom, centre + offset - VIA // 2 + VIA,
+                           cut_bottom + VIA))
+    pad_bottom = cut_bottom - (pad_height - VIA) // 2
+    draw(metal, kdb.Box(centre - PAD // 2, pad_bottom, centre + PAD // 2, pad_bottom + pad_height))
+
+
+def _riser(draw, centre, start, track_bottom, rail, landings, net):
+    """Metal1 from start to the track, with the two cuts of a rail on it.
+    A signal track's cuts and pad are drawn later from its landings."""
+    if rail:
+        if track_bottom < start:
+            low, high = track_bottom + CUTS[0] - VIA_END, start
+        else:
+            low, high = start, track_bottom + CUTS[1] + VIA + VIA_END
+        _via_stack(draw, "Via1", centre, track_bottom)
     else:
-        low, high = start, track_bottom + CUTS[1] + VIA + VIA_END
+        pad_bottom = track_bottom + (TRACK - PAD_M1) // 2
+        if track_bottom < start:
+            low, high = pad_bottom, start
+        else:
+            low, high = start, pad_bottom + PAD_M1
+        landings.setdefault((track_bottom, net), set()).add(centre)
     draw("Metal1", kdb.Box(centre - RISER // 2, low, centre - RISER // 2 + RISER, high))
-    _via_stack(draw, "Via1", centre, track_bottom)
 
 
-def _draw_unit(draw, left, row, w, length, fingers, unit, tracks):
-    """One unit with its risers, returning the gate boxes in um."""
+def _draw_landings(draw, landings):
+    """Cuts and pads of the risers on every signal track. Risers of one net
+    closer than a cut pair and its space share one pad and take one cut
+    each, as two facing columns of neighbouring units do."""
+    for (track_bottom, net), places in landings.items():
+        places = sorted(places)
+        groups = [[places[0]]]
+        for x in places[1:]:
+            if x - groups[-1][-1] < PAD + VIA_SPACE - 2 * VIA_END:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        cut_bottom = track_bottom + (TRACK - VIA) // 2
+        pad_bottom = track_bottom + (TRACK - PAD_M1) // 2
+        for group in groups:
+            if len(group) == 1:
+                _pad_vias(draw, "Via1", "Metal1", group[0], track_bottom, PAD_M1)
+                continue
+            for x in group:
+                draw("Via1", kdb.Box(x - VIA // 2, cut_bottom, x - VIA // 2 + VIA, cut_bottom + VIA))
+            draw("Metal1", kdb.Box(group[0] - VIA // 2 - VIA_END, pad_bottom,
+                                   group[-1] - VIA // 2 + VIA + VIA_END, pad_bottom + PAD_M1))
+
+
+def _draw_unit(draw, left, row, w, length, fingers, unit, tracks, bulk, segmented, landings, linked=False):
+    """One unit with its risers, returning the gate boxes in um. A linked
+    dummy has no riser, because it reaches the bulk sideways."""
     zone_low, zone_high = row.zone
     if row.gate_up:
         activ = (zone_low, zone_low + w)
@@ -712,6 +960,9 @@ def _draw_unit(draw, left, row, w, length, fingers, unit, tracks):
     else:
         activ = (zone_high - w, zone_high)
         head = (activ[0] - HEAD_GAP - HEAD, activ[0] - HEAD_GAP)
+
+    def rail(band, net):
+        return net == bulk and (band, net) not in segmented
 
     columns = [left + CONT_ACTIV + index * (2 * CONT_GATE + length + CONT) for index in range(fingers + 1)]
     gates = [(column + CONT + CONT_GATE, column + CONT + CONT_GATE + length) for column in columns[:-1]]
@@ -728,25 +979,35 @@ def _draw_unit(draw, left, row, w, length, fingers, unit, tracks):
         gate_boxes.append(_dbox(kdb.Box(gate_left, activ[0], gate_right, activ[1])))
     draw("GatPoly", kdb.Box(gates[0][0], head[0], gates[-1][1], head[1]))
     xs = _spread(gates[0][0] + POLY_CONT, gates[-1][1] - POLY_CONT)
-    ys = [head[0] + POLY_CONT, head[0] + POLY_CONT + CONT + CONT_SPACE]
+    y = head[0] + POLY_CONT
     for x in xs:
-        for y in ys:
-            draw("Cont", kdb.Box(x, y, x + CONT, y + CONT))
-    metal_low, metal_high = ys[0], ys[1] + CONT
-    draw("Metal1", kdb.Box(xs[0] - M1_END, metal_low, xs[-1] + CONT + M1_END, metal_high))
-    centre = (gates[0][0] + gates[-1][1]) // 2 // 5 * 5
-    gate_track = tracks[row.gate_band, unit.gate]
-    _riser(draw, centre, metal_low if row.gate_up else metal_high, gate_track)
+        draw("Cont", kdb.Box(x, y, x + CONT, y + CONT))
+    metal_low, metal_high = y, y + CONT
+    rows_y = _spread(activ[0] + CONT_ACTIV, activ[1] - CONT_ACTIV)
+    if unit.member is None:
+        # a dummy's gate joins its columns across the head gap, so that no
+        # gate band carries the bulk net
+        draw("Metal1", kdb.Box(columns[0], metal_low, columns[-1] + CONT, metal_high))
+        near = rows_y[-1] + CONT if row.gate_up else rows_y[0]
+        for column in columns:
+            draw("Metal1", kdb.Box(column, min(near, metal_low), column + CONT, max(near, metal_high)))
+    else:
+        draw("Metal1", kdb.Box(xs[0] - M1_END, metal_low, xs[-1] + CONT + M1_END, metal_high))
+        centre = (gates[0][0] + gates[-1][1]) // 2 // 5 * 5
+        gate_track = tracks[row.gate_band, unit.gate]
+        _riser(draw, centre, metal_low if row.gate_up else metal_high, gate_track, rail(row.gate_band, unit.gate),
+               landings, unit.gate)
 
     # source and drain columns
-    rows_y = _spread(activ[0] + CONT_ACTIV, activ[1] - CONT_ACTIV)
-    for index, column in enumerate(columns):
+    for column, net in zip(columns, _column_nets(unit, fingers)):
         for y in rows_y:
             draw("Cont", kdb.Box(column, y, column + CONT, y + CONT))
-        net = unit.source if index % 2 == 0 else unit.drain
+        if linked:
+            draw("Metal1", kdb.Box(column, rows_y[0] - M1_END, column + CONT, rows_y[-1] + CONT + M1_END))
+            continue
         track = tracks[row.sd_band, net]
         far = rows_y[-1] + CONT + M1_END if row.gate_up else rows_y[0] - M1_END
-        _riser(draw, column + CONT // 2, far, track)
+        _riser(draw, column + CONT // 2, far, track, rail(row.sd_band, net), landings, net)
     return gate_boxes
 
 
@@ -770,8 +1031,9 @@ def _first_seen(array):
     return names
 
 
-def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=()):
-    """Mirror rows with each leg's cascode in a row below, in one well and ring.
+def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=(), beside=True):
+    """Mirror rows with each leg's cascode beside the lowest mirror row, or in
+    a row below it, in one well and ring.
 
     Every cascode's source must be the drain of a mirror member, and the
     cascodes must stand in the order in which their legs first appear in the
@@ -793,4 +1055,5 @@ def cascode_mirror(layout, mirror, cascode, bulk, name=None, shared_drains=()):
     if found != wanted:
         raise ArrayError(f"cascodes stand as {', '.join(found)}, expected the order of their legs "
                          f"{', '.join(wanted)}")
-    return _compose(layout, name, [mirror, cascode], bulk, True, "cascode_mirror", shared_drains)
+    return _compose(layout, name, [mirror, cascode], bulk, True, "cascode_mirror", shared_drains,
+                    beside=1 if beside else None)

@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from harlin import netlist
-from harlin.matched_array import (CUTS, VIA, Array, ArrayError, Member, Unit, cascode_mirror,
+from harlin.matched_array import (CUTS, PAD, VIA, Array, ArrayError, Member, Unit, cascode_mirror,
                                   interleave, matched_array)
 from harlin.tech import layer
 
@@ -147,12 +147,19 @@ def test_interleave_is_symmetric_and_counts_units():
 
 def test_interleave_gives_a_partner_more_units():
     # finding M1: a member may have more units than its partner
-    row, = interleave([("A", 5), ("B", 10)])
-    assert Counter(row) == {"A": 5, "B": 10, "d": 2}
-    members = (Member("M1", "A", 4.0, 5, 1, "D1", "INP", "S1"),
-               Member("M3", "B", 4.0, 5, 2, "VDD", "INN", "S1"))
+    row, = interleave([("A", 4), ("B", 8)])
+    assert Counter(row) == {"A": 4, "B": 8, "d": 2}
+    members = (Member("M1", "A", 4.0, 4, 1, "D1", "INP", "S1"),
+               Member("M3", "B", 4.0, 4, 2, "VDD", "INN", "S1"))
     drawn = matched_array(new_layout(), Array(Unit("sg13_hv_nmos", 10.0), members, (row,)), "VSS")
-    assert Counter(unit.member for unit in drawn.units) == {"M1": 5, "M3": 10, None: 2}
+    assert Counter(unit.member for unit in drawn.units) == {"M1": 4, "M3": 8, None: 2}
+
+
+def test_interleave_reverses_every_second_row_of_odd_shares():
+    rows = interleave([("A", 12), ("B", 12), ("C", 12)], rows=4)
+    assert rows[0] == "dABCABCCBAd"
+    assert rows[1] == rows[0][::-1] and rows[2] == rows[0] and rows[3] == rows[1]
+    assert rows[0] != rows[1]
 
 
 @pytest.mark.parametrize("counts, rows, message", [
@@ -160,10 +167,61 @@ def test_interleave_gives_a_partner_more_units():
     ([("A", 2), ("A", 2)], 1, "distinct"),
     ([], 1, "at least one"),
     ([("A", 0)], 1, "outside"),
+    ([("A", 3), ("B", 3)], 1, "odd share of each of 1 rows"),
+    ([("A", 9), ("B", 9)], 3, "odd share of each of 3 rows"),
+    ([("A", 5), ("B", 10)], 1, "A would have an odd share"),
 ])
 def test_interleave_refuses(counts, rows, message):
     with pytest.raises(ArrayError, match=message):
         interleave(counts, rows)
+
+
+@pytest.mark.parametrize("patterns, units, message", [
+    (("dABd", "dABd"), 2, "odd share of row 1 without its reversed partner"),
+    (("dABBBAAd",), 3, "odd share of row 1 without its reversed partner"),
+    (("dABd", "dBAd", "dABd"), 3, "odd share of row 3 without its reversed partner"),
+])
+def test_odd_shares_without_a_reversed_partner_are_refused(patterns, units, message):
+    members = (Member("MA", "A", 1.0, 1, units, "DA", "G", "VDD"),
+               Member("MB", "B", 1.0, 1, units, "DB", "G", "VDD"))
+    with pytest.raises(ArrayError, match=message):
+        matched_array(new_layout(), Array(Unit("sg13_hv_pmos", 1.0), members, patterns), "VDD")
+
+
+def centroids(primitive):
+    """Gate-area centroid of every stage of every member, in um."""
+    sums = {}
+    for unit in primitive.units:
+        if unit.member is None:
+            continue
+        for box in unit.gates:
+            entry = sums.setdefault((unit.member, unit.stage), [0.0, 0.0, 0.0])
+            entry[0] += box.area()
+            entry[1] += box.area() * box.center().x
+            entry[2] += box.area() * box.center().y
+    return {key: (x / area, y / area) for key, (area, x, y) in sums.items()}
+
+
+def test_shares_of_three_give_coinciding_centroids_per_stage():
+    members = tuple(Member(f"M{letter}", letter, 1.0, 2, 6, f"D{letter}", "G", "VDD") for letter in "ABC")
+    patterns = interleave([(letter, 12) for letter in "ABC"], rows=4)
+    assert all(row.count("A") == 3 for row in patterns)
+    found = centroids(matched_array(new_layout(), Array(Unit("sg13_hv_pmos", 1.0), members, patterns), "VDD"))
+    for stage in (1, 2):
+        places = {found[f"M{letter}", stage] for letter in "ABC"}
+        xs = [x for x, y in places]
+        ys = [y for x, y in places]
+        assert max(xs) - min(xs) < 0.002 and max(ys) - min(ys) < 0.002, places
+    # the same rows unreversed leave the middle run's offset
+    plain = tuple(patterns[0] for _ in patterns)
+    with pytest.raises(ArrayError, match="reversed partner"):
+        matched_array(new_layout(), Array(Unit("sg13_hv_pmos", 1.0), members, plain), "VDD")
+
+
+def test_a_lone_unit_may_have_an_odd_share():
+    members = (Member("MC", "C", 1.0, 1, 1, "DC", "G", "VDD"),)
+    drawn = matched_array(new_layout(), Array(Unit("sg13_hv_pmos", 1.0), members, ("dCd",)), "VDD")
+    assert sum(1 for unit in drawn.units if unit.member) == 1
 
 
 # ----------------------------------------------------------------------------
@@ -193,9 +251,13 @@ def assert_two_cuts(layout, cell):
         cuts = boxes(layout, cell, name)
         places = Counter((box.left, box.bottom) for box in cuts)
         step = CUTS[1] - CUTS[0]
+        rows = {}
         for box in cuts:
-            partner = (box.left, box.bottom + step) in places or (box.left, box.bottom - step) in places
-            assert partner, f"{name} cut at {box} has no second cut"
+            rows.setdefault(box.bottom, []).append(box.left)
+        for box in cuts:
+            stacked = (box.left, box.bottom + step) in places or (box.left, box.bottom - step) in places
+            beside = any(0 < abs(left - box.left) <= PAD + 220 - 100 for left in rows[box.bottom])
+            assert stacked or beside, f"{name} cut at {box} has no second cut"
         assert all(box.width() == box.height() == VIA for box in cuts)
 
 
@@ -355,3 +417,111 @@ def test_made_up_arrays_are_drawn(cell):
     primitive = matched_array(fresh, cell.array, cell.bulk)
     assert_two_cuts(fresh, primitive.cell)
     assert_nets_apart(fresh, primitive.cell, primitive.tracks)
+
+
+# ----------------------------------------------------------------------------
+# Packing
+# ----------------------------------------------------------------------------
+
+def single_stage_pair():
+    members = (Member("MA", "A", 2.0, 4, 1, "DA", "G", "VSS"),
+               Member("MB", "B", 2.0, 4, 1, "DB", "G", "VSS"))
+    return Array(Unit("sg13_hv_nmos", 1.0), members, ("dABABBABAd",))
+
+
+def test_stage_nets_of_single_units_share_lanes():
+    layout = new_layout()
+    drawn = matched_array(layout, single_stage_pair(), "VSS")
+    full = drawn.tracks["VSS"][0].width()
+    stages = {net: found for net, found in drawn.tracks.items() if "_" in net}
+    assert len(stages) == 6 and all(len(found) == 1 for found in stages.values())
+    assert all(found[0].width() < full for found in stages.values())
+    lanes = Counter(round(found[0].bottom, 3) for found in stages.values())
+    assert max(lanes.values()) >= 2 and len(lanes) < 6
+    assert_nets_apart(layout, drawn.cell, drawn.tracks)
+
+
+def test_stage_nets_of_parallel_units_keep_whole_tracks(drawn):
+    layout, primitive = drawn
+    full = primitive.tracks["G"][0].width()
+    assert all(box.width() == full for box in primitive.tracks["MA_1"] + primitive.tracks["MB_1"])
+
+
+def linked_dummies(layout, cell, primitive, bulk):
+    """Dummies whose contact column joins the bulk track on metal."""
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    levels = [extraction.make_layer(layer(layout, name), name)
+              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")]
+    for level in levels:
+        extraction.connect(level)
+    for lower, upper in zip(levels, levels[1:]):
+        extraction.connect(lower, upper)
+    extraction.extract_netlist()
+    rail = extraction.probe_net(levels[2], primitive.tracks[bulk][0].center()).cluster_id
+    found = []
+    for unit in primitive.units:
+        if unit.member is None:
+            gate = unit.gates[0]
+            column = kdb.DPoint(gate.left - 0.19, gate.center().y)
+            net = extraction.probe_net(levels[0], column)
+            found.append(net is not None and net.cluster_id == rail)
+    return found
+
+
+def test_every_dummy_reaches_the_bulk(drawn):
+    layout, primitive = drawn
+    found = linked_dummies(layout, primitive.cell, primitive, "VDD")
+    assert found and all(found)
+
+
+def test_a_dummy_left_unlinked_is_seen():
+    # the check above on a dummy whose column metal is cut away
+    layout = new_layout()
+    drawn = matched_array(layout, single_stage_pair(), "VSS")
+    dummy = next(unit for unit in drawn.units if unit.member is None)
+    gate = dummy.gates[0]
+    cut = kdb.Box(kdb.DBox(gate.left - 0.6, gate.bottom - 3, gate.left - 0.05, gate.top + 3).to_itype(0.001))
+    metal = drawn.cell.shapes(layer(layout, "Metal1"))
+    region = kdb.Region(metal) - kdb.Region(cut)
+    metal.clear()
+    metal.insert(region)
+    assert not all(linked_dummies(layout, drawn.cell, drawn, "VSS"))
+
+
+def test_cascodes_stand_beside_the_lowest_mirror_row():
+    members = (Member("MA", "A", 10.0, 1, 2, "PA", "G", "VDD"),
+               Member("MB", "B", 10.0, 1, 2, "PB", "G", "VDD"))
+    cascodes = (Member("MCA", "C", 10.0, 1, 1, "DA", "VC", "PA"),
+                Member("MCB", "D", 10.0, 1, 1, "DB", "VC", "PB"))
+    mirror = Array(PMOS, members, ("dABBAd",))
+    cascode = Array(Unit("sg13_hv_pmos", 1.0), cascodes, ("dCDd",))
+    layout = new_layout()
+    beside = cascode_mirror(layout, mirror, cascode, "VDD", name="beside")
+    below = cascode_mirror(layout, mirror, cascode, "VDD", name="below", beside=False)
+    lows = {unit.member: unit.gates[0].bottom for unit in beside.units if unit.member}
+    assert lows["MCA"] == lows["MA"] and lows["MCB"] == lows["MB"]
+    assert beside.bbox.height() < below.bbox.height() - 10
+    assert_nets_apart(layout, beside.cell, beside.tracks)
+    assert all(linked_dummies(layout, beside.cell, beside, "VDD"))
+
+
+# The matched block's area budget gives these parts to the group cells, as
+# the bounding box that sign-off reports as each cell's area.
+PARTS = [(("pmos_mirror",), 14000.0), (("bias_sinks", "s1_copy", "s2_copy"), 8500.0)]
+
+
+@pytest.fixture(scope="module")
+def group_areas(block):
+    areas = {}
+    for group in layouts.GROUPS:
+        layout, text = layouts.build(group, block)
+        box = layout.top_cells()[0].dbbox()
+        areas[group.name] = box.width() * box.height()
+    return areas
+
+
+@pytest.mark.parametrize("names, budget", PARTS, ids=["+".join(names) for names, budget in PARTS])
+def test_group_cells_keep_their_part_of_the_area_budget(names, budget, group_areas):
+    area = sum(group_areas[name] for name in names)
+    print(f"{' + '.join(names)}: {area:.0f} um2 of {budget:.0f} um2")
+    assert area <= budget

@@ -103,7 +103,7 @@ class Arrayed:
 
 # Two fingers at the least NMOS length with members of unequal W, whose
 # facing rows carry other nets, and three fingers at the least PMOS length
-# in three rows.
+# with one unit of each member per row, in a reversed pair of rows.
 ARRAYS = [
     Arrayed("nmos_array",
             Array(Unit("sg13_hv_nmos", 0.45, 2),
@@ -113,9 +113,9 @@ ARRAYS = [
             "VSS"),
     Arrayed("pmos_array",
             Array(Unit("sg13_hv_pmos", 0.4, 3),
-                  (Member("MA", "A", 0.5, 1, 3, "DA", "G", "VDD"),
-                   Member("MB", "B", 0.5, 1, 3, "DB", "G", "VDD")),
-                  ("dABd", "dBAd", "dABd")),
+                  (Member("MA", "A", 0.5, 1, 2, "DA", "G", "VDD"),
+                   Member("MB", "B", 0.5, 1, 2, "DB", "G", "VDD")),
+                  ("dABd", "dBAd")),
             "VDD"),
 ]
 
@@ -311,12 +311,18 @@ def draw_arrayed(layout, cell):
     core = matched_array(layout, cell.array, cell.bulk, name=f"{cell.name}_core")
     top = layout.create_cell(cell.name)
     place(top, core, 0, 0)
+    # gates first, then each member's stage nets and drain
+    members = cell.array.members
+    nets = list(dict.fromkeys([member.gate for member in members] +
+                              [net for member in members for stage in range(1, member.series + 1)
+                               for net in member.nets_of(stage)]))
     ports = []
-    for net, tracks in core.tracks.items():
+    for net in nets:
         if net == cell.bulk:
             continue
-        track = dbu_box(tracks[0])
-        label(layout, top, "Metal2", net, kdb.Box(track.left, track.bottom, track.left + 2000, track.top))
+        track = dbu_box(core.tracks[net][0])
+        label(layout, top, "Metal2", net, kdb.Box(track.left, track.bottom, min(track.right, track.left + 2000),
+                                                  track.top))
         ports.append(net)
     sides = [dbu_box(box) for metal, box in core.pins[cell.bulk] if metal == "Metal1"]
     label(layout, top, "Metal1", cell.bulk, min(sides, key=lambda box: (box.left, -box.height())))
