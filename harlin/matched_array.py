@@ -41,7 +41,7 @@ EDGE        = 150                               # metal to cell edge, half a spa
 WELL        = to_dbu(RULES["NW_c1"])            # Activ to cell edge
 BAR_LEFT    = 200                               # bulk bar, Metal1
 BAR         = RISER
-JUMPER_GAP  = 400                               # last Activ to first jumper
+TRACK_END   = 400                               # last Activ to the end of the tracks
 BESIDE_GAP  = 340                               # last unit of a row to the units beside it
 TAP         = CONT + 2 * CONT_ACTIV             # tap column Activ width
 TAP_INSET   = 300                               # tap Activ to the array's edge, TGO.a
@@ -607,12 +607,8 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
         if sum(1 for band in bands if net in band) > 1:
             jumped.append(net)
 
-    def strip_right(units_end):
-        return max([units_end + JUMPER_GAP] + [units_end + JUMPER_GAP + index * JUMPER_STEP + JUMPER // 2 + PAD // 2
-                                               for index in range(len(jumped))]) + 200
-
     def cell_width(units_end):
-        return -(-max(strip_right(units_end) + EDGE, units_end + WELL) // grid) * grid
+        return -(-max(units_end + TRACK_END + EDGE, units_end + WELL) // grid) * grid
 
     # The ring's top and bottom sides reach a row only where it lies near
     # them. Every other unit must find a tie along its row, and the right
@@ -665,8 +661,12 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
                 raise ArrayError(f"a unit {sizes[number][1] / 1000:g} um wide lies {reach / 1000:.2f} um "
                                  f"from a tie with a tie column beside every unit")
 
-    jumper_x = {net: units_end + JUMPER_GAP + index * JUMPER_STEP for index, net in enumerate(jumped)}
-    track_right = strip_right(units_end)
+    # Jumpers stand on Metal3 over the middle of the lowest array, so that
+    # the units on either side reach them along equal lengths of track.
+    middle = (first_activ + ends[host]) // 2
+    first = middle - (len(jumped) - 1) * JUMPER_STEP // 2 - JUMPER // 2
+    jumper_x = {net: (first + index * JUMPER_STEP) // 5 * 5 for index, net in enumerate(jumped)}
+    track_right = units_end + TRACK_END
 
     # riser places of the segmented nets
     spans = {}

@@ -394,25 +394,39 @@ def built(tmp_path_factory):
     return folder
 
 
-@pytest.mark.parametrize("cell", ["s2_copy", "pmos_mirror"])
-def test_linear_sum_matches_a_dc_sweep(built, cell):
-    """Each unit of the cell's group gets its own gate source at 1 mV/mm
-    along x on the block's schematic, and the offset is swept."""
+@pytest.mark.parametrize("cell, device, axis", [("s2_copy", "M13", "x"), ("pmos_mirror", "M5", "y")])
+def test_linear_sum_matches_a_dc_sweep(built, cell, device, axis):
+    """Each unit of one device of the cell gets its own gate source at
+    1 mV/mm about the device's own centroid on the block's schematic, and
+    the offset is swept. One device is taken, because the whole group
+    cancels to well below the resolution of the sweep."""
     _, _, values = gradient.read_sensitivities(built / "sensitivity" / "tt_27" / "sensitivity_units.csv")
-    devices = dict(script.CELL_GROUPS)[cell]
     layout = gradient.drawn_units(built / "primitives" / f"{cell}.gds", built / "primitives" / f"{cell}.spice")
-    linear = gradient.group_sum(layout, devices, values, cell)
+    linear = gradient.group_sum(layout, (device,), values, device)
 
-    members = [unit for unit in layout.units.values() if unit.device in devices]
+    members = [unit for unit in layout.units.values() if unit.device == device]
     area = math.fsum(unit.area for unit in members)
-    centre = math.fsum(unit.area * unit.x for unit in members) / area
-    shifts = {unit.unit: 1e-6 * (unit.x - centre) for unit in members}
+    centre = math.fsum(unit.area * getattr(unit, axis) for unit in members) / area
+    shifts = {unit.unit: 1e-6 * (getattr(unit, axis) - centre) for unit in members}
     swept = offset_check.swept_shift(shifts, script.NETLIST, "tt", 27.0, built / "sweep" / cell)
     swept_uv = swept["shift_v"] * 1e6
 
-    print(f"{cell}: linear sum {linear['x_uv']:.3f} uV, dc sweep {swept_uv:.3f} uV")
-    assert abs(linear["x_uv"]) > 1.0
-    assert abs(swept_uv - linear["x_uv"]) <= max(0.03 * abs(swept_uv), 0.2)
+    print(f"{cell} {device} along {axis}: linear sum {linear[axis + '_uv']:.3f} uV, dc sweep {swept_uv:.3f} uV")
+    assert abs(linear[axis + "_uv"]) > 1.0
+    assert abs(swept_uv - linear[axis + "_uv"]) <= max(0.03 * abs(swept_uv), 0.2)
+
+
+def test_group_cells_cancel_a_gradient(built, capsys):
+    """Every group cell holds its weighted sum to 1 uV at 1 mV/mm along x
+    and y at tt 27 C."""
+    script.main(["--at", "tt:27", "--folder", str(built / "sensitivity"), "--reuse",
+                 "--block", str(built / "transconductor.gds"), "--primitives", str(built / "primitives")])
+    cells = capsys.readouterr().out.split("group cells")[1]
+    for name, _ in script.CELL_GROUPS:
+        found = re.search(rf"^{name} +\d+ +(\S+) +(\S+) ", cells, re.MULTILINE)
+        x_uv, y_uv = float(found.group(1)), float(found.group(2))
+        print(f"{name}: {x_uv:.3f} uV along x, {y_uv:.3f} uV along y")
+        assert abs(x_uv) <= 1.0 and abs(y_uv) <= 1.0, name
 
 
 def test_script_prints_every_group_of_the_block_and_cells(built, capsys):

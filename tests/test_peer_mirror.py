@@ -260,8 +260,9 @@ def test_open_leg_fails(peers, owns):
     assert OPEN_LEG in str(failure.value)
 
 
-# The first patch joins the two drain nets as well, through the risers of
-# the facing row; the second trades those units too and leaves no short.
+# Each patch puts final-stage units of two legs on the other leg's drain
+# track, the first in the lowest mirror row and the second in the two
+# lowest rows.
 @pytest.mark.parametrize("patch", ["mirror_drain_swap.patch", "mirror_drain_swap_pair.patch"])
 def test_swapped_units_fail(patch, peers):
     _, peer = peers("pmos_mirror")

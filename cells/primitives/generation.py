@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "cells" / "primitives"))
 import klayout.db as kdb  # noqa: E402
 
 from harlin import netlist  # noqa: E402
-from harlin.matched_array import Array, Member, Unit, matched_array  # noqa: E402
+from harlin.matched_array import Array, Member, Unit, interleave, matched_array  # noqa: E402
 
 import layouts  # noqa: E402
 
@@ -43,11 +43,11 @@ def fresh():
 # ----------------------------------------------------------------------------
 
 def harlin_units():
-    members = tuple(Member(f"M{index}", letter, 10.0, 1, UNITS // 4, f"D{index}", "G", "VDD")
-                    for index, letter in enumerate("ABCD"))
-    pattern = "d" + "ABCD" * (UNITS // 4) + "d"
+    members = tuple(Member(f"M{index}", letter, 10.0, 1, UNITS // 5, f"D{index}", "G", "VDD")
+                    for index, letter in enumerate("ABCDE"))
+    patterns = interleave([(member.letter, UNITS // 5) for member in members], rows=2)
     layout = fresh()
-    matched_array(layout, Array(Unit("sg13_hv_pmos", 10.0), members, (pattern,)), "VDD")
+    matched_array(layout, Array(Unit("sg13_hv_pmos", 10.0), members, patterns), "VDD")
     return layout
 
 

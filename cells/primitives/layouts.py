@@ -72,11 +72,18 @@ class Row:
 
 @dataclass(frozen=True)
 class Mirror:
-    """A mirror group of the block, its devices read from the block netlist."""
+    """A mirror group of the block, its devices read from the block netlist.
+
+    patterns, if given, replace the interleaved rows of the mirror devices,
+    and order gives each device's stages and mirrored units in reading
+    order, as the matched array takes them.
+    """
     name: str
     mirror: tuple
     cascode: tuple
     rows: int
+    patterns: tuple = ()
+    order: tuple = ()
 
 
 NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
@@ -84,13 +91,25 @@ NETLIST = ROOT / "build" / "netlist" / "transconductor.spice"
 # Every mirror group of the block, as the block layout will draw them. The
 # PMOS mirror has 60 units of 10/10 um, and one row would be 680 um long, so
 # it is drawn in four rows, stage 1 in the upper two and stage 2 in the lower
-# two. Each row is symmetric, so every leg shares the centroid of its
-# reference stage by stage.
+# two. Each member has three units in a row, and the second row of each pair
+# is the first reversed, so every leg shares the centroid of its reference
+# stage by stage.
+#
+# The NMOS devices have one unit per stage, which no row can centre. Their
+# rows, stage orders and mirrored units were found by a search outside the
+# repository, over the per-unit sensitivities of make gradient at tt 27 C,
+# ss -40 C and ff 85 C: each group's weighted sum stays below 1 uV at
+# 1 mV/mm at all three, every member has two of its four units mirrored,
+# and the stage nets of every pair that a bench compares run the same
+# lengths, because a narrow stage track of unequal length moves the ratio.
 GROUPS = [
     Mirror("pmos_mirror", ("M5", "M6", "M7", "M8", "M9"), ("MC5", "MC6", "MC7", "MC8", "MC9"), 4),
-    Mirror("bias_sinks", ("M17", "M15", "M16", "MB1"), (), 1),
-    Mirror("s1_copy", ("M10", "M11"), (), 1),
-    Mirror("s2_copy", ("M13", "M14", "M12"), ("MC12",), 1),
+    Mirror("bias_sinks", ("M17", "M15", "M16", "MB1"), (), 1,
+           ("dBACCBABDCDAACBDDd",), (("2314", "1010"), ("3241", "0101"), ("4132", "1010"), ("1234", "1001"))),
+    Mirror("s1_copy", ("M10", "M11"), (), 1,
+           ("dBAAABBABd",), (("1423", "0101"), ("4312", "1100"))),
+    Mirror("s2_copy", ("M13", "M14", "M12"), ("MC12",), 1,
+           ("dBBAACCBBAACCd",), (("1423", "0101"), ("1423", "0101"), ("1423", "0101"))),
 ]
 
 @dataclass(frozen=True)
@@ -254,25 +273,30 @@ def mirror_arrays(subcircuit, cell):
     by_name = {stack.name: stack for stack in stacks}
     letters = iter(LETTERS)
 
-    def array(names, rows):
+    def array(names, rows, patterns=(), order=()):
         if not names:
             return None
         chosen = [by_name[name.upper()] for name in names]
         shapes = {(stack.model, stack.l, stack.ng) for stack in chosen}
         if len(shapes) != 1:
             raise GeneratorError(f"{cell.name}: {', '.join(names)} differ in type, length or fingers")
+        if order and len(order) != len(chosen):
+            raise GeneratorError(f"{cell.name}: {len(order)} stage orders for {len(chosen)} devices")
         model, length, fingers = shapes.pop()
         members = tuple(Member(stack.name, next(letters), stack.w, stack.series, stack.parallel,
-                               stack.drain, stack.gate, stack.source) for stack in chosen)
-        patterns = interleave([(member.letter, member.series * member.parallel) for member in members], rows)
-        return Array(Unit(model, length, fingers), members, patterns)
+                               stack.drain, stack.gate, stack.source, *(order[number] if order else ()))
+                        for number, stack in enumerate(chosen))
+        if not patterns:
+            patterns = interleave([(member.letter, member.series * member.parallel) for member in members], rows)
+        return Array(Unit(model, length, fingers), members, tuple(patterns))
 
     bulks = {stack.bulk for stack in stacks}
     if len(bulks) != 1:
         raise GeneratorError(f"{cell.name}: devices on bulk nets {sorted(bulks)}")
     drains = [stack.drain for stack in stacks]
     shared = sorted({drain for drain in drains if drains.count(drain) > 1})
-    return array(cell.mirror, cell.rows), array(cell.cascode, 1), ports, instances, bulks.pop(), shared
+    mirror = array(cell.mirror, cell.rows, cell.patterns, cell.order)
+    return mirror, array(cell.cascode, 1), ports, instances, bulks.pop(), shared
 
 
 def draw_mirror(layout, cell, subcircuit):
