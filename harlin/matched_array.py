@@ -41,7 +41,8 @@ EDGE        = 150                               # metal to cell edge, half a spa
 WELL        = to_dbu(RULES["NW_c1"])            # Activ to cell edge
 BAR_LEFT    = 200                               # bulk bar, Metal1
 BAR         = RISER
-TRACK_END   = 400                               # last Activ to the end of the tracks
+BAR_GAP     = 400                               # last Activ to the right bulk bar
+TRACK_END   = BAR_GAP + BAR + 60                # last Activ to the end of the tracks
 BESIDE_GAP  = 340                               # last unit of a row to the units beside it
 TAP         = CONT + 2 * CONT_ACTIV             # tap column Activ width
 TAP_INSET   = 300                               # tap Activ to the array's edge, TGO.a
@@ -612,7 +613,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
 
     # The ring's top and bottom sides reach a row only where it lies near
     # them. Every other unit must find a tie along its row, and the right
-    # side of the ring lies beyond the jumper strip.
+    # side of the ring lies beyond the right bulk bar.
     sizes, needs = {}, {}
     for number, (members, placed, length, fingers) in enumerate(checked):
         sizes[number] = (len(arrays[number].patterns[0]), _unit_width(length, fingers))
@@ -790,6 +791,13 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
             _via_stack(draw, "Via1", BAR_LEFT + BAR // 2, bottom)
         if ring:
             draw("Metal1", kdb.Box(-CLEARANCE - 100, low, BAR_LEFT + BAR, high))
+
+            # a second bar at the right end feeds the rails from both ends,
+            # so that the drop along a rail is least at the middle of the row
+            right = units_end + BAR_GAP
+            draw("Metal1", kdb.Box(right, low, width + CLEARANCE + 100, high))
+            for bottom in bulk_tracks:
+                _via_stack(draw, "Via1", right + BAR // 2, bottom)
 
     # jumpers between bands
     for net, x in jumper_x.items():
