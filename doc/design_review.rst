@@ -510,8 +510,10 @@ copy of harlin/.
        largest distance from unit Activ (Activ that a gate crosses) to tap
        Activ is at most 20 µm for the three failing cases and every matched
        primitive test layout. On tie_reach.patch, which restores the first
-       plan, the jumper strip case gives 21.5 µm, dAAAAd 32.9 µm and dAd
-       no tie at all.
+       plan, the jumper strip case gave 21.5 µm, dAAAAd 32.9 µm and dAd
+       no tie at all. The packed array puts the jumpers over the middle of
+       the array, so the jumper strip case now gives 17.4 µm on the patch
+       and stands as a listed miss of the planted test.
    * - A2
      - moderate
      - test_facing_rows_with_equal_nets_share_a_band drew the shared array
@@ -553,7 +555,7 @@ inside the checkout under test.
 Two findings of the plan reviews bear on the gradient study: P3, from the
 review of the packed array and the matched block, and M6, from the review
 of the primitive library. They are listed below, each with its test. P1,
-P2, P4 and P5 come with the packed array and the common-centroid pairs.
+P2 and P5 are in section 8, and P4 comes with the common-centroid pairs.
 
 .. list-table::
    :header-rows: 1
@@ -578,8 +580,9 @@ P2, P4 and P5 come with the packed array and the common-centroid pairs.
      - test_stage_distance_is_printed_for_a_group_that_cancels (stages 30
        µm apart, sum 0), test_symmetric_layout_gives_zero,
        test_one_unit_moved_gives_the_hand_value and
-       test_linear_sum_matches_a_dc_sweep at s2_copy and pmos_mirror
-       ("Primitive test layouts", sections 12.3 and 12.4).
+       test_linear_sum_matches_a_dc_sweep, on M13 of s2_copy and M5 of
+       pmos_mirror since the packed cells ("Primitive test layouts",
+       sections 12.3 and 12.4).
    * - M6
      - minor
      - One gradient with one sign for NMOS and PMOS lets equal terms of
@@ -590,3 +593,101 @@ P2, P4 and P5 come with the packed array and the common-centroid pairs.
      - test_opposite_nmos_and_pmos_terms_add_in_magnitude (−5 and +5 µV
        give 10 µV) and
        test_worst_direction_of_one_type_is_the_vector_length.
+
+8. Findings on the packed array
+-------------------------------
+
+Three findings of the review of the packed array and the matched block bear
+on the group cells: P1, P2 and P5. The gradient study of the first cells
+found a fourth, O1, and packing them found two more, R1 and R2. They are
+listed below, each with the test or run that covers it. The figures come
+from the runs named in "Primitive test layouts", section 13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - serious
+     - A chain of M5 (two stages on one active strip) is two units wide, so
+       a row of fifteen holds 1.5 chains per device. Devices with one
+       parallel unit drawn as strips cannot be interleaved. With M3 in
+       strips the M3 fault gives two chains where the schematic keeps
+       shared stage nets, so the copy fails LVS and both M3 catches are
+       lost.
+     - Chains are allowed only for devices with two or more parallel
+       units, as whole chains, an even number per row pair, chosen by one
+       field per device in the sizes file. The packed cells draw no chains:
+       M5 to M9 would need six rows of about 105 µm or two of about 315 µm,
+       neither near the common width, and every other device has one
+       parallel unit. Every stage stays one shared net, so the sizes file
+       needs no chain field.
+     - A fresh clone of commit 384560b with m3_width.patch applied was
+       built with `make -B views` and passed drc and lvs of signoff's
+       transconductor configuration (M3 drawn at 8/10 µm), a run outside
+       CI. m3_width_gm and m3_width_thd are caught by the faults check of
+       every sign-off of the block.
+   * - P2
+     - moderate
+     - Four PMOS rows with the odd-share rule took 13,070 µm² before the
+       cascodes in the review's probe, because reversed rows stop sharing
+       source and drain bands. Folding to a square costs area on every
+       group.
+     - PMOS part 14,000 µm². Every group is folded to rows of about
+       200 µm. The reversed row faces its partner across the gate band,
+       where the gate nets agree column by column. The cascodes stand
+       beside the lowest mirror row, in its zone and bands.
+     - test_group_cells_keep_their_part_of_the_area_budget: pmos_mirror
+       13,113 µm² against 14,000 µm², the area that sign-off reports.
+   * - P5
+     - minor
+     - Area was checked only on the block, and the first group cells
+       missed their parts by 40% or more.
+     - Each group cell's test holds its part of the budget when it is
+       drawn.
+     - The same test: bias_sinks, s1_copy and s2_copy together 7,924 µm²
+       against 8,500 µm².
+   * - O1
+     - moderate
+     - interleave() put every member with an odd share of a row into one
+       middle run in letter order, the same in all four rows of
+       pmos_mirror (dABCDEABCDEEDCBAd). The centroids of M7 and M5 lay
+       7.3 µm apart, M9 and M5 14.6 µm, and the cell left 10.84 µV at
+       1 mV/mm in x.
+     - Rows with odd shares come in pairs, the second reversed, and an
+       odd number of them is refused, also in patterns given by hand. A
+       member of one unit, such as a cascode, is exempt.
+     - test_shares_of_three_give_coinciding_centroids_per_stage (stage
+       centroids of three members within 2 nm, and the unreversed rows
+       refused), test_interleave_refuses,
+       test_odd_shares_without_a_reversed_partner_are_refused, and
+       test_group_cells_cancel_a_gradient (pmos_mirror 0.001 µV in x).
+   * - R1
+     - serious
+     - With 0.2 µm stage tracks, the first packed NMOS cells kept their
+       stages in reading order, so matched devices joined their stages
+       over unequal lengths of track. In a sign-off run of commit e2c60e5
+       s2_copy gave an M12 ratio error of 0.0222% against the 0.025% rows,
+       and the PMOS mirror, with its jumpers at the right end, −0.0177% for
+       M9.
+     - The NMOS stage orders give every pair that a bench compares stage
+       nets of equal length, using mirrored units, and the jumpers stand
+       over the middle of the array.
+     - The mirror and NMOS ratio rows of signoff/primitives.toml at every
+       corner.
+   * - R2
+     - serious
+     - The bulk rails were fed from the bar at the left end only. In
+       bias_sinks the first stages of M16, M17 and M15 stand at slots 4,
+       11 and 15 of the row, and the drop of 6 µA along the VSS rail gave
+       M16 a ratio error of 0.040% at ff −40 °C, past the 0.025% row.
+     - A second bar at the right end feeds every rail from both ends, so
+       the drop is least at the middle of the row.
+     - The sinks rows of signoff/primitives.toml at every corner: M16
+       0.0107% at ff −40 °C in `signoff sim signoff/primitives.toml sinks`
+       on the extracted cell.

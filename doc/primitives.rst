@@ -169,7 +169,9 @@ Every stage of a member is one named net (M5_1 between the first and second
 stage of M5), and every parallel unit of that stage joins it, as in the
 schematic. By default the first units of a member in reading order form
 stage 1, the next stage 2, and a member can give its own order of stages.
-The table below gives how a row is drawn.
+A member can also have units drawn mirrored, with the drain column on the
+left, so that two members can be each other's mirror image with stage nets
+of equal length. The table below gives how a row is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -179,61 +181,81 @@ The table below gives how a row is drawn.
      - Drawing
    * - unit
      - its own Activ, 0.34 µm of source and drain beyond the gate as in the
-       kit's PCell, with a gate head of two contact rows on one side
+       kit's PCell, with a gate head of one contact row on one side, and
+       0.34 µm of Activ space to the next unit
    * - tracks
-     - one horizontal Metal2 track of 0.62 µm for each net in a band, at a
-       pitch of 0.9 µm, all of one length across the array
+     - horizontal Metal2 of 0.2 µm at a pitch of 0.41 µm (Mn.a and Mn.b),
+       all of one length across the array, and a bulk rail of 0.62 µm with
+       0.24 µm beside it (Mn.e)
+   * - stage segments
+     - a stage net of a member with one unit per stage joins two risers in
+       one band, so it is drawn as a segment between them, and segments
+       that stay two contact columns apart share one track
    * - bands
      - source and drain tracks on one side of a row, gate tracks on the
        other; neighbouring rows face each other and share that band where
        every column of both rows carries the same nets, because their
-       risers meet in it
+       risers meet in it. Each array takes the orientation of its lowest
+       row that gives the lower cell
    * - risers
      - vertical Metal1 of 0.21 µm from each contact column or gate head to
-       its track, with two stacked Via1 cuts on the track
+       its track. On a signal track the two Via1 cuts stand side by side
+       on a Metal1 pad of 0.70 × 0.21 µm, and two facing columns of one net
+       share a pad with one cut each. On a rail the two cuts are stacked
    * - gate strap
      - the gate track of a row joins the gates of every member on that net
    * - dummies
-     - gate, source and drain on the bulk net
+     - gate joined to source and drain. An end dummy reaches the bulk
+       sideways on Metal1, through the bar, the ring or a tie column, so no
+       band carries the bulk net for dummies alone
    * - tie columns
      - a contacted tap column across the array wherever a unit would lie
-       more than 19 µm from a tie (LU.a and LU.b), placed symmetrically.
-       The distance along a row is taken to the drawn ring side, beyond
-       the jumper strip on the right. A row without a ring has a column at
-       each end.
-   * - bulk bar
-     - a Metal1 column at the left end joins every bulk track to the ring
+       more than 19 µm from a tie (LU.a and LU.b), placed symmetrically,
+       with one more after the last unit where the ring lies out of reach.
+       The distance along a row is taken to the drawn ring side. A row
+       without a ring has a column at each end
+   * - bulk bars
+     - a Metal1 column at each end joins every bulk rail to the ring, so
+       the drop along a rail is least at the middle of the row
    * - jumpers
-     - a net with tracks in several bands is joined by a Metal3 column at
-       the right end, with two stacked Via2 cuts on each track
+     - a net with tracks in several bands is joined by a Metal3 column over
+       the middle of the lowest array, with two Via2 cuts side by side on
+       a Metal3 pad on each track
 
 Tracks in a band follow the order of the members and, within a member, the
 order source, stages, drain, so the tracks of matched members stand in the
-same order. A bad description raises an error that names its cause: an
-unknown letter, a unit count that differs from the pattern, rows of unequal
-width, a row without end dummies, a letter or name given twice, a W or L
-outside the kit's range, a stage net that is also a terminal net, two
-members on one drain net where the schematic shares no drain, and a unit so
-wide that no tie column keeps it within reach. tests/test_matched_array.py
-and tests/test_tie_reach.py cover each of them. The second measures every
-drawn cell, the largest distance from unit Activ (Activ that a gate
-crosses) to tap Activ, which must stay under 20 µm.
+same order. A member with an odd share of a row cannot sit symmetrically in
+it, so interleave() gives such rows in pairs, the second reversed, and
+refuses an odd number of them. The same rule holds for patterns given by
+hand, except for a member of one unit, such as a cascode. A bad description
+raises an error that names its cause: an unknown letter, a unit count that
+differs from the pattern, rows of unequal width, a row without end dummies,
+an odd share without its reversed partner row, a letter or name given
+twice, a W or L outside the kit's range, a stage or mirror string of the
+wrong length, a stage net that is also a terminal net, two members on one
+drain net where the schematic shares no drain, and a unit so wide that no
+tie column keeps it within reach. tests/test_matched_array.py and
+tests/test_tie_reach.py cover each of them. The second measures every drawn
+cell, the largest distance from unit Activ (Activ that a gate crosses) to
+tap Activ, which must stay under 20 µm.
 
 6. Cascode mirror and the block's groups
 ----------------------------------------
 
-cascode_mirror() stacks the mirror members in one array and the cascodes of
-the legs in a second array below it, in one well and one guard ring. Every
-cascode's source must be the drain of a mirror member, and the cascodes
-must stand in the order in which their legs first appear in the mirror's
-first row. cells/primitives/layouts.py reads the block's netlist, forms the
-stacks of series and parallel units of each device (harlin/netlist.py), and
-draws every mirror group of the block as a test cell of
-signoff/primitives.toml. The groups are given in the table below.
+cascode_mirror() draws the mirror members in one array and places the
+cascodes of the legs as a second array beside the lowest mirror row, in the
+same zone and bands, in one well and one guard ring. A tie column stands
+between the two. Every cascode's source must be the drain of a mirror
+member, and the cascodes must stand in the order in which their legs first
+appear in the mirror's first row. cells/primitives/layouts.py reads the
+block's netlist, forms the stacks of series and parallel units of each
+device (harlin/netlist.py), and draws every mirror group of the block as a
+test cell of signoff/primitives.toml. The groups are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 34 22 14 14
+   :widths: 16 30 26 14 14
 
    * - Cell
      - Devices
@@ -242,48 +264,82 @@ signoff/primitives.toml. The groups are given in the table below.
      - Area (µm²)
    * - pmos_mirror
      - M5 to M9, cascodes MC5 to MC9
-     - 4 of 17 units, 1 of 7
-     - 199.9 × 93.7
-     - 18,736
+     - 4 of 17 units, the cascodes 7 beside the lowest
+     - 208.7 × 62.8
+     - 13,113
    * - bias_sinks
      - M17, M15, M16 and MB1
      - 1 of 18 units
-     - 200.3 × 27.8
-     - 5,560
+     - 200.7 × 15.8
+     - 3,179
    * - s1_copy
      - M10 and M11
      - 1 of 10 units
-     - 112.4 × 20.6
-     - 2,312
+     - 112.6 × 13.8
+     - 1,552
    * - s2_copy
      - M13, M14 and M12, cascode MC12
-     - 1 of 14 units, 1 of 3
-     - 159.4 × 40.1
-     - 6,384
+     - 1 of 14 units, the cascode 3 beside it
+     - 174.9 × 18.3
+     - 3,192
 
 The PMOS mirror has 60 units of 10/10 µm, and a single row would be 680 µm
-long, so it is drawn in four rows. Stage 1 of every member fills the upper
-two rows and stage 2 the lower two, and each row is symmetric about its
-centre, so every leg shares the centroid of its reference stage by stage.
-Its middle rows lie more than 19 µm from the ring, so six tie columns are
-placed across it, and s2_copy has four. The four cells add 33,000 µm² of ring-enclosed area,
-against the 30,725 µm² of the whole first block layout. Most of it is track
-bands and the empty part of each cascode row, which the block layout will
-have to share with other devices.
+long, so it is drawn in four rows of about 200 µm. Stage 1 of every member
+fills the upper two rows and stage 2 the lower two. Each member has three
+units in a row, one of them in a middle run, and the second row of each
+pair is the first reversed, so every leg shares the centroid of its
+reference stage by stage in both axes. The reversed row faces its partner
+across the gate band, where M5, M7 and M9 on D1 and M6 and M8 on D2 agree
+column by column, because the middle run D1 D2 D1 D2 D1 reads the same
+both ways. Its middle rows lie more than 19 µm from the ring, so seven tie
+columns are placed across it, the last between the mirror and its
+cascodes.
+
+The NMOS devices have one unit per stage, four stages each, so no row can
+give a device's stages one centroid. Their patterns, stage orders and
+mirrored units are given in cells/primitives/layouts.py. They were found by
+a search outside the repository over the per-unit sensitivities of `make
+gradient` at tt 27 °C, ss −40 °C and ff 85 °C, under three conditions:
+each group's weighted sum stays below 1 µV at 1 mV/mm at all three, every
+member has two of its four units mirrored, and the stage nets of every pair
+that a bench compares (M15 and M16 with M17, M11 with M10, M14 and M12 with
+M13) run the same lengths. The third condition matters because a 0.2 µm
+stage track of unequal length moves a ratio by about 0.008% per 11 µm,
+against a 0.025% row. The rows are given in the table below, in which A to
+D name the devices in the order of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - Cell
+     - Row
+     - Stage order and mirrored units, left to right
+   * - bias_sinks
+     - dBACCBABDCDAACBDDd
+     - M17 2314 / 1010, M15 3241 / 0101, M16 4132 / 1010, MB1 1234 / 1001
+   * - s1_copy
+     - dBAAABBABd
+     - M10 1423 / 0101, M11 4312 / 1100
+   * - s2_copy
+     - dBBAACCBBAACCd
+     - M13, M14 and M12 each 1423 / 0101
 
 Each cell passed drc, lvs and pex in `signoff run
-signoff/primitives.toml` on commit 5f4625f, which also gave the areas of
-the table.
+signoff/primitives.toml` on commit d69cade, which also gave the areas of
+the table. Section 13 compares them with the cells as first drawn.
 
 Two made-up arrays cover shapes that the block does not use. nmos_array
 has two fingers per unit at the least NMOS length (0.45 µm), members of
 2 µm and 1 µm, and two rows (ABBA over BAAB) whose facing columns carry
 other nets, so each row keeps its own band. pmos_array has three fingers
-at the least PMOS length (0.4 µm) in three rows. Their netlists are written
-from the members alone, stage by stage, and not from the drawn plan. Both
-passed drc, lvs and pex in `signoff run signoff/primitives.toml --only
-drc,lvs,pex` before they were committed, with 16 and 18 devices matched. LVS compares the layout with the group's
-instances copied from the block netlist, so pmos_mirror, with two stages
+at the least PMOS length (0.4 µm), one unit of each member in a row, in a
+reversed pair of rows (AB over BA). It had three rows of AB, BA and AB
+until the odd-share rule came in. Their netlists are written from the
+members alone, stage by stage, and not from the drawn plan, and they hold
+16 and 12 devices. Both passed drc, lvs and pex in the run named above.
+LVS compares the layout with the group's instances copied from the block
+netlist, so pmos_mirror, with two stages
 of six parallel units per device, is the test layout with series and
 parallel both above one.
 
@@ -834,10 +890,12 @@ of which 24 s were the eight extractions.
 -----------------------
 
 `make bench-primitives` times the drawing of a matched array of 100 PMOS
-units of 10/10 µm and of the block's PMOS mirror (65 devices) with Harlin,
-and the placement of SG13_dev PCells for the same devices, three times each
-in a new layout. It is not a test. On commit 73b7acb, on one core, it printed
-the figures of the table below (first and best of the three runs).
+units of 10/10 µm (five members in two rows) and of the block's PMOS mirror
+(65 devices) with Harlin, and the placement of SG13_dev PCells for the same
+devices, three times each in a new layout. It is not a test. On commit
+d69cade, on one core, it printed the figures of the table below (first and
+best of the three runs). The array case had four members in one row until
+the odd-share rule refused a share of 25.
 
 .. list-table::
    :header-rows: 1
@@ -848,28 +906,30 @@ the figures of the table below (first and best of the three runs).
      - PCells (s)
      - PCells over Harlin
    * - 100 units, first run
-     - 0.168
-     - 0.006
-     - 0.03
+     - 0.219
+     - 0.010
+     - 0.05
    * - 100 units, best run
-     - 0.117
-     - 0.004
-     - 0.03
-   * - PMOS mirror, first run
-     - 0.114
-     - 0.005
+     - 0.219
+     - 0.008
      - 0.04
+   * - PMOS mirror, first run
+     - 0.173
+     - 0.010
+     - 0.06
    * - PMOS mirror, best run
-     - 0.114
-     - 0.003
-     - 0.03
+     - 0.172
+     - 0.009
+     - 0.05
 
 The two sides do different work. Harlin draws every unit flat with its
-risers, tracks, vias, tie columns and ring, while the PCells are placed
-unwired and KLayout computes each distinct size once per layout and
-repeats it as an instance. Placing PCells is therefore 25 to 40 times
-faster, and a tenth of a second for the block's largest group is no burden
-on the build.
+risers, tracks, vias, tie columns and ring, and plans each array in both
+orientations, while the PCells are placed unwired and KLayout computes each
+distinct size once per layout and repeats it as an instance. Placing PCells
+is therefore 17 to 25 times faster. On commit 73b7acb, before the packed
+array, Harlin took 0.114 to 0.168 s and the PCells 0.003 to 0.006 s, so
+the packing made the drawing about 1.5 times slower. A fifth of a second
+for the block's largest group is no burden on the build.
 
 10. NMOS group benches
 ----------------------
@@ -1602,37 +1662,42 @@ array must reach.
 12.3 Second simulation
 ~~~~~~~~~~~~~~~~~~~~~~
 
-test_linear_sum_matches_a_dc_sweep takes the units of a group cell at their
-drawn x, gives each its own 0 V gate source on a copy of the block's
-schematic netlist, and sets it to 1 µV per µm of x from the group's
-centroid. The offset is found where the output current of a DC sweep of
+test_linear_sum_matches_a_dc_sweep takes the units of one device of a group
+cell at their drawn place, gives each its own 0 V gate source on a copy of
+the block's schematic netlist, and sets it to 1 µV per µm from the device's
+own centroid. The offset is found where the output current of a DC sweep of
 INP, ±250 µV in 0.5 µV steps about the common mode, crosses zero, once with
 every source at 0 V and once shifted. The sweep runs with reltol 1e-6 and
-abstol 1e-15, because 0.5 µV is only 5 pA of output current. At tt 27 °C
-(pytest -s on commit 98ad585) the results are given in the table below, in
-µV.
+abstol 1e-15, because 0.5 µV is only 5 pA of output current. One device is
+taken, because the packed cells cancel their whole group to a few tens of
+nV, far below the resolution of the sweep. At tt 27 °C (pytest -s on the
+working tree of commit 384560b, whose unit places are those of d69cade)
+the results are given in the table below, in µV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20
+   :widths: 28 18 18 18
 
-   * - Cell
+   * - Device and direction
      - Linear sum
      - DC sweep
      - Difference
-   * - s2_copy
-     - −8.115
-     - −8.257
-     - 1.7%
-   * - pmos_mirror
-     - 10.837
-     - 10.853
-     - 0.15%
+   * - M13 of s2_copy, along x
+     - 6.403
+     - 6.432
+     - 0.45%
+   * - M5 of pmos_mirror, along y
+     - 12.266
+     - 12.320
+     - 0.44%
 
-The test allows 3% or 0.2 µV, whichever is larger. s2_copy differs most
-because its sum is the small remainder of terms near 100 µV each, so a
-0.1% error of one sensitivity, taken with a 1 mV gate step, moves it by
-about 1%.
+The test allows 3% or 0.2 µV, whichever is larger. By hand, M13 has its
+stages 1, 4, 2 and 3 at −38.6, −27.6, 27.6 and 38.6 µm from its centroid,
+with sensitivities of −0.235, −0.653, −0.274 and −0.344, which gives 6.24 µV.
+Stage 1 of M5 lies about 15 µm above the device's centroid and stage 2 as
+far below, six units each at −0.158 and −0.297, which gives 12.5 µV. On the
+first cells (commit 98ad585) the whole groups were compared: s2_copy gave
+−8.115 µV linear and −8.257 µV swept, pmos_mirror 10.837 and 10.853 µV.
 
 12.4 Checks of the study
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1665,8 +1730,232 @@ wired to its nets on Metal1 to Metal3, so every figure has a hand value.
   So do a DC sweep with no crossing or two, and garbled or missing sweep
   data.
 - On the group cells and the first block layout, built in a temporary
-  folder, the script prints every group of the block and of the four cells.
+  folder, the script prints every group of the block and of the four cells,
+  and test_group_cells_cancel_a_gradient holds every cell to 1 µV at
+  1 mV/mm along x and y at tt 27 °C.
 
 Parallel units of one stage share every net, so when a layout holds one
 unit too many on those nets, the message names one of their gate regions,
 not necessarily the one that was added.
+
+13. Packed group cells
+----------------------
+
+13.1 Area
+~~~~~~~~~
+
+The four group cells were first drawn with 0.62 µm tracks at a pitch of
+0.9 µm, jumpers in a strip at the right end, the cascodes in a row of their
+own and every end dummy on a bulk track. The packed array of section 5
+draws them again. The areas that sign-off reports for both are given in the
+table below, in µm², against the parts of the matched block's budget. The
+first come from `signoff run signoff/primitives.toml` on commit 5f4625f, the
+packed ones from the same command on commit d69cade, which ended in SIGNOFF
+PASS with 29 of 29 rows met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Cell
+     - First
+     - Packed
+     - Packed over first
+     - Part of the budget
+   * - pmos_mirror
+     - 18,736
+     - 13,113
+     - 0.70
+     - 14,000
+   * - bias_sinks
+     - 5,560
+     - 3,179
+     - 0.57
+     - 
+   * - s1_copy
+     - 2,312
+     - 1,552
+     - 0.67
+     - 
+   * - s2_copy
+     - 6,384
+     - 3,192
+     - 0.50
+     - 
+   * - NMOS groups together
+     - 14,255
+     - 7,924
+     - 0.56
+     - 8,500
+
+Most of the gain is in the bands. A track now takes 0.41 µm of height in
+place of 0.9 µm, the stage nets of single units share lanes, and no band
+carries the bulk net for dummies alone. The cascodes beside the lowest row
+save the cascode row and its bands. The packed run gives the PMOS mirror
+2,722 fF of wiring capacitance.
+test_group_cells_keep_their_part_of_the_area_budget holds each part.
+
+13.2 Gradient
+~~~~~~~~~~~~~
+
+The figures of the group cells in `make gradient` are given in the table
+below, in µV at 1 mV/mm along x, first on commit 98ad585 and packed on
+commit d69cade. Along y every cell gives at most 0.01 µV in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Cell
+     - First tt 27 °C
+     - Packed tt 27 °C
+     - First ss −40 °C
+     - Packed ss −40 °C
+     - First ff 85 °C
+     - Packed ff 85 °C
+   * - pmos_mirror
+     - 10.84
+     - 0.001
+     - 11.22
+     - 0.001
+     - 10.60
+     - 0.002
+   * - bias_sinks
+     - −2.69
+     - −0.037
+     - −2.57
+     - −0.049
+     - −2.74
+     - −0.029
+   * - s1_copy
+     - 2.65
+     - −0.203
+     - 2.52
+     - −0.552
+     - 2.71
+     - 0.005
+   * - s2_copy
+     - −8.12
+     - 0.047
+     - −7.72
+     - 0.041
+     - −8.30
+     - 0.051
+
+The PMOS mirror cancels by its reversed row pairs, which give every member
+the same centroid stage by stage, so it stays near zero at every corner.
+The NMOS cells cancel by the weights of their stages, which shift with the
+corner, and s1_copy, with eight units, has the least room: 0.20 µV at tt
+27 °C and 0.55 µV at ss −40 °C.
+
+13.3 Ratios
+~~~~~~~~~~~
+
+The ratio rows after packing are given in the table below, as the range
+over the nine conditions of the same two sign-off runs as in section 13.1
+for the PMOS mirror, and of the run of section 10.4 (commit f5c0e42) and
+the packed run for the NMOS groups. Errors and sigmas are in percent.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Row
+     - First
+     - Packed
+     - Limit
+   * - m7_error
+     - −0.0035 to −0.0027
+     - 0.0051 to 0.0068
+     - ±0.025
+   * - m9_error
+     - −0.0043 to −0.0032
+     - 0.0051 to 0.0069
+     - ±0.025
+   * - m8_error
+     - −0.0025 to −0.0018
+     - 0.0025 to 0.0034
+     - ±0.025
+   * - m7, m9, m8 sigma
+     - 0.174, 0.196, 0.253 at most
+     - 0.222, 0.163, 0.214 at most
+     - 0.34
+   * - m9_rout (MΩ)
+     - 31,494 to 86,442
+     - 30,329 to 86,471
+     - at least 1,000
+   * - m15_error, m16_error
+     - −0.0106 and −0.0195 at most
+     - 0.0103 and 0.0107 at most
+     - ±0.025
+   * - m16_m15_error
+     - −0.0089 at most
+     - 0.0005 at most
+     - ±0.025
+   * - m11, m14, m12 error
+     - −0.0071, −0.0061, −0.0105 at most
+     - 0.0019, 0.0057, −0.0063 at most
+     - ±0.025
+   * - m15, m16, m16_m15 sigma
+     - 0.312, 0.369, 0.351 at most
+     - 0.274, 0.280, 0.334 at most
+     - 0.45
+   * - m11, m14, m12 sigma
+     - 0.361, 0.313, 0.357 at most
+     - 0.438, 0.380, 0.357 at most
+     - 0.45
+   * - m12_rout (MΩ)
+     - 6,907 to 12,871
+     - 6,912 to 12,842
+     - at least 1,000
+
+Every leg of the PMOS mirror now carries 0.003% to 0.007% more than its
+reference, against 0.002% to 0.004% less before. The shift of the offset
+that the mirror rows allow is ``Vx·(|e7| + |e9| + 2·|e8|)/4``, which is 35 µV
+with the Vx of ss 85 °C at the largest errors, against 22 µV before and
+0.2 mV allowed. The NMOS groups give 25 µV by the formula of section 10.3,
+against 56 µV before, and m16, which stood at −0.0195% next to its limit,
+is now at 0.0107%. Two changes brought the NMOS errors there: stage orders
+with stage nets of equal length (finding R1 of the design review) and a
+bulk bar at each end of the rails (finding R2). Before the second, M16
+stood at 0.040% at ff −40 °C, past its row.
+
+The sigmas move because the extracted netlist lists its devices in a new
+order, so each fixed seed draws for other devices. m11_sigma, at 0.438% at
+ff −40 °C, is 3% under its 0.45% limit. `signoff sim
+signoff/primitives.toml s1 --corner ff --at temp=-40 --samples 200` gave
+0.388% on the packed cell (commit d69cade) and 0.359% on the first one
+(commit d8fd4b3). A 200-sample sigma scatters by about 5%, so the two cells
+agree within the scatter, and the mismatch models depend on W and L alone,
+which packing did not change.
+
+13.4 Checks
+~~~~~~~~~~~
+
+tests/test_matched_array.py checks the packed array on cells of its own
+and on the four group cells. The cases are listed below.
+
+- Shares of three in four rows give member centroids within 2 nm of each
+  other for each stage, and the same rows unreversed are refused. An odd
+  share in one row, in three rows, or in a pair of rows that is not
+  reversed fails with a message that names the member and the row. A
+  member of one unit may stand alone.
+- Stage nets of single units are segments shorter than the row, at least
+  two share a lane, and the metal of every net stays apart from every
+  other. Stage nets of parallel units keep whole tracks.
+- Every dummy reaches the bulk rail on metal, and a dummy whose column
+  metal is cut away is seen.
+- Cascodes drawn beside the lowest row stand in the zone of their legs,
+  the cell is more than 10 µm lower than with a cascode row, and its nets
+  stay apart.
+- Every via has two cuts, stacked on a rail or side by side on a track or
+  a shared pad.
+- pmos_mirror stays within 14,000 µm² and the three NMOS cells together
+  within 8,500 µm².
+
+tests/test_gradient.py holds every group cell to 1 µV at 1 mV/mm in x and
+y at tt 27 °C. The M3 fault patch leaves the group cells untouched, because
+no device is drawn as chains. A fresh clone of commit 384560b with
+tests/faults/m3_width.patch applied, built with `make -B views`, passed
+drc and lvs of `signoff run signoff/transconductor.toml --only drc,lvs`
+with M3 drawn at 8/10 µm. That run was made once and is not part of CI.
