@@ -287,8 +287,8 @@ def test_dummies_sit_on_the_bulk_net(drawn):
     assert all((unit.source, unit.drain, unit.gate) == ("VDD",) * 3 for unit in dummies)
 
 
-def metal_nets(layout, cell, tracks):
-    """Metal1 to Metal3 connectivity: the cluster of every track, by net."""
+def metal_extraction(layout, cell):
+    """Metal1 to Metal3 connectivity of a cell and its metal levels."""
     extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     levels = [extraction.make_layer(layer(layout, name), name)
               for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")]
@@ -297,6 +297,12 @@ def metal_nets(layout, cell, tracks):
     for lower, upper in zip(levels, levels[1:]):
         extraction.connect(lower, upper)
     extraction.extract_netlist()
+    return extraction, levels
+
+
+def metal_nets(layout, cell, tracks):
+    """Metal1 to Metal3 connectivity: the cluster of every track, by net."""
+    extraction, levels = metal_extraction(layout, cell)
     clusters = {}
     for net, found in tracks.items():
         for box in found:
@@ -449,14 +455,7 @@ def test_stage_nets_of_parallel_units_keep_whole_tracks(drawn):
 
 def linked_dummies(layout, cell, primitive, bulk):
     """Dummies whose contact column joins the bulk track on metal."""
-    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-    levels = [extraction.make_layer(layer(layout, name), name)
-              for name in ("Metal1", "Via1", "Metal2", "Via2", "Metal3")]
-    for level in levels:
-        extraction.connect(level)
-    for lower, upper in zip(levels, levels[1:]):
-        extraction.connect(lower, upper)
-    extraction.extract_netlist()
+    extraction, levels = metal_extraction(layout, cell)
     rail = extraction.probe_net(levels[2], primitive.tracks[bulk][0].center()).cluster_id
     found = []
     for unit in primitive.units:
