@@ -379,7 +379,7 @@ def _column_nets(unit, fingers):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
 
-def _lanes(nets, single, bulk, order):
+def _lanes(nets, single, order):
     """Tracks of one band from its nets and their column ordinals.
 
     A stage net of a member with one unit per stage joins two risers, so it
@@ -403,14 +403,20 @@ def _lane_height(lane, bulk):
     return RAIL if lane[0][0] == bulk and lane[0][1] is None else TRACK
 
 
-def _band_height(lanes, bulk):
-    height = 0
+def _lane_offsets(lanes, bulk):
+    """Bottom of each lane above the band's bottom, and the band's height."""
+    offsets, height = [], 0
     for number, lane in enumerate(lanes):
         if number:
             rails = _lane_height(lanes[number - 1], bulk) == RAIL or _lane_height(lane, bulk) == RAIL
             height += RAIL_SPACE if rails else TRACK_SPACE
+        offsets.append(height)
         height += _lane_height(lane, bulk)
-    return height
+    return offsets, height
+
+
+def _band_height(lanes, bulk):
+    return _lane_offsets(lanes, bulk)[1]
 
 
 def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), beside=None):
@@ -543,7 +549,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
             for net in band:
                 count[net] = count.get(net, 0) + 1
         local = {net for net in single if count.get(net) == 1}
-        lanes = [_lanes(band, local, bulk, order) for band in bands]
+        lanes = [_lanes(band, local, order) for band in bands]
         height = 2 * EDGE + sum(item for kind, item in stack if kind == "gap")
         height += sum(_band_height(lane, bulk) for lane in lanes)
         for row in rows:
@@ -573,13 +579,11 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
             y += item
         elif kind == "band":
             track_y[item] = y
-            for number, lane in enumerate(lanes[item]):
-                if number:
-                    rails = _lane_height(lanes[item][number - 1], bulk) == RAIL or _lane_height(lane, bulk) == RAIL
-                    y += RAIL_SPACE if rails else TRACK_SPACE
+            offsets, band = _lane_offsets(lanes[item], bulk)
+            for lane, offset in zip(lanes[item], offsets):
                 for net, span in lane:
-                    tracks[item, net] = y
-                y += _lane_height(lane, bulk)
+                    tracks[item, net] = y + offset
+            y += band
         else:
             row = rows[item]
             row.zone = (y + BAND_GAP, y + BAND_GAP + zone_height(row))
