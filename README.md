@@ -110,6 +110,13 @@ two made-up arrays within 1% of the same member of the cell's schematic,
 placed in the bench under another name. Their limits and figures are in
 "Primitive test layouts", sections 10 and 11.
 
+The group cells are packed to their parts of the matched block's area
+budget: pmos_mirror within 14,000 µm² and the three NMOS cells together
+within 8,500 µm², which their tests hold. Each holds its weighted gradient
+offset to 1 µV at 1 mV/mm at tt 27 °C. The `signoff run
+signoff/primitives.toml` of commit d69cade met every row with the packed
+cells ("Primitive test layouts", section 13).
+
 ## 4. Repository
 
 The repository is arranged as in the table below.
