@@ -623,7 +623,7 @@ from the runs named in "Primitive test layouts", section 13.
      - Chains are allowed only for devices with two or more parallel
        units, as whole chains, an even number per row pair, chosen by one
        field per device in the sizes file. The packed cells draw no chains:
-       M5 to M9 would need six rows of about 105 µm or two of about 315 µm,
+       M5 to M9 would need six rows of about 130 µm or two of about 340 µm,
        neither near the common width, and every other device has one
        parallel unit. Every stage stays one shared net, so the sizes file
        needs no chain field.
