@@ -1943,8 +1943,8 @@ and on the four group cells. The cases are listed below.
 - Stage nets of single units are segments shorter than the row, at least
   two share a lane, and the metal of every net stays apart from every
   other. Stage nets of parallel units keep whole tracks.
-- Every dummy reaches the bulk rail on metal, and a dummy whose column
-  metal is cut away is seen.
+- Every dummy reaches the bulk rail on metal, in the made-up cells and in
+  the four group cells, and a dummy whose column metal is cut away is seen.
 - Cascodes drawn beside the lowest row stand in the zone of their legs,
   the cell is more than 10 µm lower than with a cascode row, and its nets
   stay apart.

@@ -411,6 +411,7 @@ def test_every_mirror_group_of_the_block_is_drawn(group, block):
     fresh = new_layout()
     primitive = cascode_mirror(fresh, mirror, cascode, bulk, shared_drains=shared)
     assert_nets_apart(fresh, primitive.cell, primitive.tracks)
+    assert all(linked_dummies(fresh, primitive.cell, primitive, bulk))
 
 
 @pytest.mark.parametrize("cell", layouts.ARRAYS, ids=[cell.name for cell in layouts.ARRAYS])
