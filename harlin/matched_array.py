@@ -347,7 +347,6 @@ def interleave(counts, rows=1):
 class _Row:
     array: int
     index: int
-    pattern: str
     gate_up: bool = False
     beside: list = field(default_factory=list)
     zone: tuple = (0, 0)
@@ -446,9 +445,8 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
     stacked = [number for number in range(len(arrays)) if number != beside]
     rows = []
     for number in reversed(stacked):
-        patterns = arrays[number].patterns
-        for index in reversed(range(len(patterns))):
-            rows.append(_Row(number, index, patterns[index]))
+        for index in reversed(range(len(arrays[number].patterns))):
+            rows.append(_Row(number, index))
     if beside is not None:
         extra = list(reversed(range(len(arrays[beside].patterns))))
         if len(extra) > len(rows):
@@ -630,7 +628,7 @@ def _compose(layout, name, arrays, bulk, ring, kind_name, shared_drains=(), besi
         needs[number] = not ring or far > TIE_REACH
 
     ties = {number: 0 for number in sizes}
-    last = {number: not ring for number in sizes}
+    last = {number: False for number in sizes}
     host = rows[0].array
     if beside is not None and ring:
         needs[host] = last[host] = True
