@@ -643,7 +643,8 @@ from the runs named in "Primitive test layouts", section 13.
        where the gate nets agree column by column. The cascodes stand
        beside the lowest mirror row, in its zone and bands.
      - test_group_cells_keep_their_part_of_the_area_budget: pmos_mirror
-       13,113 µm² against 14,000 µm², the area that sign-off reports.
+       13,113 µm² against 14,000 µm², the area that sign-off reports in
+       its run of commit d69cade.
    * - P5
      - minor
      - Area was checked only on the block, and the first group cells
@@ -651,7 +652,7 @@ from the runs named in "Primitive test layouts", section 13.
      - Each group cell's test holds its part of the budget when it is
        drawn.
      - The same test: bias_sinks, s1_copy and s2_copy together 7,924 µm²
-       against 8,500 µm².
+       against 8,500 µm² in the same run.
    * - O1
      - moderate
      - interleave() put every member with an odd share of a row into one
@@ -666,7 +667,8 @@ from the runs named in "Primitive test layouts", section 13.
        centroids of three members within 2 nm, and the unreversed rows
        refused), test_interleave_refuses,
        test_odd_shares_without_a_reversed_partner_are_refused, and
-       test_group_cells_cancel_a_gradient (pmos_mirror 0.001 µV in x).
+       test_group_cells_cancel_a_gradient (pmos_mirror 0.001 µV in x in
+       `make gradient` on commit d69cade).
    * - R1
      - serious
      - With 0.2 µm stage tracks, the first packed NMOS cells kept their
@@ -685,9 +687,9 @@ from the runs named in "Primitive test layouts", section 13.
      - The bulk rails were fed from the bar at the left end only. In
        bias_sinks the first stages of M16, M17 and M15 stand at slots 4,
        11 and 15 of the row, and the drop of 6 µA along the VSS rail gave
-       M16 a ratio error of 0.040% at ff −40 °C, past the 0.025% row.
+       M16 a ratio error of 0.040% at ff −40 °C, past the 0.025% row, in a
+       sign-off run of commit 384560b.
      - A second bar at the right end feeds every rail from both ends, so
        the drop is least at the middle of the row.
      - The sinks rows of signoff/primitives.toml at every corner: M16
-       0.0107% at ff −40 °C in `signoff sim signoff/primitives.toml sinks`
-       on the extracted cell.
+       0.0107% at ff −40 °C in the sign-off run of commit d69cade.
