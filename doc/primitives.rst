@@ -1917,8 +1917,9 @@ with the Vx of ss 85 °C at the largest errors, against 22 µV before and
 against 56 µV before, and m16, which stood at −0.0195% next to its limit,
 is now at 0.0107%. Two changes brought the NMOS errors there: stage orders
 with stage nets of equal length (finding R1 of the design review) and a
-bulk bar at each end of the rails (finding R2). Before the second, M16
-stood at 0.040% at ff −40 °C, past its row.
+bulk bar at each end of the rails (finding R2). Before the second, in a
+sign-off run of commit 384560b, M16 stood at 0.040% at ff −40 °C, past its
+row.
 
 The sigmas move because the extracted netlist lists its devices in a new
 order, so each fixed seed draws for other devices. m11_sigma, at 0.438% at
